@@ -13,10 +13,11 @@ Rtrim3 trim_low trim3 1k
 Rtrim4 supply trim4 1k
 
 .include cells/sylgap.spice
+.include cells/sylgap_core.spice
+.include cells/sylgap_ea.spice
+.include cells/sylgap_ea_ctat.spice
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 
-* the sweep starts at 3.6 V, so the nodeset is set for that supply
-.nodeset v(xdut.pg1)=2.6 v(xdut.pg2)=2.6
 .option reltol=1e-5 vntol=1e-9
 
 .control

@@ -13,9 +13,11 @@ Rtrim3 trim_low trim3 1k
 Rtrim4 supply trim4 1k
 
 .include cells/sylgap.spice
+.include cells/sylgap_core.spice
+.include cells/sylgap_ea.spice
+.include cells/sylgap_ea_ctat.spice
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 
-.nodeset v(xdut.pg1)='vdd-1.0' v(xdut.pg2)='vdd-1.0'
 .option reltol=1e-5 vntol=1e-9
 
 .control

@@ -12,6 +12,10 @@ Rtrim2 trim_low trim2 1k
 Rtrim3 trim_low trim3 1k
 Rtrim4 supply trim4 1k
 
+.include cells/sylgap_core.spice
+.include cells/sylgap_ea.spice
+.include cells/sylgap_ea_ctat.spice
+
 * blocks wired as the top level, with a probe in each loop
 * Each probe is a 0 V source from the driving output to the loop's input side, with a
 * current source into that side. Tian's two injections give the loop gain T.
@@ -39,7 +43,6 @@ Cwire_ref ref 0 30f
 Cwire_tap tap 0 10f
 Cwire_vref vref 0 30f
 
-.nodeset v(pg1)='vdd-1.0' v(pg2)='vdd-1.0'
 .option reltol=1e-5 vntol=1e-9
 
 .control

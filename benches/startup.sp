@@ -14,13 +14,15 @@ Rtrim3 trim_low trim3 1k
 Rtrim4 supply trim4 1k
 
 .include cells/sylgap.spice
+.include cells/sylgap_core.spice
+.include cells/sylgap_ea.spice
+.include cells/sylgap_ea_ctat.spice
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 
-* The nodeset serves the operating point at full supply, which gives the running
-* value that the ramp is compared with; the transient starts from the ramp's 0 V.
-.nodeset v(xdut.pg1)='vdd-1.0' v(xdut.pg2)='vdd-1.0'
+* At -40 C the npn array stops the ramp with a timestep too small when the largest step
+* is tramp/100; tramp/1000 runs every case to its end.
 .option reltol=1e-4 method=gear
-.tran 0.1u {tramp+110u} 0 {tramp/100}
+.tran 0.1u {tramp+110u} 0 {tramp/1000}
 
 .control
 op

@@ -43,9 +43,16 @@ test ngspice-crash {a crash fails the run} -body {
     }
 } -returnCodes error -match glob -result {*failed*}
 
-test ngspice-silent {a clean exit with no data fails the run} -body {
+test ngspice-silent {a power-up with a clean exit and no data fails the run} -body {
     set dir [fake_environment]
     with_fake fake_ngspice_silent.sh {
+        ::trimflow::trim_case $dir trim 1
+    }
+} -returnCodes error -match glob -result {*printed no state_vref*}
+
+test ngspice-silent-scan {a trim scan with a clean exit and no data fails the run} -body {
+    set dir [fake_environment]
+    with_fake fake_ngspice_state_only.sh {
         ::trimflow::trim_case $dir trim 1
     }
 } -returnCodes error -match glob -result {*no such file*}

@@ -29,29 +29,41 @@ proc ::run::write_spiceinit {dir} {
     close $handle
 }
 
-# Return the top level, with or without the V-curve cell
+# Return the top level and the levels below it, with or without the V-curve cell
 #   Without it, the ivp and ivc copies of the core are left open and fall out of
-#   saturation, which takes their current to zero.
+#   saturation, which takes their current to zero. The levels hold instances only, and
+#   signoff supplies the leaf cells.
 proc ::run::top_level {withVcurve} {
-    set handle [open [file join $::run::root cells sylgap.spice] r]
-    set text [read $handle]
-    close $handle
-    if {$withVcurve} {
-        return $text
-    }
-    set kept {}
-    set removed 0
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*x\S*\s.*\ssylgap_vcurve\s*$} $line]} {
-            incr removed
-            continue
+    set text [::run::level_text sylgap]
+    if {!$withVcurve} {
+        set kept {}
+        set removed 0
+        foreach line [split $text \n] {
+            if {[regexp -nocase {^\s*x\S*\s.*\ssylgap_vcurve\s*$} $line]} {
+                incr removed
+                continue
+            }
+            lappend kept $line
         }
-        lappend kept $line
+        if {$removed != 1} {
+            error "run: expected one sylgap_vcurve instance in the top level, found $removed"
+        }
+        set text [join $kept \n]
     }
-    if {$removed != 1} {
-        error "run: expected one sylgap_vcurve instance in the top level, found $removed"
+    foreach level $::run::levels {
+        if {$level ne "sylgap"} {
+            append text \n [::run::level_text $level]
+        }
     }
-    return [join $kept \n]
+    return $text
+}
+
+# Levels of the hierarchy above the leaf cells
+set ::run::levels {sylgap sylgap_core sylgap_ea sylgap_ea_ctat}
+
+# Return the text of one level
+proc ::run::level_text {level} {
+    return [::run::read_file [file join $::run::root cells $level.spice]]
 }
 
 # Return the level of one trim bit, as a function of the code node
@@ -71,9 +83,9 @@ proc ::run::bit_expression {bit code} {
 
 # Return the bench around the whole reference
 #   vdd comes through 10 Ohm, each trim pin through 1 kOhm from a source that follows the
-#   code node, and vref carries the specified load. The nodeset selects the running state
-#   of both loops.
-proc ::run::bench_body {} {
+#   code node, and vref carries the specified load. A nodeset file from power_up_state,
+#   where given, selects the running state of both loops.
+proc ::run::bench_body {{nodeset ""}} {
     set lines {
         "* supply, load and trim pins"
         "Vsupply supply 0 {vdd}"
@@ -86,13 +98,12 @@ proc ::run::bench_body {} {
         lappend lines "Btrim$bit trim${bit}_drive 0 V = {vdd} * [::run::bit_expression $bit v(code)]"
         lappend lines "Rtrim$bit trim${bit}_drive trim$bit 1k"
     }
-
-    # The first Newton attempt from the nodeset fails in every case here, so noopiter
-    # goes straight to gmin stepping and saves about a second an operating point.
     lappend lines \
         "Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap" \
-        ".nodeset v(xdut.pg1)='vdd-1.0' v(xdut.pg2)='vdd-1.0'" \
-        ".option reltol=1e-5 vntol=1e-9 method=gear noopiter"
+        ".option reltol=1e-5 vntol=1e-9 method=gear"
+    if {$nodeset ne ""} {
+        lappend lines ".include $nodeset"
+    }
     return [join $lines \n]
 }
 
@@ -102,13 +113,12 @@ proc ::run::apply_code {code} {
 }
 
 # Write a deck from its parts
-proc ::run::write_deck {path title topLevel control} {
+proc ::run::write_deck {path title circuit control} {
     set handle [open $path w]
     puts $handle "* $title"
     puts $handle ".include [::run::env SIGNOFF_HEADER]"
     puts $handle ".include [::run::env SIGNOFF_NETLIST]"
-    puts $handle $topLevel
-    puts $handle [::run::bench_body]
+    puts $handle $circuit
     puts $handle ".control"
     puts $handle $control
     puts $handle "quit 0"
@@ -118,10 +128,12 @@ proc ::run::write_deck {path title topLevel control} {
 }
 
 # Run one ngspice session and fail on any error
+#   An operating point from ngspice's transient fallback counts as an error, because it
+#   keeps whatever state the fallback's 10 us leave, unless the caller studies that point.
 #   A DC sweep whose points each fall back to gmin stepping, source stepping and a
 #   transient operating point can run for hours, so the session is ended once the
 #   fallbacks have started more than maxFallbacks times.
-proc ::run::ngspice {dir deck {maxFallbacks 3}} {
+proc ::run::ngspice {dir deck {maxFallbacks 3} {fallbackAllowed 0}} {
     set log [file rootname $deck].log
     puts "run: ngspice $deck"
     set start [clock milliseconds]
@@ -140,6 +152,11 @@ proc ::run::ngspice {dir deck {maxFallbacks 3}} {
         if {[regexp -nocase {^\s*(error|fatal)|singular matrix|timestep too small|no convergence} $line]} {
             lappend errors $line
         }
+        if {!$fallbackAllowed && [string match "*Transient op started*" $line]} {
+            catch {exec kill [pid $channel]}
+            lappend errors "operating point found only by the transient fallback; session ended"
+            break
+        }
         if {$fallbacks > $maxFallbacks} {
             catch {exec kill [pid $channel]}
             lappend errors "operating point not found by gmin stepping $fallbacks times; session ended"
@@ -155,4 +172,79 @@ proc ::run::ngspice {dir deck {maxFallbacks 3}} {
         error "run: ngspice $deck failed: $message"
     }
     puts [format "run: %s took %.1f s" $deck [expr {([clock milliseconds] - $start) / 1000.0}]]
+}
+
+# Power the circuit up and keep its settled state as a nodeset
+#   From a nodeset on the gate lines alone, Newton, gmin stepping and source stepping all
+#   fail at 2.3 V, and ngspice's transient fallback ends after 10 us with the start-up still
+#   under way. The bench's own circuit is therefore powered up by a 10 us ramp from 0 V
+#   and run until it settles. Every net of the last point becomes a .nodeset, from which
+#   Newton converges in the next session without stepping. With reltol at 1e-4 the ramp
+#   stopped with a timestep too small in the npn array near 0.7 V of supply (slow MOS at
+#   -40 C, and some mismatch samples at 27 C), whatever the largest step. The nodeset
+#   only has to start Newton near the running state, so the ramp runs at reltol 1e-3.
+#   Returns a dict with the nodeset file, vref and the PTAT drop at the end.
+proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {temperature ""}} {
+    if {$supply eq ""} {
+        set supply [::run::env SIGNOFF_VDD]
+    }
+    set control {}
+    if {$temperature ne ""} {
+        lappend control "option temp=$temperature"
+    }
+    lappend control \
+        "alter vsupply pwl = \[ 0 0 10u $supply \]" \
+        "tran 10n 80u 0 100n" \
+        "let ptat_state = $ptatProbe" \
+        "meas tran vref_state find $vrefProbe at=80u" \
+        "meas tran ptat_end find ptat_state at=80u" \
+        "echo \"state_vref = \$&vref_state\"" \
+        "echo \"state_ptat = \$&ptat_end\"" \
+        "wrnodev ${name}_state.ic"
+    set circuit [join [list $circuit ".option reltol=1e-3 method=gear"] \n]
+    file delete -force [file join $dir ${name}_state.ic]
+    ::run::write_deck [file join $dir ${name}_state.sp] "sylgap power-up to the running state" \
+        $circuit [join $control \n]
+    ::run::ngspice $dir ${name}_state.sp
+
+    # read the end of the ramp
+    set log [::run::read_file [file join $dir ${name}_state.log]]
+    set state [dict create]
+    foreach key {vref ptat} {
+        if {![regexp -line "^state_$key = (\\S+)\\s*\$" $log -> value]
+                || ![string is double -strict $value]} {
+            error "run: $name power-up printed no state_$key"
+        }
+        dict set state $key $value
+    }
+
+    # turn the initial conditions into a nodeset
+    set ic [::run::read_file [file join $dir ${name}_state.ic]]
+    set lines {}
+    foreach line [split $ic \n] {
+        if {[regexp {^\.ic\s+(.*)$} $line -> rest]} {
+            lappend lines ".nodeset $rest"
+        }
+    }
+    if {[llength $lines] < 10} {
+        error "run: $name power-up wrote [llength $lines] nets, too few for a nodeset"
+    }
+    set handle [open [file join $dir ${name}_state.nodeset] w]
+    puts $handle [join $lines \n]
+    close $handle
+    dict set state nodeset [file join $dir ${name}_state.nodeset]
+    puts [format "run: %s powered up to vref %.4f V, PTAT drop %.2f mV" \
+        $name [dict get $state vref] [expr {[dict get $state ptat] * 1e3}]]
+    return $state
+}
+
+# Return the whole text of a file
+proc ::run::read_file {path} {
+    if {![file exists $path]} {
+        error "run: no such file: $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }

@@ -48,25 +48,71 @@ proc ::trimflow::require_running {data what} {
     }
 }
 
-# Run one trimmed case in two ngspice sessions
-#   Session one scans every code at 27 C and the script picks the code nearest the
-#   target. Session two sweeps temperature at that code on the same netlist and seed,
-#   and its 27 C point must equal the scan's, which shows both saw the same mismatch.
+# Return the control lines of a temperature sweep outward from 25 C
+#   Each half starts next to the 27 C power-up state, so its first operating point
+#   converges from the nodeset, and the rest follow point by point.
+proc ::trimflow::sweep_control {prefix} {
+    return [list \
+        "dc temp 25 125 5" [write_probes ${prefix}_hot.txt] \
+        "dc temp 25 -40 -5" [write_probes ${prefix}_cold.txt] \
+        "dc temp 27 27 1" [write_probes ${prefix}_27.txt]]
+}
+
+# Read both halves of a sweep into one, in rising temperature
+proc ::trimflow::read_sweep {dir prefix} {
+    set hot [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 21]
+    set cold [::measure::read_columns [file join $dir ${prefix}_cold.txt] 8 14]
+    if {[llength $hot] != 21 || [llength $cold] != 14} {
+        error "trimflow: $prefix sweep holds [llength $cold] cold and [llength $hot] hot points, expected 14 and 21"
+    }
+    if {[lindex $hot 0 0] != [lindex $cold 0 0]} {
+        error "trimflow: $prefix sweep halves start at [lindex $cold 0 0] and [lindex $hot 0 0] C"
+    }
+    set rows [lreverse $cold]
+    lappend rows {*}[lrange $hot 1 end]
+    set previous {}
+    foreach row $rows {
+        if {$previous ne "" && [lindex $row 0] <= $previous} {
+            error "trimflow: $prefix sweep is not in rising temperature at [lindex $row 0] C"
+        }
+        set previous [lindex $row 0]
+    }
+    return [columns $rows]
+}
+
+# Run one trimmed case in three ngspice sessions
+#   Session one powers the bench up at 27 C and code 0 and keeps its settled state as a
+#   nodeset. Session two scans every code at 27 C and the script picks the code nearest
+#   the target. Session three sweeps temperature at that code on the same netlist and
+#   seed, and its 27 C point must equal the scan's, which shows both saw the same mismatch.
 proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     variable codes
     variable target
     variable midCode
+    variable iptatDesign
+    variable r1Nominal
 
     set topLevel [::run::top_level $withVcurve]
     ::run::write_spiceinit $dir
 
+    # power up to the running state
+    set state [::run::power_up_state $dir $name [join [list $topLevel [::run::bench_body]] \n] \
+        v(vref) "v(xdut.nb) - v(xdut.xcore.ne2)" "" 27]
+    if {![::measure::core_running [dict get $state vref] [expr {[dict get $state ptat] / $r1Nominal}] $iptatDesign]} {
+        error [format "trimflow: core not running after the power-up of %s (vref %.4f V)" $name [dict get $state vref]]
+    }
+    set circuit [join [list $topLevel [::run::bench_body [dict get $state nodeset]]] \n]
+
     # scan the codes at 27 C
-    #   One DC sweep of the code node, in tenths so that each bit edge is crossed in
-    #   small steps. Only the integer codes are kept.
+    #   One DC sweep of the code node in steps of 0.05, so that each bit edge is crossed
+    #   in eight steps. At 2.3 V and the slow corner, steps of 0.1 lose the operating point
+    #   on the edge from code 11 to 12. The sweep ends just past the last code, because
+    #   the sum of the steps passes 31 by a rounding error. Only the integer codes are kept.
     set scanFile ${name}_scan.txt
     file delete -force [file join $dir $scanFile]
-    set control [list "dc vcode 0 [expr {$codes - 1}] 0.1 temp 27 27 1" [write_probes $scanFile]]
-    ::run::write_deck [file join $dir ${name}_scan.sp] "sylgap trim scan" $topLevel [join $control \n]
+    set last [expr {$codes - 1 + 0.02}]
+    set control [list "dc vcode 0 $last 0.05 temp 27 27 1" [write_probes $scanFile]]
+    ::run::write_deck [file join $dir ${name}_scan.sp] "sylgap trim scan" $circuit [join $control \n]
     ::run::ngspice $dir ${name}_scan.sp
     set rows [integer_rows [::measure::read_columns [file join $dir $scanFile] 8 $codes]]
     set scan [columns $rows]
@@ -79,14 +125,10 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     puts "trimflow: $name picks code $chosen"
 
     # sweep temperature at the chosen code
-    set control [list [::run::apply_code $chosen] \
-        "dc temp -40 125 5" [write_probes ${name}_sweep.txt] \
-        "dc temp 27 27 1" [write_probes ${name}_27.txt]]
+    set control [list [::run::apply_code $chosen] {*}[sweep_control $name]]
     if {$endCodes} {
         foreach code [list 0 [expr {$codes - 1}]] {
-            lappend control [::run::apply_code $code] \
-                "dc temp -40 125 5" [write_probes ${name}_code${code}_sweep.txt] \
-                "dc temp 27 27 1" [write_probes ${name}_code${code}_27.txt]
+            lappend control [::run::apply_code $code] {*}[sweep_control ${name}_code$code]
         }
     }
     foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
@@ -94,12 +136,12 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
             file delete -force $file
         }
     }
-    ::run::write_deck [file join $dir ${name}_sweep.sp] "sylgap temperature sweep" $topLevel [join $control \n]
+    ::run::write_deck [file join $dir ${name}_sweep.sp] "sylgap temperature sweep" $circuit [join $control \n]
     ::run::ngspice $dir ${name}_sweep.sp
-    set sweep [columns [::measure::read_columns [file join $dir ${name}_sweep.txt] 8 34]]
+    set sweep [read_sweep $dir $name]
     set point [columns [::measure::read_columns [file join $dir ${name}_27.txt] 8 1]]
     foreach iptat [dict get $scan iptat] {
-        if {$iptat < 0.5 * $::trimflow::iptatDesign} {
+        if {$iptat < 0.5 * $iptatDesign} {
             error [format "trimflow: core not running in the %s scan (iptat %.3g A)" $name $iptat]
         }
     }
@@ -126,8 +168,7 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     # measure the TC at both ends of the trim range
     if {$endCodes} {
         foreach code [list 0 [expr {$codes - 1}]] {
-            set endSweep [columns [::measure::read_columns \
-                [file join $dir ${name}_code${code}_sweep.txt] 8 34]]
+            set endSweep [read_sweep $dir ${name}_code$code]
             set endPoint [columns [::measure::read_columns \
                 [file join $dir ${name}_code${code}_27.txt] 8 1]]
             require_running $endSweep "$name code $code"

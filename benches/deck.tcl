@@ -1,0 +1,100 @@
+#!/usr/bin/env tclsh
+# Deck bench from the running state
+
+source [file join [file dirname [info script]] lib trimflow.tcl]
+
+if {[llength $argv] < 1 || [llength $argv] > 2} {
+    puts stderr "usage: deck.tcl BENCH ?SUPPLY?"
+    exit 2
+}
+lassign $argv bench supply
+
+# Split a deck into its title, circuit and control block
+#   Each level above the leaf cells is read in place of its .include, and the deck's
+#   analysis cards are kept apart, so that the power-up can run the same circuit without
+#   them.
+proc split_deck {text} {
+    set lines [split $text \n]
+    set title [string trimleft [lindex $lines 0] "* "]
+    set circuit {}
+    set analyses {}
+    set control {}
+    set inControl 0
+    set included 0
+    foreach line [lrange $lines 1 end] {
+        set word [string tolower [lindex [regexp -inline {^\s*(\S*)} $line] 1]]
+        if {$inControl} {
+            if {$word eq ".endc"} {
+                set inControl 0
+            } else {
+                lappend control $line
+            }
+            continue
+        }
+        switch -- $word {
+            .control { set inControl 1 }
+            .end {}
+            .nodeset { error "deck: $::bench: the running state sets the nodeset, so the deck must hold none" }
+            .tran - .ac - .dc - .op - .noise { lappend analyses $line }
+            .include {
+                if {![regexp {cells/(\w+)\.spice\s*$} $line -> level]
+                        || $level ni $::run::levels} {
+                    error "deck: $::bench: unexpected include: $line"
+                }
+                lappend circuit [::run::level_text $level]
+                if {$level eq "sylgap"} {
+                    incr included
+                }
+            }
+            default { lappend circuit $line }
+        }
+    }
+    if {[llength $control] == 0} {
+        error "deck: $::bench: no control block"
+    }
+    return [dict create title $title circuit [join $circuit \n] \
+        analyses [join $analyses \n] control [join $control \n] top [expr {$included > 0}]]
+}
+
+# Copy the figures and the bench's own messages from a log to signoff
+proc report {log} {
+    set count 0
+    foreach line [split [::run::read_file $log] \n] {
+        if {[regexp {^([A-Za-z]\w*) = (\S+)\s*$} $line -> name value] && [string is double -strict $value]} {
+            puts "$name = $value"
+            incr count
+        } elseif {[string match "$::bench: *" $line]} {
+            puts $line
+        }
+    }
+    return $count
+}
+
+set dir [::run::env SIGNOFF_DIR]
+if {[catch {
+    ::run::write_spiceinit $dir
+    set deck [split_deck [::run::read_file [file join $::run::root benches $bench.sp]]]
+
+    # probe the PTAT drop inside the top level, or in the bench's own wiring of the blocks
+    set prefix [expr {[dict get $deck top] ? "xdut." : ""}]
+    set state [::run::power_up_state $dir $bench [dict get $deck circuit] \
+        v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)" $supply]
+
+    # run the deck from that state
+    set iptat [expr {[dict get $state ptat] / $::trimflow::r1Nominal}]
+    if {![::measure::core_running [dict get $state vref] $iptat $::trimflow::iptatDesign]} {
+        puts "$bench: core not running after the power-up from 0 V"
+    } else {
+        set circuit [join [list [dict get $deck circuit] [dict get $deck analyses] \
+            ".include [dict get $state nodeset]"] \n]
+        ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit \
+            [dict get $deck control]
+        ::run::ngspice $dir $bench.sp
+        if {[report [file join $dir $bench.log]] == 0} {
+            puts "$bench: no figure printed"
+        }
+    }
+} message]} {
+    puts stderr "$bench: $message"
+    exit 1
+}

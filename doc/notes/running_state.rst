@@ -1,0 +1,43 @@
+Running state of the benches
+============================
+
+Every DC, AC, noise and start-up bench now starts from the running state of its own
+circuit, found by a power-up transient (benches/lib/run.tcl, power_up_state). The
+reasons and the faults met on the way are kept here. doc/notes/operating_point.rst
+holds the runs that settle whether a second DC state exists.
+
+Power-up transient
+------------------
+
+The supply ramps from 0 V in 10 us and the circuit runs to 80 us. Every net of the last
+point is written by ``wrnodev`` as ``.ic`` lines, which become a ``.nodeset`` in the
+bench's own session. Newton converges from it with no gmin or source stepping at every
+corner tried.
+
+With reltol at 1e-4 and a largest step of 50 ns the ramp stopped with a timestep too
+small in the first Q1 instance, at 3.1 us (about 0.7 V of supply) for slow MOS with
+typical passives at −40 C and at 1.7 us for two mismatch samples at typical, 27 C. A
+largest step of 20 or 10 ns ran the slow case but took 190 and 344 s on a loaded machine,
+and maxord=2 did not help. At reltol 1e-3 with a largest step of 100 ns the same case ran
+in 54 s and ended at the same Vref (502.048 mV). The nodeset only has to start Newton
+near the running state, so the power-up now runs at reltol 1e-3.
+
+Transient fallback
+------------------
+
+An operating point that ngspice finds only by its transient fallback keeps whatever state
+the fallback's 10 us leave. The bench runner now ends the session and fails the run when
+the fallback starts, so no figure can come from such a point. Only the study bench
+benches/opstate.tcl, which examines that point, allows it.
+
+Trim scan and temperature sweeps
+--------------------------------
+
+* The code scan in steps of 0.1 lost the operating point on the edge from code 11 to 12
+  at the slow corner, 2.3 V. Steps of 0.05 cross each bit edge in eight steps and hold.
+* The scan's sum of steps passes 31 by a rounding error, so the last point fell short of
+  code 31. The sweep now ends at 31.02, and only the integer codes are kept.
+* Two mismatch samples lost the operating point at −40 C, the first point of a sweep
+  from −40 to 125 C. The sweep now runs outward from 25 C in two halves (25 to 125 C and
+  25 to −40 C), each starting next to the 27 C state, and the halves are joined in rising
+  temperature.
