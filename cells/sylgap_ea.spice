@@ -1,26 +1,9 @@
 * sylgap PTAT error amplifier
 .subckt sylgap_ea vdd vss inp inn out ib
 
-* Mirror the bias current into a PMOS reference
-XMNI ib ib vss vss sg13_hv_nmos w=2u l=8u       ; receives 1 uA PTAT
-XMNR pb ib vss vss sg13_hv_nmos w=2u l=8u       ; 1 uA reference branch
-XMPR pb pb vdd vdd sg13_hv_pmos w=2u l=8u       ; PMOS bias diode
-XMPT tail pb vdd vdd sg13_hv_pmos w=2u l=8u     ; tail 1 uA
+* input pair and load mirror, drawn
+Xpair vss tail inp inn d1 d2 sylgap_ea_pair
 
-* Input pair, bulk at the tail
-XM1 d1 inp tail tail sg13_hv_pmos w=16u l=4u    ; weak inversion, large area for offset
-XM2 d2 inn tail tail sg13_hv_pmos w=16u l=4u    ; weak inversion, large area for offset
-
-* Load mirror, diode on the inn side
-XMN1 d1 d2 vss vss sg13_hv_nmos w=2u l=8u       ; L=8u for rds and matching
-XMN2 d2 d2 vss vss sg13_hv_nmos w=2u l=8u       ; L=8u for rds and matching
-
-* Common-source stage, four load units at the load's current density
-XMCS1 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
-XMCS2 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
-XMCS3 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
-XMCS4 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
-
-* Compensate
-XCD d1 vss cap_cmim w=40u l=40u                 ; dominant pole
+* bias, common-source stage and compensation
+Xstage vdd vss d1 out ib tail sylgap_ea_stage
 .ends sylgap_ea

@@ -1,0 +1,59 @@
+* sylgap CTAT error amplifier stage
+.subckt sylgap_ea_ctat_stage vdd vss d1 out ib tail
+
+* Mirror the bias current into a PMOS reference
+XMNI ib ib vss vss sg13_hv_nmos w=2u l=8u       ; receives 1 uA PTAT
+XMNR pb ib vss vss sg13_hv_nmos w=2u l=8u       ; 1 uA reference branch
+XMPR pb pb vdd vdd sg13_hv_pmos w=2u l=8u       ; PMOS bias diode
+XMPT tail pb vdd vdd sg13_hv_pmos w=2u l=8u     ; tail 1 uA
+
+* Common-source stage with source degeneration
+* The loop gain outside this amplifier is about R2/R1 (21 dB) above the PTAT loop's.
+* The 37 segments cut the stage's transconductance so that the crossover stays well below the pole at nc.
+XMCS1 out d1 cs vss sg13_hv_nmos w=8u l=2u     ; 0.5 uA, wide to offset the 0.1 V drop in the segments
+XMCS2 out d1 cs vss sg13_hv_nmos w=8u l=2u     ; 0.5 uA, wide to offset the 0.1 V drop in the segments
+XMCS3 out d1 cs vss sg13_hv_nmos w=8u l=2u     ; 0.5 uA, wide to offset the 0.1 V drop in the segments
+XMCS4 out d1 cs vss sg13_hv_nmos w=8u l=2u     ; 0.5 uA, wide to offset the 0.1 V drop in the segments
+XRS_01 cs rs_1 vss rppd w=1u l=5u b=0
+XRS_02 rs_1 rs_2 vss rppd w=1u l=5u b=0
+XRS_03 rs_2 rs_3 vss rppd w=1u l=5u b=0
+XRS_04 rs_3 rs_4 vss rppd w=1u l=5u b=0
+XRS_05 rs_4 rs_5 vss rppd w=1u l=5u b=0
+XRS_06 rs_5 rs_6 vss rppd w=1u l=5u b=0
+XRS_07 rs_6 rs_7 vss rppd w=1u l=5u b=0
+XRS_08 rs_7 rs_8 vss rppd w=1u l=5u b=0
+XRS_09 rs_8 rs_9 vss rppd w=1u l=5u b=0
+XRS_10 rs_9 rs_10 vss rppd w=1u l=5u b=0
+XRS_11 rs_10 rs_11 vss rppd w=1u l=5u b=0
+XRS_12 rs_11 rs_12 vss rppd w=1u l=5u b=0
+XRS_13 rs_12 rs_13 vss rppd w=1u l=5u b=0
+XRS_14 rs_13 rs_14 vss rppd w=1u l=5u b=0
+XRS_15 rs_14 rs_15 vss rppd w=1u l=5u b=0
+XRS_16 rs_15 rs_16 vss rppd w=1u l=5u b=0
+XRS_17 rs_16 rs_17 vss rppd w=1u l=5u b=0
+XRS_18 rs_17 rs_18 vss rppd w=1u l=5u b=0
+XRS_19 rs_18 rs_19 vss rppd w=1u l=5u b=0
+XRS_20 rs_19 rs_20 vss rppd w=1u l=5u b=0
+XRS_21 rs_20 rs_21 vss rppd w=1u l=5u b=0
+XRS_22 rs_21 rs_22 vss rppd w=1u l=5u b=0
+XRS_23 rs_22 rs_23 vss rppd w=1u l=5u b=0
+XRS_24 rs_23 rs_24 vss rppd w=1u l=5u b=0
+XRS_25 rs_24 rs_25 vss rppd w=1u l=5u b=0
+XRS_26 rs_25 rs_26 vss rppd w=1u l=5u b=0
+XRS_27 rs_26 rs_27 vss rppd w=1u l=5u b=0
+XRS_28 rs_27 rs_28 vss rppd w=1u l=5u b=0
+XRS_29 rs_28 rs_29 vss rppd w=1u l=5u b=0
+XRS_30 rs_29 rs_30 vss rppd w=1u l=5u b=0
+XRS_31 rs_30 rs_31 vss rppd w=1u l=5u b=0
+XRS_32 rs_31 rs_32 vss rppd w=1u l=5u b=0
+XRS_33 rs_32 rs_33 vss rppd w=1u l=5u b=0
+XRS_34 rs_33 rs_34 vss rppd w=1u l=5u b=0
+XRS_35 rs_34 rs_35 vss rppd w=1u l=5u b=0
+XRS_36 rs_35 rs_36 vss rppd w=1u l=5u b=0
+XRS_37 rs_36 vss vss rppd w=1u l=5u b=0
+
+* Compensate
+* Grounded at the first-stage output: a Miller cap from inp to d2 closes an inner loop through pg2
+* that crosses near 7 MHz, far beyond the pole of pg2, and does not converge without this cap.
+XCD d1 vss cap_cmim w=58u l=58u                 ; dominant pole
+.ends sylgap_ea_ctat_stage
