@@ -4,7 +4,7 @@ CONFIG := signoff/sylgap.toml
 TYPICAL := tt_27C_3v3
 PLOT_RUN := build/plot
 
-.PHONY: all cells check-cells test trim signoff plot clean
+.PHONY: all cells check-cells test trim signoff plot crossings layout layout-plots clean
 
 all: cells
 
@@ -31,6 +31,29 @@ trim:
 # whole sign-off, every bench at every corner
 signoff:
 	signoff run $(CONFIG)
+
+# drawn cells of the core, into build/gds
+LAYOUT_CELLS := sylgap_qr sylgap_ea_pair
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/rules.tcl
+	mkdir -p build/gds build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+		|| { tail -40 build/layout/$*.log; exit 1; }
+	@test -f $@ || { tail -40 build/layout/$*.log; echo "layout: $@ not written"; exit 1; }
+
+# pictures of the drawn cells
+layout-plots: layout
+	for cell in $(LAYOUT_CELLS); do \
+		klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; \
+	done
+
+# shortest benches at the crossing corners, outside CI
+crossings:
+	tclsh crossings/run.tcl 4
 
 # Vref against temperature with and without the V-curve cell
 plot:

@@ -104,3 +104,71 @@ configuration are named as in signoff/sylgap.toml.
        from its first-stage output to vss, which does not follow vdd.
      - psrr bench with the rows psrr_10k, pg1_rejection and pg2_rejection, and stab bench
        (pm_core, pm_ctat).
+
+Core split for layout
+---------------------
+
+The split of the leaf cells for layout (doc/core_split.rst) was reviewed against the
+specification and the plan before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - LS1
+     - LVS merges series rppd and parallel npn13G2 and compares sizes within 1 %, so R2
+       with 113 of 114 units (0.88 %) or Q2 with 127 of 128 (0.78 %) still matches. The
+       first tilts Vref by about 10 ppm/C, which trim cannot remove. ΔVBE at 27 C is
+       54.75 mV with the model's emission coefficient of 1.018, not 53.8 mV, and it
+       scales with temperature.
+     - high
+     - The sylgap_qr bench prints ΔVBE over that of one lone unit of Q1 and of Q2 at
+       their shares of the current in the same run, and R2 over R1 at equal currents;
+       both rows hold a band of plus and minus 0.2 %. (ΔVBE over VT ln 8 spread from
+       1.012 to 1.041 over the corners, wider than the band.)
+     - Rows dvbe_ratio and r2_over_r1 of signoff/sylgap_qr.toml, and the planted layout
+       fault that shorts one R2 unit with a Metal1 link.
+   * - LS2
+     - The extraction gives capacitance only, so the metal of R1's links is never
+       simulated. Nine links of 8 um on narrow Metal2 add about 37 Ohm, 0.27 % of R1 and
+       about 2.7 ppm/C of tilt.
+     - medium
+     - R1's links are drawn wide and short. Their resistance is estimated from the drawn
+       widths and lengths and kept in doc/core_split.rst.
+     - Estimate in doc/core_split.rst, and tc_tt on the extracted core.
+   * - LS3
+     - Four sites a side of 8 um devices give 32 um against the schematic's 16 um, and a
+       shorted dummy abutted to the outer drain strip of A B B A shorts d1 or d2.
+     - medium
+     - One 4 um device a site, four a side. Dummies tie gate and diffusions to the row's
+       source net and share no diffusion with a drain.
+     - LVS of sylgap_ea_pair in signoff/sylgap_ea_pair.toml.
+   * - LS4
+     - Without mismatch, d1 equals d2 at zero input in any wiring that is symmetric, so an
+       offset row cannot fail, and no simulation sees the placement, because the kit's
+       mismatch is drawn per instance.
+     - medium
+     - The pair's row is the signed first-stage gain from inn to d1 with d1 loaded by the
+       common-source gates. Each layout script checks the centroids of its matched groups
+       on its own placement and fails where they differ by more than a site.
+     - Row gain_inn_d1 of signoff/sylgap_ea_pair.toml. The centroid check has tcltest
+       cases with an off-centre Q1 in both orders.
+   * - LS5
+     - The plan drew the PMOS mirror array common-centroid, and after the split it stays
+       schematic.
+     - low
+     - Kept schematic. The specification's core is the npn array, R1, R2 and the
+       amplifiers' input pairs and mirrors, and the mirror array's mismatch is simulated
+       per instance in the mismatch run whatever its placement.
+     - Mismatch run of the trim bench (vref_trim_mc, tc_mc).
+   * - LS6
+     - "10 in series and 10 in parallel" for R1 reads as 10.1 units or as two strings of
+       ten, which doubles Iptat.
+     - low
+     - The plan states 10.1 units: ten in series, then ten in parallel.
+     - Row r2_over_r1 (11.29) of signoff/sylgap_qr.toml.

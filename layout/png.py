@@ -1,0 +1,14 @@
+# Layout picture
+#   klayout -zz -r layout/png.py -rd gds=build/gds/CELL.gds -rd png=doc/plots/CELL.png
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, 0)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.zoom_fit()
+view.save_image(png, 800, 800)
+print("png: wrote " + png)
