@@ -4,7 +4,7 @@ CONFIG := signoff/sylgap.toml
 TYPICAL := tt_27C_3v3
 PLOT_RUN := build/plot
 
-.PHONY: all cells check-cells test trim signoff plot crossings layout layout-plots clean
+.PHONY: all cells check-cells test trim signoff plot crossings layout pex layout-plots clean
 
 all: cells
 
@@ -29,7 +29,7 @@ trim:
 	signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 0 --at vdd=3.3 --out build/trim
 
 # whole sign-off, every bench at every corner
-signoff:
+signoff: layout pex
 	signoff run $(CONFIG)
 
 # drawn cells of the core, into build/gds
@@ -44,6 +44,16 @@ build/gds/%.gds: layout/%.tcl layout/rules.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -40 build/layout/$*.log; exit 1; }
 	@test -f $@ || { tail -40 build/layout/$*.log; echo "layout: $@ not written"; exit 1; }
+
+# netlists of the drawn cells for the benches: the sign-off extraction without inert
+# dummies, for the cells whose extraction holds npn13G2 in cutoff
+PEX_CELLS := sylgap_qr
+
+pex: $(PEX_CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/gds/%.gds cells/%.spice layout/pex.tcl layout/netlist.tcl
+	signoff extract signoff/$*.toml $*
+	tclsh layout/pex.tcl $*
 
 # pictures of the drawn cells
 layout-plots: layout

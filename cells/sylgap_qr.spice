@@ -288,59 +288,9 @@ XR2_112 r2_111 r2_112 vss rppd w=1u l=5u b=0  ; unit segment, 114 for about 154 
 XR2_113 r2_112 r2_113 vss rppd w=1u l=5u b=0  ; unit segment, 114 for about 154 kOhm
 XR2_114 r2_113 vss vss rppd w=1u l=5u b=0     ; unit segment, 114 for about 154 kOhm
 
-* Ring of dummies around the 12 by 12 core, dropped by LVS
-XQD_01 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_02 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_03 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_04 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_05 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_06 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_07 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_08 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_09 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_10 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_11 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_12 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_13 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_14 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_15 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_16 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_17 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_18 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_19 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_20 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_21 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_22 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_23 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_24 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_25 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_26 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_27 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_28 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_29 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_30 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_31 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_32 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_33 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_34 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_35 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_36 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_37 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_38 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_39 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_40 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_41 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_42 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_43 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_44 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_45 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_46 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_47 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_48 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_49 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_50 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_51 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
-XQD_52 vss vss vss vss npn13G2 Nx=1 selft=0   ; edge site
+* The layout rings the 12 by 12 core with 52 npn13G2 dummies, every terminal on vss. LVS
+* drops them, and they are left out here and in the simulated extraction (layout/pex.tcl),
+* because ngspice fails Newton on an npn13G2 in cutoff (doc/notes/layout_checks.rst).
 
 * Two dummies at each end of both resistor rows, dropped by LVS
 XRD_1 vss vss vss rppd w=1u l=5u b=0          ; end segment

@@ -1,0 +1,3 @@
+.subckt cellx vss na
+Q0 na na vss npn
+.ends cellx
