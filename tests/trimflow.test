@@ -57,6 +57,22 @@ test ngspice-silent-scan {a trim scan with a clean exit and no data fails the ru
     }
 } -returnCodes error -match glob -result {*no such file*}
 
+test power-up-retry {a power-up that stops with a timestep too small is run at the next accuracy} -body {
+    set dir [fake_environment]
+    with_fake fake_ngspice_stiff_ramp.sh {
+        catch {::trimflow::trim_case $dir trim 1} message
+    }
+    list [string match {*no such file*} $message] \
+        [string match {*reltol=1e-4 method=gear*} [::run::read_file [file join $dir trim_state.sp]]]
+} -result {1 1}
+
+test power-up-retry-ends {a power-up that stops at every accuracy fails the run} -body {
+    set dir [fake_environment]
+    with_fake fake_ngspice_stiff_always.sh {
+        ::trimflow::trim_case $dir trim 1
+    }
+} -returnCodes error -match glob -result {*Timestep too small*}
+
 # Evaluate the bench's bit source at one code, as ngspice would
 proc bit_at {bit code} {
     expr [string map [list v(code) $code] [::run::bit_expression $bit v(code)]]
@@ -96,6 +112,20 @@ test integer-rows-missing {a scan that lacks a code fails} -body {
     set ::trimflow::codes 32
     set message
 } -result {trimflow: code 1 is missing from the scan}
+
+test sweep-down {a half that runs down steps down} -body {
+    list [::trimflow::sweep_analysis 25 -40 5] [::trimflow::sweep_analysis 25 125 1] \
+        [::trimflow::sweep_analysis 27 27 5]
+} -result {{dc temp 25 -40 -5} {dc temp 25 125 1} {dc temp 27 27 1}}
+
+test grid-rows {a sweep in steps of 1 C keeps the 5 C grid, below zero too} -body {
+    set rows {}
+    for {set t 25} {$t >= -40} {incr t -1} {
+        lappend rows [list [format %.8e $t] x]
+    }
+    set kept [::trimflow::grid_rows $rows]
+    list [llength $kept] [lindex $kept 0 0] [lindex $kept end 0]
+} -result {14 2.50000000e+01 -4.00000000e+01}
 
 test top-without {the V-curve instance alone is removed} -body {
     set with [split [::run::top_level 1] \n]

@@ -174,15 +174,19 @@ proc ::run::ngspice {dir deck {maxFallbacks 3} {fallbackAllowed 0}} {
     puts [format "run: %s took %.1f s" $deck [expr {([clock milliseconds] - $start) / 1000.0}]]
 }
 
+# Accuracy and largest step of the power-up, tried in turn while ngspice stops with a
+# timestep too small (doc/notes/running_state.rst)
+set ::run::powerUpSteps {{1e-3 100n} {1e-4 20n} {1e-4 5n}}
+
 # Power the circuit up and keep its settled state as a nodeset
 #   From a nodeset on the gate lines alone, Newton, gmin stepping and source stepping all
 #   fail at 2.3 V, and ngspice's transient fallback ends after 10 us with the start-up still
 #   under way. The bench's own circuit is therefore powered up by a 10 us ramp from 0 V
 #   and run until it settles. Every net of the last point becomes a .nodeset, from which
-#   Newton converges in the next session without stepping. With reltol at 1e-4 the ramp
-#   stopped with a timestep too small in the npn array near 0.7 V of supply (slow MOS at
-#   -40 C, and some mismatch samples at 27 C), whatever the largest step. The nodeset
-#   only has to start Newton near the running state, so the ramp runs at reltol 1e-3.
+#   Newton converges in the next session without stepping. The ramp stops with a
+#   timestep too small in the npn array in some cases, at one accuracy or another and
+#   never in all, so the settings of powerUpSteps are tried in turn; the nodeset only has
+#   to start Newton near the running state.
 #   Returns a dict with the nodeset file, vref and the PTAT drop at the end.
 proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {temperature ""}} {
     if {$supply eq ""} {
@@ -192,20 +196,30 @@ proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {te
     if {$temperature ne ""} {
         lappend control "option temp=$temperature"
     }
-    lappend control \
-        "alter vsupply pwl = \[ 0 0 10u $supply \]" \
-        "tran 10n 80u 0 100n" \
-        "let ptat_state = $ptatProbe" \
-        "meas tran vref_state find $vrefProbe at=80u" \
-        "meas tran ptat_end find ptat_state at=80u" \
-        "echo \"state_vref = \$&vref_state\"" \
-        "echo \"state_ptat = \$&ptat_end\"" \
-        "wrnodev ${name}_state.ic"
-    set circuit [join [list $circuit ".option reltol=1e-3 method=gear"] \n]
-    file delete -force [file join $dir ${name}_state.ic]
-    ::run::write_deck [file join $dir ${name}_state.sp] "sylgap power-up to the running state" \
-        $circuit [join $control \n]
-    ::run::ngspice $dir ${name}_state.sp
+    set attempts $::run::powerUpSteps
+    foreach attempt $attempts {
+        lassign $attempt reltol step
+        set deckControl [concat $control [list \
+            "alter vsupply pwl = \[ 0 0 10u $supply \]" \
+            "tran 10n 80u 0 $step" \
+            "let ptat_state = $ptatProbe" \
+            "meas tran vref_state find $vrefProbe at=80u" \
+            "meas tran ptat_end find ptat_state at=80u" \
+            "echo \"state_vref = \$&vref_state\"" \
+            "echo \"state_ptat = \$&ptat_end\"" \
+            "wrnodev ${name}_state.ic"]]
+        set deckCircuit [join [list $circuit ".option reltol=$reltol method=gear"] \n]
+        file delete -force [file join $dir ${name}_state.ic]
+        ::run::write_deck [file join $dir ${name}_state.sp] "sylgap power-up to the running state" \
+            $deckCircuit [join $deckControl \n]
+        if {![catch {::run::ngspice $dir ${name}_state.sp} message]} {
+            break
+        }
+        if {![string match -nocase "*timestep too small*" $message] || $attempt eq [lindex $attempts end]} {
+            error $message
+        }
+        puts "run: $name power-up at reltol $reltol, largest step $step stopped with a timestep too small; trying the next"
+    }
 
     # read the end of the ramp
     set log [::run::read_file [file join $dir ${name}_state.log]]

@@ -48,20 +48,49 @@ proc ::trimflow::require_running {data what} {
     }
 }
 
-# Return the control lines of a temperature sweep outward from 25 C
-#   Each half starts next to the 27 C power-up state, so its first operating point
-#   converges from the nodeset, and the rest follow point by point.
-proc ::trimflow::sweep_control {prefix} {
+# Temperature steps of a sweep half, tried in turn while the operating point is lost
+# between points (doc/notes/running_state.rst); the figures use the 5 C grid alone
+set ::trimflow::sweepSteps {5 1}
+
+# Return the parts of a temperature sweep outward from 25 C, as {file start stop} triples
+#   Each half starts next to the 27 C power-up state and runs in a session of its own,
+#   so that its first operating point converges from the nodeset; within a session a
+#   second analysis starts from the end of the first, 100 C away, and there Newton
+#   failed in some mismatch samples. The rest of a half follows point by point.
+proc ::trimflow::sweep_parts {prefix} {
     return [list \
-        "dc temp 25 125 5" [write_probes ${prefix}_hot.txt] \
-        "dc temp 25 -40 -5" [write_probes ${prefix}_cold.txt] \
-        "dc temp 27 27 1" [write_probes ${prefix}_27.txt]]
+        ${prefix}_hot.txt 25 125 \
+        ${prefix}_cold.txt 25 -40 \
+        ${prefix}_27.txt 27 27]
+}
+
+# Return the control line of one sweep half at one step
+proc ::trimflow::sweep_analysis {start stop step} {
+    if {$start == $stop} {
+        return "dc temp $start $stop 1"
+    }
+    if {$stop < $start} {
+        set step -$step
+    }
+    return "dc temp $start $stop $step"
+}
+
+# Keep the rows of a sweep that lie on the 5 C grid
+proc ::trimflow::grid_rows {rows} {
+    set kept {}
+    foreach row $rows {
+        set t [lindex $row 0]
+        if {abs($t / 5.0 - round($t / 5.0)) < 1e-6} {
+            lappend kept $row
+        }
+    }
+    return $kept
 }
 
 # Read both halves of a sweep into one, in rising temperature
 proc ::trimflow::read_sweep {dir prefix} {
-    set hot [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 21]
-    set cold [::measure::read_columns [file join $dir ${prefix}_cold.txt] 8 14]
+    set hot [grid_rows [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 21]]
+    set cold [grid_rows [::measure::read_columns [file join $dir ${prefix}_cold.txt] 8 14]]
     if {[llength $hot] != 21 || [llength $cold] != 14} {
         error "trimflow: $prefix sweep holds [llength $cold] cold and [llength $hot] hot points, expected 14 and 21"
     }
@@ -80,11 +109,12 @@ proc ::trimflow::read_sweep {dir prefix} {
     return [columns $rows]
 }
 
-# Run one trimmed case in three ngspice sessions
-#   Session one powers the bench up at 27 C and code 0 and keeps its settled state as a
-#   nodeset. Session two scans every code at 27 C and the script picks the code nearest
-#   the target. Session three sweeps temperature at that code on the same netlist and
-#   seed, and its 27 C point must equal the scan's, which shows both saw the same mismatch.
+# Run one trimmed case in ngspice sessions of its own
+#   The first powers the bench up at 27 C and code 0 and keeps its settled state as a
+#   nodeset. The second scans every code at 27 C and the script picks the code nearest
+#   the target. Three more sweep temperature at that code (up from 25 C, down from 25 C,
+#   and 27 C alone) on the same netlist and seed, and the 27 C point must equal the
+#   scan's, which shows that all saw the same mismatch.
 proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     variable codes
     variable target
@@ -124,20 +154,35 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     set chosen [::measure::nearest_code [::trimflow::code_list] $scanValues $target]
     puts "trimflow: $name picks code $chosen"
 
-    # sweep temperature at the chosen code
-    set control [list [::run::apply_code $chosen] {*}[sweep_control $name]]
-    if {$endCodes} {
-        foreach code [list 0 [expr {$codes - 1}]] {
-            lappend control [::run::apply_code $code] {*}[sweep_control ${name}_code$code]
-        }
-    }
+    # sweep temperature at the chosen code, and at both end codes where asked
     foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
         if {$file ne [file join $dir $scanFile]} {
             file delete -force $file
         }
     }
-    ::run::write_deck [file join $dir ${name}_sweep.sp] "sylgap temperature sweep" $circuit [join $control \n]
-    ::run::ngspice $dir ${name}_sweep.sp
+    set sweeps [list $name $chosen]
+    if {$endCodes} {
+        lappend sweeps ${name}_code0 0 ${name}_code[expr {$codes - 1}] [expr {$codes - 1}]
+    }
+    variable sweepSteps
+    foreach {prefix code} $sweeps {
+        foreach {file start stop} [sweep_parts $prefix] {
+            set deck [file rootname $file]_sweep.sp
+            foreach step $sweepSteps {
+                set control [list [::run::apply_code $code] \
+                    [sweep_analysis $start $stop $step] [write_probes $file]]
+                ::run::write_deck [file join $dir $deck] "sylgap temperature sweep" $circuit \
+                    [join $control \n]
+                if {![catch {::run::ngspice $dir $deck} message]} {
+                    break
+                }
+                if {![string match "*transient fallback*" $message] || $step == [lindex $sweepSteps end]} {
+                    error $message
+                }
+                puts "trimflow: $deck in steps of $step C lost the operating point; trying the next step"
+            }
+        }
+    }
     set sweep [read_sweep $dir $name]
     set point [columns [::measure::read_columns [file join $dir ${name}_27.txt] 8 1]]
     foreach iptat [dict get $scan iptat] {

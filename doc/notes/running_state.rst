@@ -20,7 +20,17 @@ typical passives at −40 C and at 1.7 us for two mismatch samples at typical, 2
 largest step of 20 or 10 ns ran the slow case but took 190 and 344 s on a loaded machine,
 and maxord=2 did not help. At reltol 1e-3 with a largest step of 100 ns the same case ran
 in 54 s and ended at the same Vref (502.048 mV). The nodeset only has to start Newton
-near the running state, so the power-up now runs at reltol 1e-3.
+near the running state, so the power-up runs at reltol 1e-3 first.
+
+With the extracted core (its wiring capacitance in the netlist) the ramp at reltol 1e-3
+and 100 ns stopped with a timestep too small in one Q1 unit, at 10.35 us (just after
+the end of the ramp) at typical, 3.3 V, and at 1.6 us at 3.6 V; with the model's
+self-heating off in every unit it stopped at the same point, and without method=gear
+too. At reltol 1e-4 and 20 ns the same case ran and ended at the same state (Vref at
+code 0 within 1 uV of the other runs). No one setting ran every case, so the runner
+tries reltol 1e-3 at 100 ns, then 1e-4 at 20 ns, then 1e-4 at 5 ns, each only after
+the one before stopped with a timestep too small; any other failure, or the last
+setting's, fails the run. tests/trimflow.test holds both outcomes.
 
 Transient fallback
 ------------------
@@ -41,3 +51,12 @@ Trim scan and temperature sweeps
   from −40 to 125 C. The sweep now runs outward from 25 C in two halves (25 to 125 C and
   25 to −40 C), each starting next to the 27 C state, and the halves are joined in rising
   temperature.
+* With the extracted core, the cold half lost its operating point in some mismatch
+  samples although the hot half before it had started from the same nodeset at 25 C. In
+  one ngspice session a second analysis starts from the end of the first, at 125 C, so
+  Newton began 100 C away. Each half, and the 27 C point, now runs in a session of its
+  own.
+* Even so, 14 of 30 mismatch samples on the extracted core lost the operating point on
+  the step from 25 to 20 C of the cold half, while steps of 1 C ran the same sample to
+  −40 C. A half that loses its operating point is run again in steps of 1 C, and only the
+  points on the 5 C grid are kept, so the figures do not depend on the step.
