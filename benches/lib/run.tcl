@@ -233,23 +233,27 @@ proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {te
     }
 
     # turn the initial conditions into a nodeset
-    set ic [::run::read_file [file join $dir ${name}_state.ic]]
+    ::run::ic_to_nodeset [file join $dir ${name}_state.ic] [file join $dir ${name}_state.nodeset]
+    dict set state nodeset [file join $dir ${name}_state.nodeset]
+    puts [format "run: %s powered up to vref %.4f V, PTAT drop %.2f mV" \
+        $name [dict get $state vref] [expr {[dict get $state ptat] * 1e3}]]
+    return $state
+}
+
+# Turn the .ic lines that wrnodev writes into a .nodeset file
+proc ::run::ic_to_nodeset {icFile nodesetFile} {
     set lines {}
-    foreach line [split $ic \n] {
+    foreach line [split [::run::read_file $icFile] \n] {
         if {[regexp {^\.ic\s+(.*)$} $line -> rest]} {
             lappend lines ".nodeset $rest"
         }
     }
     if {[llength $lines] < 10} {
-        error "run: $name power-up wrote [llength $lines] nets, too few for a nodeset"
+        error "run: [file tail $icFile] holds [llength $lines] nets, too few for a nodeset"
     }
-    set handle [open [file join $dir ${name}_state.nodeset] w]
+    set handle [open $nodesetFile w]
     puts $handle [join $lines \n]
     close $handle
-    dict set state nodeset [file join $dir ${name}_state.nodeset]
-    puts [format "run: %s powered up to vref %.4f V, PTAT drop %.2f mV" \
-        $name [dict get $state vref] [expr {[dict get $state ptat] * 1e3}]]
-    return $state
 }
 
 # Return the whole text of a file

@@ -48,23 +48,42 @@ proc ::trimflow::require_running {data what} {
     }
 }
 
-# Temperature steps of a sweep half, tried in turn while the operating point is lost
-# between points (doc/notes/running_state.rst); the figures use the 5 C grid alone
-set ::trimflow::sweepSteps {5 1}
+# Steps of the code scan and of the temperature sweeps, each list tried in turn while the
+# operating point is lost between points (doc/notes/running_state.rst)
+set ::trimflow::scanSteps {0.05 0.01}
+set ::trimflow::sweepSteps {1 0.25}
 
-# Return the parts of a temperature sweep outward from 25 C, as {file start stop} triples
-#   Each half starts next to the 27 C power-up state and runs in a session of its own,
-#   so that its first operating point converges from the nodeset; within a session a
-#   second analysis starts from the end of the first, 100 C away, and there Newton
-#   failed in some mismatch samples. The rest of a half follows point by point.
-proc ::trimflow::sweep_parts {prefix} {
-    return [list \
-        ${prefix}_hot.txt 25 125 \
-        ${prefix}_cold.txt 25 -40 \
-        ${prefix}_27.txt 27 27]
+# Run one DC deck, again at each finer step while it loses the operating point
+#   builder is a command prefix that takes the step and returns the control lines.
+proc ::trimflow::run_with_steps {dir deck title circuit steps builder} {
+    foreach step $steps {
+        ::run::write_deck [file join $dir $deck] $title $circuit [join [{*}$builder $step] \n]
+        if {![catch {::run::ngspice $dir $deck} message]} {
+            return $step
+        }
+        if {![string match "*operating point*" $message] || $step == [lindex $steps end]} {
+            error $message
+        }
+        puts "trimflow: $deck in steps of $step lost the operating point; trying the next step"
+    }
 }
 
-# Return the control line of one sweep half at one step
+# Control lines of the code scan at one step
+proc ::trimflow::scan_control {last file step} {
+    return [list "dc vcode 0 $last $step temp 27 27 1" [write_probes $file]]
+}
+
+# Control lines that walk the code from 0 to one code at 27 C and keep that state
+proc ::trimflow::code_state_control {code icFile step} {
+    return [list "dc vcode 0 $code $step temp 27 27 1" "wrnodev $icFile"]
+}
+
+# Control lines of one temperature half from 27 C at one step
+proc ::trimflow::half_control {code stop file step} {
+    return [list [::run::apply_code $code] [sweep_analysis 27 $stop $step] [write_probes $file]]
+}
+
+# Return the control line of a temperature sweep from start to stop at one step
 proc ::trimflow::sweep_analysis {start stop step} {
     if {$start == $stop} {
         return "dc temp $start $stop 1"
@@ -87,34 +106,41 @@ proc ::trimflow::grid_rows {rows} {
     return $kept
 }
 
-# Read both halves of a sweep into one, in rising temperature
+# Read both halves of a sweep into one on the 5 C grid, in rising temperature
 proc ::trimflow::read_sweep {dir prefix} {
-    set hot [grid_rows [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 21]]
+    set hot [grid_rows [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 20]]
     set cold [grid_rows [::measure::read_columns [file join $dir ${prefix}_cold.txt] 8 14]]
-    if {[llength $hot] != 21 || [llength $cold] != 14} {
-        error "trimflow: $prefix sweep holds [llength $cold] cold and [llength $hot] hot points, expected 14 and 21"
-    }
-    if {[lindex $hot 0 0] != [lindex $cold 0 0]} {
-        error "trimflow: $prefix sweep halves start at [lindex $cold 0 0] and [lindex $hot 0 0] C"
+    if {[llength $hot] != 20 || [llength $cold] != 14} {
+        error "trimflow: $prefix sweep holds [llength $cold] cold and [llength $hot] hot points, expected 14 and 20"
     }
     set rows [lreverse $cold]
-    lappend rows {*}[lrange $hot 1 end]
+    lappend rows {*}$hot
     set previous {}
     foreach row $rows {
-        if {$previous ne "" && [lindex $row 0] <= $previous} {
-            error "trimflow: $prefix sweep is not in rising temperature at [lindex $row 0] C"
+        if {$previous ne "" && abs([lindex $row 0] - $previous - 5.0) > 1e-6} {
+            error "trimflow: $prefix sweep does not rise in steps of 5 C at [lindex $row 0] C"
         }
         set previous [lindex $row 0]
     }
     return [columns $rows]
 }
 
+# Return the 27 C point of a sweep, the first point of its hot half
+proc ::trimflow::read_point {dir prefix} {
+    set first [lindex [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 1] 0]
+    if {abs([lindex $first 0] - 27.0) > 1e-6} {
+        error "trimflow: $prefix sweep starts at [lindex $first 0] C, not 27 C"
+    }
+    return [columns [list $first]]
+}
+
 # Run one trimmed case in ngspice sessions of its own
 #   The first powers the bench up at 27 C and code 0 and keeps its settled state as a
 #   nodeset. The second scans every code at 27 C and the script picks the code nearest
-#   the target. Three more sweep temperature at that code (up from 25 C, down from 25 C,
-#   and 27 C alone) on the same netlist and seed, and the 27 C point must equal the
-#   scan's, which shows that all saw the same mismatch.
+#   the target. The third walks the code from 0 to the chosen one and keeps that state.
+#   Two more sweep temperature from it, up and down from 27 C, on the same netlist and
+#   seed, and the 27 C point must equal the scan's, which shows that all saw the same
+#   mismatch.
 proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     variable codes
     variable target
@@ -141,9 +167,9 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     set scanFile ${name}_scan.txt
     file delete -force [file join $dir $scanFile]
     set last [expr {$codes - 1 + 0.02}]
-    set control [list "dc vcode 0 $last 0.05 temp 27 27 1" [write_probes $scanFile]]
-    ::run::write_deck [file join $dir ${name}_scan.sp] "sylgap trim scan" $circuit [join $control \n]
-    ::run::ngspice $dir ${name}_scan.sp
+    variable scanSteps
+    run_with_steps $dir ${name}_scan.sp "sylgap trim scan" $circuit $scanSteps \
+        [list ::trimflow::scan_control $last $scanFile]
     set rows [integer_rows [::measure::read_columns [file join $dir $scanFile] 8 $codes]]
     set scan [columns $rows]
     if {[llength [dict get $scan vref]] != $codes} {
@@ -155,6 +181,8 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     puts "trimflow: $name picks code $chosen"
 
     # sweep temperature at the chosen code, and at both end codes where asked
+    #   Each sweep starts from the state at its own code and 27 C, found by walking the
+    #   code up from the power-up state, and runs up and down in 1 C steps.
     foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
         if {$file ne [file join $dir $scanFile]} {
             file delete -force $file
@@ -166,25 +194,19 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     }
     variable sweepSteps
     foreach {prefix code} $sweeps {
-        foreach {file start stop} [sweep_parts $prefix] {
-            set deck [file rootname $file]_sweep.sp
-            foreach step $sweepSteps {
-                set control [list [::run::apply_code $code] \
-                    [sweep_analysis $start $stop $step] [write_probes $file]]
-                ::run::write_deck [file join $dir $deck] "sylgap temperature sweep" $circuit \
-                    [join $control \n]
-                if {![catch {::run::ngspice $dir $deck} message]} {
-                    break
-                }
-                if {![string match "*transient fallback*" $message] || $step == [lindex $sweepSteps end]} {
-                    error $message
-                }
-                puts "trimflow: $deck in steps of $step C lost the operating point; trying the next step"
-            }
+        set ic ${prefix}_start.ic
+        file delete -force [file join $dir $ic]
+        run_with_steps $dir ${prefix}_start.sp "sylgap state at code $code" $circuit $scanSteps \
+            [list ::trimflow::code_state_control $code $ic]
+        ::run::ic_to_nodeset [file join $dir $ic] [file join $dir ${prefix}_start.nodeset]
+        set start [join [list $topLevel [::run::bench_body [file join $dir ${prefix}_start.nodeset]]] \n]
+        foreach {half stop} {hot 125 cold -40} {
+            run_with_steps $dir ${prefix}_${half}_sweep.sp "sylgap temperature sweep" $start \
+                $sweepSteps [list ::trimflow::half_control $code $stop ${prefix}_$half.txt]
         }
     }
     set sweep [read_sweep $dir $name]
-    set point [columns [::measure::read_columns [file join $dir ${name}_27.txt] 8 1]]
+    set point [read_point $dir $name]
     foreach iptat [dict get $scan iptat] {
         if {$iptat < 0.5 * $iptatDesign} {
             error [format "trimflow: core not running in the %s scan (iptat %.3g A)" $name $iptat]
@@ -214,8 +236,7 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     if {$endCodes} {
         foreach code [list 0 [expr {$codes - 1}]] {
             set endSweep [read_sweep $dir ${name}_code$code]
-            set endPoint [columns [::measure::read_columns \
-                [file join $dir ${name}_code${code}_27.txt] 8 1]]
+            set endPoint [read_point $dir ${name}_code$code]
             require_running $endSweep "$name code $code"
             dict set result tc_code$code [::measure::box_tc [dict get $endSweep temp] \
                 [dict get $endSweep vref] [lindex [dict get $endPoint vref] 0]]

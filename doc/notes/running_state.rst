@@ -51,12 +51,12 @@ Trim scan and temperature sweeps
   from −40 to 125 C. The sweep now runs outward from 25 C in two halves (25 to 125 C and
   25 to −40 C), each starting next to the 27 C state, and the halves are joined in rising
   temperature.
-* With the extracted core, the cold half lost its operating point in some mismatch
-  samples although the hot half before it had started from the same nodeset at 25 C. In
-  one ngspice session a second analysis starts from the end of the first, at 125 C, so
-  Newton began 100 C away. Each half, and the 27 C point, now runs in a session of its
-  own.
-* Even so, 14 of 30 mismatch samples on the extracted core lost the operating point on
-  the step from 25 to 20 C of the cold half, while steps of 1 C ran the same sample to
-  −40 C. A half that loses its operating point is run again in steps of 1 C, and only the
-  points on the 5 C grid are kept, so the figures do not depend on the step.
+* On the extracted core, in the 30-sample mismatch run at typical, the sweeps still lost
+  the operating point: 14 samples on the step from 25 to 20 C of the cold half (steps
+  of 1 C ran the same sample to −40 C), two at the first point of a half at the chosen
+  code, which Newton reached from the power-up state at code 0, and four in the code
+  scan at a bit edge. Now a session walks the code from 0 to the chosen one at 27 C and
+  keeps that state as the sweeps' nodeset; each half starts at 27 C from it and runs in
+  steps of 1 C, and only the points on the 5 C grid are kept, so the figures are those
+  of the earlier grid. A scan, walk or half that still loses the operating point is run
+  again at a finer step (0.01 code, 0.25 C).
