@@ -55,5 +55,6 @@ XRS_37 rs_36 vss vss rppd w=1u l=5u b=0
 * Compensate
 * Grounded at the first-stage output: a Miller cap from inp to d2 closes an inner loop through pg2
 * that crosses near 7 MHz, far beyond the pole of pg2, and does not converge without this cap.
-XCD d1 vss cap_cmim w=58u l=58u                 ; dominant pole
+* The load mirror's pole fell with its fourfold area, so the cap has twice the first cut's area.
+XCD d1 vss cap_cmim w=84u l=84u                 ; dominant pole
 .ends sylgap_ea_ctat_stage

@@ -40,9 +40,9 @@ deck.
    * - sylgap_ea_pair
      - vss tail inp inn d1 d2
      - drawn leaf
-     - the input pair as a cross-coupled quad (each side four 4 um by 4 um PMOS in the
-       well at tail, so 16 um by 4 um as before) and the NMOS load mirror interdigitated
-       (each side two 1 um by 8 um, so 2 um by 8 um as before), with dummies at the ends
+     - the input pair as a cross-coupled quad (each side four 8 um by 8 um PMOS in the
+       well at tail) and the NMOS load mirror interdigitated (each side two 2 um by
+       16 um), with dummies at the ends
        of each row whose gate and diffusions are tied to the row's source net (tail or
        vss)
    * - sylgap_ea_stage
@@ -72,7 +72,8 @@ R2's 114 in one array of parallel segments, with R1's centroid on R2's, so both 
 same gradient, and two dummies close each end. The links between R1's segments are drawn
 wide, because R1 is only 13.8 kOhm and a narrow link of 8 um adds about 4 Ohm, which the
 extraction (capacitance only) does not see. The quad places A B B A above B A A B, one
-4 um device a site. The load mirror row reads dummy, A, B, B, A, dummy. The mirror array
+8 um device a site (4 um by 4 um in the first cut; the area was raised four times at
+the same W/L to cut the offset, doc/notes/tc_mismatch.rst). The load mirror row reads dummy, A, B, B, A, dummy. The mirror array
 of sylgap_mirror stays schematic. Its mismatch is simulated per instance in the mismatch
 run, which does not depend on placement, so drawing it would add only its wiring
 capacitance.

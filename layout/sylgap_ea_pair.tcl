@@ -63,14 +63,14 @@ if {[catch {
     load $cell
 
     # Floorplan in um
-    set pitchP 5.2
-    set pitchN 2.0
-    set xMid 17.0
-    set yTop 20.54
-    set yBottom 15.54
-    set yNmos 5.2
-    set ringX 3.2
-    set ringY 4.2
+    set pitchP 9.2
+    set pitchN 3.0
+    set xMid 29.0
+    set yTop 34.54
+    set yBottom 25.54
+    set yNmos 9.2
+    set ringX 5.2
+    set ringY 6.2
     for {set i 0} {$i < 6} {incr i} {
         lappend xP [expr {$xMid + ($i - 2.5) * $pitchP}]
         lappend xN [expr {$xMid + ($i - 2.5) * $pitchN}]
@@ -84,16 +84,16 @@ if {[catch {
     set track(tail,top) [expr {$yTop + 1.2}]
     set track(d1,top) [expr {$yTop + 0.4}]
     set track(d2,top) [expr {$yTop - 0.4}]
-    set track(inp,top) [expr {$yTop + 2.75}]
-    set track(inn,top) [expr {$yTop + 3.45}]
+    set track(inp,top) [expr {$yTop + 4.75}]
+    set track(inn,top) [expr {$yTop + 5.45}]
     set track(tail,bottom) [expr {$yBottom - 1.2}]
     set track(d1,bottom) [expr {$yBottom - 0.4}]
     set track(d2,bottom) [expr {$yBottom + 0.4}]
-    set track(inp,bottom) [expr {$yBottom - 2.75}]
-    set track(inn,bottom) [expr {$yBottom - 3.45}]
-    set track(d2,nmos) [expr {$yNmos + 4.82}]
-    set track(d1,nmos) [expr {$yNmos + 5.52}]
-    set tieY [expr {$yNmos - 5.02}]
+    set track(inp,bottom) [expr {$yBottom - 4.75}]
+    set track(inn,bottom) [expr {$yBottom - 5.45}]
+    set track(d2,nmos) [expr {$yNmos + 8.82}]
+    set track(d1,nmos) [expr {$yNmos + 9.52}]
+    set tieY [expr {$yNmos - 9.02}]
 
     # Metal3 columns that join the rows
     set column(inp) [lindex $xP 0]
@@ -102,13 +102,13 @@ if {[catch {
     set column(d2) [expr {$xMid + 0.3}]
 
     # Device variants: parameters and bounding box about the origin
-    set pmosBase {w 4 l 4 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
-    set nmosBase {w 1 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0}
+    set pmosBase {w 8 l 8 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0}
+    set nmosBase {w 2 l 16 nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 topc 1 botc 0}
     set pmosTop [list {*}$pmosBase topc 1 botc 0]
     set pmosBottom [list {*}$pmosBase topc 0 botc 1]
-    set boxTop {-2.96 -2.715 2.96 2.525}
-    set boxBottom {-2.96 -2.525 2.96 2.715}
-    set boxNmos {-0.775 -4.34 0.775 4.34}
+    set boxTop {-4.96 -4.715 4.96 4.525}
+    set boxBottom {-4.96 -4.525 4.96 4.715}
+    set boxNmos {-1.275 -8.34 1.275 8.34}
 
     # Place the quad
     #   Every device has its drain on the left, so current runs the same way in all of them.
@@ -128,7 +128,7 @@ if {[catch {
     }
 
     # Place the load mirror
-    #   The devices are turned a quarter so that the 8 um gates stand upright and the row
+    #   The devices are turned a quarter so that the 16 um gates stand upright and the row
     #   stays narrower than the quad.
     puts "$cell: placing the load mirror"
     set rowNmos {dummy MN1 MN2 MN2 MN1 dummy}
@@ -147,8 +147,8 @@ if {[catch {
 
     # Draw the metal2 tracks
     puts "$cell: wiring the quad"
-    set trackLeft [expr {[lindex $xP 0] - 2.5}]
-    set trackRight [expr {[lindex $xP 5] + 2.5}]
+    set trackLeft [expr {[lindex $xP 0] - 4.5}]
+    set trackRight [expr {[lindex $xP 5] + 4.5}]
     foreach row {top bottom} {
         foreach net {d1 d2 inp inn} {
             rect metal2 $trackLeft [expr {$track($net,$row) - 0.15}] \
@@ -161,33 +161,33 @@ if {[catch {
     }
 
     # Connect the quad
-    #   The generator puts the gate metal 2.045 to 2.205 um from the origin on the contact
-    #   side and the diffusion metal 2.06 to 2.32 um to either side.
+    #   The generator puts the gate metal 4.045 to 4.205 um from the origin on the contact
+    #   side and the diffusion metal 4.06 to 4.32 um to either side.
     set gateNet [dict create M1 inp M2 inn]
     set drainNet [dict create M1 d1 M2 d2]
     foreach site $quad {
         lassign $site row index role x y
         set side [expr {$row eq "top" ? 1 : -1}]
-        set gateNear [expr {$y + $side * 2.045}]
-        set gateFar [expr {$y + $side * 2.205}]
-        set stripEnd [expr {$y + $side * 1.835}]
+        set gateNear [expr {$y + $side * 4.045}]
+        set gateFar [expr {$y + $side * 4.205}]
+        set stripEnd [expr {$y + $side * 3.835}]
         if {$role eq "dummy"} {
-            rect metal1 [expr {$x - 2.32}] [expr {min($gateNear, $gateFar)}] \
-                [expr {$x + 2.32}] [expr {max($gateNear, $gateFar)}]
-            foreach edge {-2.32 2.06} {
+            rect metal1 [expr {$x - 4.32}] [expr {min($gateNear, $gateFar)}] \
+                [expr {$x + 4.32}] [expr {max($gateNear, $gateFar)}]
+            foreach edge {-4.32 4.06} {
                 rect metal1 [expr {$x + $edge}] [expr {min($stripEnd, $gateFar)}] \
                     [expr {$x + $edge + 0.26}] [expr {max($stripEnd, $gateFar)}]
             }
-            cut via1 [expr {$x - 2.19}] $track(tail,$row)
-            cut via1 [expr {$x + 2.19}] $track(tail,$row)
+            cut via1 [expr {$x - 4.19}] $track(tail,$row)
+            cut via1 [expr {$x + 4.19}] $track(tail,$row)
             continue
         }
         set gateTrack $track([dict get $gateNet $role],$row)
         rect metal1 [expr {$x - 0.15}] [expr {min($gateNear, $gateTrack - 0.15)}] \
             [expr {$x + 0.15}] [expr {max($gateNear, $gateTrack + 0.15)}]
         cut via1 $x $gateTrack
-        cut via1 [expr {$x - 2.19}] $track([dict get $drainNet $role],$row)
-        cut via1 [expr {$x + 2.19}] $track(tail,$row)
+        cut via1 [expr {$x - 4.19}] $track([dict get $drainNet $role],$row)
+        cut via1 [expr {$x + 4.19}] $track(tail,$row)
     }
 
     # Draw the n-well, its tail ring and the substrate tie
@@ -198,33 +198,33 @@ if {[catch {
     tie hvnsd hvnsc $ringRight $ringBottom $ringRight $ringTop
     tie hvnsd hvnsc $ringLeft $ringTop $ringRight $ringTop
     tie hvnsd hvnsc $ringLeft $ringBottom $ringRight $ringBottom
-    tie hvpsd hvpsc [expr {[lindex $xN 0] - 1.2}] $tieY [expr {[lindex $xN 5] + 1.2}] $tieY
+    tie hvpsd hvpsc [expr {[lindex $xN 0] - 1.7}] $tieY [expr {[lindex $xN 5] + 1.7}] $tieY
 
     # Connect the load mirror
-    #   After the turn the diffusion metal lies -0.335 to 0.525 um across and 4.06 to
-    #   4.32 um above and below the origin, and the gate metal -0.705 to -0.545 um across.
+    #   After the turn the diffusion metal lies -0.835 to 1.025 um across and 8.06 to
+    #   8.32 um above and below the origin, and the gate metal -1.205 to -1.045 um across.
     #   The lower diffusion is the source.
     puts "$cell: wiring the load mirror"
-    set mirrorLeft [expr {[lindex $xN 0] - 0.9}]
-    set mirrorRight [expr {[lindex $xN 5] + 0.9}]
+    set mirrorLeft [expr {[lindex $xN 0] - 1.4}]
+    set mirrorRight [expr {[lindex $xN 5] + 1.4}]
     foreach net {d1 d2} {
         rect metal2 $mirrorLeft [expr {$track($net,nmos) - 0.15}] \
             $mirrorRight [expr {$track($net,nmos) + 0.15}]
     }
     foreach role $rowNmos x $xN {
-        rect metal1 [expr {$x - 0.335}] [expr {$tieY + 0.15}] [expr {$x + 0.525}] [expr {$yNmos - 4.06}]
+        rect metal1 [expr {$x - 0.835}] [expr {$tieY + 0.15}] [expr {$x + 1.025}] [expr {$yNmos - 8.06}]
         if {$role eq "dummy"} {
-            rect metal1 [expr {$x - 0.705}] [expr {$yNmos - 4.32}] [expr {$x - 0.545}] [expr {$yNmos + 4.32}]
-            rect metal1 [expr {$x - 0.705}] [expr {$yNmos + 4.06}] [expr {$x + 0.525}] [expr {$yNmos + 4.32}]
-            rect metal1 [expr {$x - 0.705}] [expr {$yNmos - 4.32}] [expr {$x + 0.525}] [expr {$yNmos - 4.06}]
+            rect metal1 [expr {$x - 1.205}] [expr {$yNmos - 8.32}] [expr {$x - 1.045}] [expr {$yNmos + 8.32}]
+            rect metal1 [expr {$x - 1.205}] [expr {$yNmos + 8.06}] [expr {$x + 1.025}] [expr {$yNmos + 8.32}]
+            rect metal1 [expr {$x - 1.205}] [expr {$yNmos - 8.32}] [expr {$x + 1.025}] [expr {$yNmos - 8.06}]
             continue
         }
         set drainTrack $track([expr {$role eq "MN1" ? "d1" : "d2"}],nmos)
-        rect metal1 [expr {$x - 0.055}] [expr {$yNmos + 4.06}] [expr {$x + 0.245}] [expr {$drainTrack + 0.15}]
+        rect metal1 [expr {$x - 0.055}] [expr {$yNmos + 8.06}] [expr {$x + 0.245}] [expr {$drainTrack + 0.15}]
         cut via1 [expr {$x + 0.095}] $drainTrack
-        rect metal1 [expr {$x - 0.705}] [expr {$yNmos + 3.98}] [expr {$x - 0.545}] [expr {$track(d2,nmos) - 0.15}]
-        rect metal1 [expr {$x - 0.775}] [expr {$track(d2,nmos) - 0.15}] [expr {$x - 0.475}] [expr {$track(d2,nmos) + 0.15}]
-        cut via1 [expr {$x - 0.625}] $track(d2,nmos)
+        rect metal1 [expr {$x - 1.205}] [expr {$yNmos + 7.98}] [expr {$x - 1.045}] [expr {$track(d2,nmos) - 0.15}]
+        rect metal1 [expr {$x - 1.275}] [expr {$track(d2,nmos) - 0.15}] [expr {$x - 0.975}] [expr {$track(d2,nmos) + 0.15}]
+        cut via1 [expr {$x - 1.125}] $track(d2,nmos)
     }
 
     # Join the rows in metal3
@@ -248,7 +248,7 @@ if {[catch {
     # Label the ports
     set yLabel [expr {($yTop + $yBottom) / 2.0}]
     set ports [list \
-        vss metal1 [expr {[lindex $xN 0] - 1.0}] $tieY \
+        vss metal1 [expr {[lindex $xN 0] - 1.5}] $tieY \
         tail metal2 [expr {$ringLeft + 0.5}] $track(tail,top) \
         inp metal3 $column(inp) $yLabel \
         inn metal3 $column(inn) $yLabel \
