@@ -89,7 +89,16 @@ if {[catch {
             ".include [dict get $state nodeset]"] \n]
         ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit \
             [dict get $deck control]
-        ::run::ngspice $dir $bench.sp
+        if {[catch {::run::ngspice $dir $bench.sp} message]} {
+            # Newton failed from the quick power-up's state: settle it longer and again
+            if {![string match "*operating point*" $message]} {
+                error $message
+            }
+            puts "$bench: operating point lost from the quick power-up; powering up settled"
+            set state [::run::power_up_state $dir $bench [dict get $deck circuit] \
+                v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)" $supply "" 1]
+            ::run::ngspice $dir $bench.sp
+        }
         if {[report [file join $dir $bench.log]] == 0} {
             puts "$bench: no figure printed"
         }

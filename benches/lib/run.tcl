@@ -178,6 +178,10 @@ proc ::run::ngspice {dir deck {maxFallbacks 3} {fallbackAllowed 0}} {
 # timestep too small (doc/notes/running_state.rst)
 set ::run::powerUpSteps {{1e-3 100n} {1e-4 20n} {1e-4 5n}}
 
+# The slower, settled power-up, for a bench whose Newton fails from the quick one's
+# state: reltol 1e-5, largest step 20 ns, 200 us
+set ::run::settledPowerUp {{1e-5 20n}}
+
 # Power the circuit up and keep its settled state as a nodeset
 #   From a nodeset on the gate lines alone, Newton, gmin stepping and source stepping all
 #   fail at 2.3 V, and ngspice's transient fallback ends after 10 us with the start-up still
@@ -187,8 +191,10 @@ set ::run::powerUpSteps {{1e-3 100n} {1e-4 20n} {1e-4 5n}}
 #   timestep too small in the npn array in some cases, at one accuracy or another and
 #   never in all, so the settings of powerUpSteps are tried in turn; the nodeset only has
 #   to start Newton near the running state.
+#   With settled set, the ramp runs once at settledPowerUp to 200 us instead: a bench
+#   whose Newton fails from the quick state runs again from this one.
 #   Returns a dict with the nodeset file, vref and the PTAT drop at the end.
-proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {temperature ""}} {
+proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {temperature ""} {settled 0}} {
     if {$supply eq ""} {
         set supply [::run::env SIGNOFF_VDD]
     }
@@ -197,14 +203,19 @@ proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {te
         lappend control "option temp=$temperature"
     }
     set attempts $::run::powerUpSteps
+    set end 80u
+    if {$settled} {
+        set attempts $::run::settledPowerUp
+        set end 200u
+    }
     foreach attempt $attempts {
         lassign $attempt reltol step
         set deckControl [concat $control [list \
             "alter vsupply pwl = \[ 0 0 10u $supply \]" \
-            "tran 10n 80u 0 $step" \
+            "tran 10n $end 0 $step" \
             "let ptat_state = $ptatProbe" \
-            "meas tran vref_state find $vrefProbe at=80u" \
-            "meas tran ptat_end find ptat_state at=80u" \
+            "meas tran vref_state find $vrefProbe at=$end" \
+            "meas tran ptat_end find ptat_state at=$end" \
             "echo \"state_vref = \$&vref_state\"" \
             "echo \"state_ptat = \$&ptat_end\"" \
             "wrnodev ${name}_state.ic"]]

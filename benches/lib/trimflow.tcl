@@ -151,59 +151,69 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
     set topLevel [::run::top_level $withVcurve]
     ::run::write_spiceinit $dir
 
-    # power up to the running state
-    set state [::run::power_up_state $dir $name [join [list $topLevel [::run::bench_body]] \n] \
-        v(vref) "v(xdut.nb) - v(xdut.xcore.ne2)" "" 27]
-    if {![::measure::core_running [dict get $state vref] [expr {[dict get $state ptat] / $r1Nominal}] $iptatDesign]} {
-        error [format "trimflow: core not running after the power-up of %s (vref %.4f V)" $name [dict get $state vref]]
-    }
-    set circuit [join [list $topLevel [::run::bench_body [dict get $state nodeset]]] \n]
-
-    # scan the codes at 27 C
-    #   One DC sweep of the code node in steps of 0.05, so that each bit edge is crossed
-    #   in eight steps. At 2.3 V and the slow corner, steps of 0.1 lose the operating point
-    #   on the edge from code 11 to 12. The sweep ends just past the last code, because
-    #   the sum of the steps passes 31 by a rounding error. Only the integer codes are kept.
-    set scanFile ${name}_scan.txt
-    file delete -force [file join $dir $scanFile]
-    set last [expr {$codes - 1 + 0.02}]
-    variable scanSteps
-    run_with_steps $dir ${name}_scan.sp "sylgap trim scan" $circuit $scanSteps \
-        [list ::trimflow::scan_control $last $scanFile]
-    set rows [integer_rows [::measure::read_columns [file join $dir $scanFile] 8 $codes]]
-    set scan [columns $rows]
-    if {[llength [dict get $scan vref]] != $codes} {
-        error "trimflow: scan holds [llength [dict get $scan vref]] codes, expected $codes"
-    }
-    set scanValues [dict get $scan vref]
-    set untrimmed [lindex $scanValues $midCode]
-    set chosen [::measure::nearest_code [::trimflow::code_list] $scanValues $target]
-    puts "trimflow: $name picks code $chosen"
-
-    # sweep temperature at the chosen code, and at both end codes where asked
-    #   Each sweep starts from the state at its own code and 27 C, found by walking the
-    #   code up from the power-up state, and runs up and down in 1 C steps.
-    foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
-        if {$file ne [file join $dir $scanFile]} {
-            file delete -force $file
+    # power up to the running state; where Newton is lost from the quick power-up's state
+    # at every step, power up settled and run the scan and sweeps once more
+    foreach settled {0 1} {
+        set state [::run::power_up_state $dir $name [join [list $topLevel [::run::bench_body]] \n] \
+            v(vref) "v(xdut.nb) - v(xdut.xcore.ne2)" "" 27 $settled]
+        if {![::measure::core_running [dict get $state vref] [expr {[dict get $state ptat] / $r1Nominal}] $iptatDesign]} {
+            error [format "trimflow: core not running after the power-up of %s (vref %.4f V)" $name [dict get $state vref]]
         }
-    }
-    set sweeps [list $name $chosen]
-    if {$endCodes} {
-        lappend sweeps ${name}_code0 0 ${name}_code[expr {$codes - 1}] [expr {$codes - 1}]
-    }
-    variable sweepSteps
-    foreach {prefix code} $sweeps {
-        set ic ${prefix}_start.ic
-        file delete -force [file join $dir $ic]
-        run_with_steps $dir ${prefix}_start.sp "sylgap state at code $code" $circuit $scanSteps \
-            [list ::trimflow::code_state_control $code $ic]
-        ::run::ic_to_nodeset [file join $dir $ic] [file join $dir ${prefix}_start.nodeset]
-        set start [join [list $topLevel [::run::bench_body [file join $dir ${prefix}_start.nodeset]]] \n]
-        foreach {half stop} {hot 125 cold -40} {
-            run_with_steps $dir ${prefix}_${half}_sweep.sp "sylgap temperature sweep" $start \
-                $sweepSteps [list ::trimflow::half_control $code $stop ${prefix}_$half.txt]
+        set circuit [join [list $topLevel [::run::bench_body [dict get $state nodeset]]] \n]
+        if {![catch {
+            # scan the codes at 27 C
+            #   One DC sweep of the code node in steps of 0.05, so that each bit edge is crossed
+            #   in eight steps. At 2.3 V and the slow corner, steps of 0.1 lose the operating point
+            #   on the edge from code 11 to 12. The sweep ends just past the last code, because
+            #   the sum of the steps passes 31 by a rounding error. Only the integer codes are kept.
+            set scanFile ${name}_scan.txt
+            file delete -force [file join $dir $scanFile]
+            set last [expr {$codes - 1 + 0.02}]
+            variable scanSteps
+            run_with_steps $dir ${name}_scan.sp "sylgap trim scan" $circuit $scanSteps \
+                [list ::trimflow::scan_control $last $scanFile]
+            set rows [integer_rows [::measure::read_columns [file join $dir $scanFile] 8 $codes]]
+            set scan [columns $rows]
+            if {[llength [dict get $scan vref]] != $codes} {
+                error "trimflow: scan holds [llength [dict get $scan vref]] codes, expected $codes"
+            }
+            set scanValues [dict get $scan vref]
+            set untrimmed [lindex $scanValues $midCode]
+            set chosen [::measure::nearest_code [::trimflow::code_list] $scanValues $target]
+            puts "trimflow: $name picks code $chosen"
+
+            # sweep temperature at the chosen code, and at both end codes where asked
+            #   Each sweep starts from the state at its own code and 27 C, found by walking the
+            #   code up from the power-up state, and runs up and down in 1 C steps.
+            foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
+                if {$file ne [file join $dir $scanFile]} {
+                    file delete -force $file
+                }
+            }
+            set sweeps [list $name $chosen]
+            if {$endCodes} {
+                lappend sweeps ${name}_code0 0 ${name}_code[expr {$codes - 1}] [expr {$codes - 1}]
+            }
+            variable sweepSteps
+            foreach {prefix code} $sweeps {
+                set ic ${prefix}_start.ic
+                file delete -force [file join $dir $ic]
+                run_with_steps $dir ${prefix}_start.sp "sylgap state at code $code" $circuit $scanSteps \
+                    [list ::trimflow::code_state_control $code $ic]
+                ::run::ic_to_nodeset [file join $dir $ic] [file join $dir ${prefix}_start.nodeset]
+                set start [join [list $topLevel [::run::bench_body [file join $dir ${prefix}_start.nodeset]]] \n]
+                foreach {half stop} {hot 125 cold -40} {
+                    run_with_steps $dir ${prefix}_${half}_sweep.sp "sylgap temperature sweep" $start \
+                        $sweepSteps [list ::trimflow::half_control $code $stop ${prefix}_$half.txt]
+                }
+            }
+        } message]} {
+            break
         }
+        if {$settled || ![string match "*operating point*" $message]} {
+            error $message
+        }
+        puts "trimflow: $name lost the operating point from the quick power-up; powering up settled"
     }
     set sweep [read_sweep $dir $name]
     set point [read_point $dir $name]
