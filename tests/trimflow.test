@@ -73,6 +73,15 @@ test power-up-retry-ends {a power-up that stops at every accuracy fails the run}
     }
 } -returnCodes error -match glob -result {*Timestep too small*}
 
+test power-up-settled {a scan lost from the quick power-up's state runs again from a settled one} -body {
+    set dir [fake_environment]
+    with_fake fake_ngspice_quick_state_lost.sh {
+        catch {::trimflow::trim_case $dir trim 1} message
+    }
+    list [string match {*no such file*} $message] \
+        [string match {*tran 10n 200u*} [::run::read_file [file join $dir trim_state.sp]]]
+} -result {1 1}
+
 # Evaluate the bench's bit source at one code, as ngspice would
 proc bit_at {bit code} {
     expr [string map [list v(code) $code] [::run::bit_expression $bit v(code)]]
