@@ -56,6 +56,19 @@ proc split_deck {text} {
         analyses [join $analyses \n] control [join $control \n] top [expr {$included > 0}]]
 }
 
+# Return control lines with every DC sweep in steps ten times finer
+proc finer_sweeps {control} {
+    set lines {}
+    foreach line [split $control \n] {
+        if {[regexp -nocase {^(\s*dc\s+\S+\s+\S+\s+\S+\s+)(\S+)\s*$} $line -> head step]
+                && [string is double -strict $step]} {
+            set line "$head[expr {$step / 10.0}]"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 # Copy the figures and the bench's own messages from a log to signoff
 proc report {log} {
     set count 0
@@ -90,13 +103,20 @@ if {[catch {
         ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit \
             [dict get $deck control]
         if {[catch {::run::ngspice $dir $bench.sp} message]} {
-            # Newton failed from the quick power-up's state: settle it longer and again
+            # Newton failed: a DC sweep runs again in steps ten times finer, an analysis
+            # from one point again from a settled power-up
             if {![string match "*operating point*" $message]} {
                 error $message
             }
-            puts "$bench: operating point lost from the quick power-up; powering up settled"
-            set state [::run::power_up_state $dir $bench [dict get $deck circuit] \
-                v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)" $supply "" 1]
+            set control [finer_sweeps [dict get $deck control]]
+            if {$control ne [dict get $deck control]} {
+                puts "$bench: operating point lost in a DC sweep; sweeping in finer steps"
+            } else {
+                puts "$bench: operating point lost from the quick power-up; powering up settled"
+                set state [::run::power_up_state $dir $bench [dict get $deck circuit] \
+                    v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)" $supply "" 1]
+            }
+            ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit $control
             ::run::ngspice $dir $bench.sp
         }
         if {[report [file join $dir $bench.log]] == 0} {

@@ -58,8 +58,9 @@ configuration are named as in signoff/sylgap.toml.
        ppm/C, and uncascoded copies add tilt through λ.
      - medium
      - Cascoded mirror array.
-     - Not run yet. The crossing runs of the trim bench come with the corner work, and the
-       item stands in signoff/pending.
+     - Crossing runs of the trim bench (doc/crossings.rst): 31.9 ppm/C at npn wcs with
+       resistors bcs and 31.3 ppm/C at npn bcs with resistors wcs, both over the limit
+       of 30, so the item stands in signoff/pending.
    * - DR7
      - With the trim bus reversed the same 32 taps are reached, so the search still trims
        while one LSB moves Vref by 31 mV.
@@ -101,7 +102,11 @@ configuration are named as in signoff/sylgap.toml.
        ripple, which only an input error can absorb, so 40 dB at 10 kHz is out of reach.
      - high
      - Neither amplifier has a capacitor to pg1 or pg2. Each is compensated by a cap_cmim
-       from its first-stage output to vss, which does not follow vdd.
+       from its first-stage output to vss, which does not follow vdd. This departs from
+       the specification's two-stage Miller amplifier: the second stage is there, but
+       its pole is split by a grounded capacitor at the first stage's output, not by a
+       Miller capacitor. The phase margins and rejections that this gives are in the
+       README's results table, from the whole sign-off run.
      - psrr bench with the rows psrr_10k, pg1_rejection and pg2_rejection, and stab bench
        (pm_core, pm_ctat).
 

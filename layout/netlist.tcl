@@ -31,8 +31,11 @@ proc ::netlist::read_lines {path} {
     return $lines
 }
 
-# A net name that ngspice reads: letters, digits and underscores
+# A net name that ngspice reads: letters, digits and underscores, or ground
 proc ::netlist::net {name} {
+    if {$name eq "0"} {
+        return 0
+    }
     set clean [regsub -all {[^A-Za-z0-9_]} $name _]
     if {![regexp {^[A-Za-z]} $clean]} {
         set clean net_$clean

@@ -17,6 +17,12 @@ test inert-dropped {devices with every terminal on one net are left out, the res
     filtered array
 } -result {{vss na ne2} {X0 X1 X3 Cw0 Rfloat0} {npn13g2 1 rppd 1 sg13_hv_pmos 1}}
 
+test ground {a resistor to ground keeps node 0} -body {
+    lassign [::netlist::filter [::netlist::read_lines [file join $::cases array.spice]] cellx] \
+        ports kept dropped
+    lindex $kept end
+} -result {Rfloat0 net_0_98 0 1e15}
+
 test selft {an npn13G2 gets selft=0 where the extraction gives none} -body {
     lassign [::netlist::filter [::netlist::read_lines [file join $::cases array.spice]] cellx] \
         ports kept dropped

@@ -1,7 +1,7 @@
 Faults of the first layout runs
 ===============================
 
-Five faults met while the core was first drawn, with their causes and fixes.
+Six faults met while the core was first drawn, with their causes and fixes.
 
 * Magic ends every CIF file it writes with a call of the root cell after its ``DF``,
   and the kit's npn13G2 cell brings octagons on DNWELL, NSDBLOCK and DIFFMASK. The rule
@@ -44,3 +44,8 @@ Five faults met while the core was first drawn, with their causes and fixes.
   most 1.4 mK (0.12 uW at 125 C into the model's 11.4 kK/W), which moves ΔVBE by about
   3 uV of 54 mV, so the schematic turns it off. layout/pex.tcl gives each npn13G2 of the
   simulated extraction the same selft=0, which a drawing cannot carry.
+* The first netlist filter renamed every net to letters, digits and underscores, and
+  so turned ground, ``0``, into a new net ``net_0``. The extraction ties each floating
+  metal piece to ground through 1 POhm, and those 142 pieces were tied to the new net
+  instead, which floated on the simulator's 1 TOhm shunt. Ground now keeps its name, and
+  a tcltest case holds it.

@@ -1,32 +1,58 @@
-Operating point at 2.3 V
-========================
+Operating point
+===============
 
-At 2.3 V the DC operating point of the whole reference is not found from the nodeset on
-pg1 and pg2, at typical and at the slow corner. Direct Newton iteration, gmin stepping,
-source stepping and ngspice's transient operating point all fail, and so does a fuller
-nodeset on 25 nets. The circuit itself runs there: a DC sweep of the supply from 3.3 V
-down to 2.2 V at typical (a trial deck on the schematic, not committed) is continuous and keeps Vref within 50 uV, and the start-up
-transients at 3.3 V settle to the DC value. Replacing the trim string, the V-curve cell or
-the start-up cell by ideal parts did not cure it, and 10 GOhm from every net did at typical
-but not at the slow corner.
+Every DC, AC, noise and start-up reference point of the benches comes from the running
+state of the bench's own circuit at its corner, supply and temperature. The runner
+(benches/lib/run.tcl) powers the circuit up by a 10 us supply ramp from 0 V and runs it
+to 80 us, writes every net of the last point with ``wrnodev``, and includes those values
+as a ``.nodeset`` in the bench's own ngspice session, where Newton starts from them. A
+session in which ngspice starts its transient operating point is ended and fails, so no
+figure comes from that fallback. Where Newton still fails, a DC sweep runs again in finer
+steps and a single-point analysis again from a settled power-up (200 us at reltol 1e-5).
+doc/notes/running_state.rst keeps the faults met on the way.
 
-The cause is not known yet. This is still open. Every row at 2.3 V stands in signoff/pending with this reason. The fix
-to come is a continuation start in the benches, from a supply where the operating point is
-found down to the corner's supply, or a change in the loops that removes the hard region.
+This way was taken over a continuation (a supply sweep from a supply where Newton
+converges, then the full nodeset in a second session) because the sweep itself loses
+the operating point: at the slow corner it falls back to the transient operating point
+at about a third of its points and stops at 1.8 V (below). The power-up also follows
+what the circuit does when its supply comes up.
 
-A related fault was cured. The rppd model's internal nodes left the matrix singular for
-some trim codes at 3.3 V. One TOhm from every net (rshunt) gives them a path to ground and
-draws less than 4 pA a net, so it is set for every simulation in signoff/sylgap.toml.
+Why Newton needs help
+---------------------
 
-The start-up transients meet a related fault at −40 C. The step size collapses in the
-first Q1 instance of the npn array while the supply ramps, at typical with the 1 ms ramp
-and at the fast corner with both ramps, and ngspice stops with a timestep too small. These
-cases stand in signoff/pending too.
+At 2.3 V, from a nodeset on the gate lines alone, Newton, gmin stepping and source
+stepping all fail, at typical and at the slow corner, and ngspice's transient fallback
+ends after its default 10 us (``optran 1 1 1 100n 10u 0``) with the start-up still under
+way. A review run of the first design at typical, 2.3 V, found the same: the fallback's
+point had the core off (Iptat about 0.8 uA), while 300 us of fallback reached 501.92 mV.
+Every npn13G2 in cutoff also fails Newton in ngspice, which is why the drawn array's
+shorted dummies are left out of the simulated netlist (doc/notes/layout_checks.rst).
 
-At the slow corner at 2.3 V and −40 C the small-signal benches (psrr, stab, noise,
-restart) get their operating point only from ngspice's transient fallback, and that point
-has the core off (Vref outside 450 to 550 mV), so they print no figure. The start-up bench
-of the same case with the 10 us ramp runs the core to 504.1 mV (clean-clone CI run,
-schematic). Whether the off point is a second DC state that the start-up cell fails to
-leave, or only an artefact of the fallback, is not known yet; a supply continuation at
-that corner, or a DC sweep of a forced start-up current, would tell.
+The slow corner
+---------------
+
+Whether a DC state with the core off exists at the slow corner (ss, 2.3 V, −40 C, slow
+passives), and whether the start-up cell leaves it, was settled by the study bench
+benches/opstate.tcl (``signoff sim crossings/sylgap.toml opstate --corner ss_m40C_2v3``,
+on the extracted core with the final start-up cell, code 0). It runs three things:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Result
+   * - DC sweep of the supply from 0 V up in 20 mV steps, start-up cell in place
+     - The core comes on at 1.06 V, drops out for one point at 1.10 V, and runs from
+       then on (509.8 mV and a PTAT drop of 52.8 mV at the last point). ngspice fell back
+       to its transient operating point at 35 points, and at 1.82 V that fallback failed
+       too, so the sweep ends there.
+   * - The operating point that the default transient fallback leaves at 2.3 V
+     - Vref 36.8 mV and a PTAT drop of 6.6 mV: the core is still starting.
+   * - A 300 us transient from that point, every net starting at its value
+     - Vref 472.83 mV at 50 us and at 300 us, PTAT drop 42.3 mV: the running state at
+       code 0 and −40 C.
+
+The off point is therefore no DC state: the start-up cell leaves it within 50 us, and no
+second state was found up to the point where the sweep stopped. The start-up bench of
+the same corner with both ramps settles to the running value (doc/crossings.rst and the
+whole sign-off run).

@@ -60,3 +60,13 @@ Trim scan and temperature sweeps
   steps of 1 C, and only the points on the 5 C grid are kept, so the figures are those
   of the earlier grid. A scan, walk or half that still loses the operating point is run
   again at a finer step (0.01 code, 0.25 C).
+
+Deck benches
+------------
+
+* On the final core the line regulation sweep (3.6 down to 2.3 V in 50 mV steps) lost
+  the operating point on its second point at the slow corner, at both temperatures, from
+  the quick and from the settled power-up alike; in 5 mV steps the same sweep ran. A deck
+  whose DC sweep loses the operating point now runs again with every DC sweep in steps
+  ten times finer (benches/deck.tcl), and a deck with no sweep again from the settled
+  power-up.
