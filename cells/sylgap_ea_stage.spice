@@ -8,10 +8,10 @@ XMPR pb pb vdd vdd sg13_hv_pmos w=2u l=8u       ; PMOS bias diode
 XMPT tail pb vdd vdd sg13_hv_pmos w=2u l=8u     ; tail 1 uA
 
 * Common-source stage, four load units at the load's current density
-XMCS1 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
-XMCS2 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
-XMCS3 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
-XMCS4 out d1 vss vss sg13_hv_nmos w=2u l=8u     ; 0.5 uA
+XMCS1 out d1 vss vss sg13_hv_nmos w=4u l=16u    ; 0.5 uA
+XMCS2 out d1 vss vss sg13_hv_nmos w=4u l=16u    ; 0.5 uA
+XMCS3 out d1 vss vss sg13_hv_nmos w=4u l=16u    ; 0.5 uA
+XMCS4 out d1 vss vss sg13_hv_nmos w=4u l=16u    ; 0.5 uA
 
 * Compensate
 XCD d1 vss cap_cmim w=40u l=40u                 ; dominant pole
