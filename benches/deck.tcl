@@ -102,22 +102,27 @@ if {[catch {
             ".include [dict get $state nodeset]"] \n]
         ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit \
             [dict get $deck control]
-        if {[catch {::run::ngspice $dir $bench.sp} message]} {
-            # Newton failed: a DC sweep runs again in steps ten times finer, an analysis
-            # from one point again from a settled power-up
-            if {![string match "*operating point*" $message]} {
+        # where Newton fails, run every DC sweep in steps ten times finer, then also
+        # from a settled power-up
+        set control [dict get $deck control]
+        set finer [finer_sweeps $control]
+        set attempts [list quick $finer settled $finer]
+        if {$finer eq $control} {
+            set attempts [list settled $control]
+        }
+        while {[catch {::run::ngspice $dir $bench.sp} message]} {
+            if {![string match "*operating point*" $message] || [llength $attempts] == 0} {
                 error $message
             }
-            set control [finer_sweeps [dict get $deck control]]
-            if {$control ne [dict get $deck control]} {
-                puts "$bench: operating point lost in a DC sweep; sweeping in finer steps"
-            } else {
-                puts "$bench: operating point lost from the quick power-up; powering up settled"
+            set attempts [lassign $attempts start control]
+            if {$start eq "settled"} {
+                puts "$bench: operating point lost; powering up settled"
                 set state [::run::power_up_state $dir $bench [dict get $deck circuit] \
                     v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)" $supply "" 1]
+            } else {
+                puts "$bench: operating point lost in a DC sweep; sweeping in finer steps"
             }
             ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit $control
-            ::run::ngspice $dir $bench.sp
         }
         if {[report [file join $dir $bench.log]] == 0} {
             puts "$bench: no figure printed"

@@ -70,3 +70,13 @@ Deck benches
   whose DC sweep loses the operating point now runs again with every DC sweep in steps
   ten times finer (benches/deck.tcl), and a deck with no sweep again from the settled
   power-up.
+* At the slow corner at 125 C (npn13G2 at hbt_wcs) the line regulation deck finds no
+  DC operating point at its first point, 3.6 V. Newton fails from the quick power-up's
+  state, from the settled one, in finer steps, and even from a state reached by a DC
+  sweep of temperature from 27 C in 1 C steps, which itself converged at every point.
+  With the npn13G2 corner set to hbt_typ in a copy of the same deck, Newton converges at
+  once from the hbt_wcs nodeset. ``wrnodev`` writes the npn13G2 subcircuit's nodes but
+  not the VBIC model's internal ones, so each new operating point starts them from the
+  model's own junction guess, and near cutoff (Q2's VBE is about 0.4 V at 125 C, below
+  the model's stated range) that start fails. The temperature sweeps of the trim bench
+  reach 125 C by continuation and are not affected. The row stands in signoff/pending.
