@@ -28,6 +28,10 @@ Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 op
 let vref_dc = v(vref)
 let running_dc = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
+* Start the ramp from the unpowered state. With the supply's DC value at vdd the
+* transient would start from the running state and the ramp only collapse the supply
+* under charged nets; with every net at 0 V (uic) the npn array stops at the first step.
+alter vsupply dc = 0
 run
 let tcheck = tramp + 100e-6
 set tcheck = "$&tcheck"

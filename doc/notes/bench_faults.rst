@@ -23,3 +23,12 @@ The fifth was in the bench library: a DC sweep whose every point falls back to g
 stepping, source stepping and a transient operating point can run for hours. The ngspice
 runner now ends the session once true gmin stepping has started more than three times,
 and the case fails with that reason.
+
+A sixth was found in the start-up deck after the core was drawn. Its supply source had a
+DC value of vdd and a ramp from 0 V, so the transient started from the operating point at
+vdd, the running state, and the ramp only collapsed the supply under charged nets; both
+ramps then gave the same error to five digits. The deck now sets the source's DC value
+to 0 V after it has taken the running reference, so the ramp starts from the unpowered
+state (every net at 0 V in the initial transient solution). Starting with uic instead
+stopped at the first step in the npn array at the fast corner, −40 C. The errors stay as
+small: 2.6e-6 % at typical and 8.4e-6 % at the fast corner, −40 C, both ramps.
