@@ -105,8 +105,9 @@ configuration are named as in signoff/sylgap.toml.
        from its first-stage output to vss, which does not follow vdd. This departs from
        the specification's two-stage Miller amplifier: the second stage is there, but
        its pole is split by a grounded capacitor at the first stage's output, not by a
-       Miller capacitor. The phase margins and rejections that this gives are in the
-       README's results table, from the whole sign-off run.
+       Miller capacitor. In the whole sign-off run in CI the phase margins are 69.4,
+       71.5 and 67.4 deg (PTAT loop) and 62.1, 64.5 and 60.0 deg (CTAT loop) at
+       typical, slow and fast, and psrr_10k is 60.5, 59.0 and 58.8 dB.
      - psrr bench with the rows psrr_10k, pg1_rejection and pg2_rejection, and stab bench
        (pm_core, pm_ctat).
 
@@ -145,13 +146,16 @@ specification and the plan before it was built.
      - medium
      - R1's links are drawn wide and short. Their resistance is estimated from the drawn
        widths and lengths and kept in doc/core_split.rst.
-     - Estimate in doc/core_split.rst, and tc_tt on the extracted core.
+     - A run of the sylgap_qr bench on an extraction with wire resistance: R1's voltage
+       up 0.19 %, about 2 ppm/C of tilt (doc/core_split.rst), and tc_tt on the extracted
+       core.
    * - LS3
      - Four sites a side of 8 um devices give 32 um against the schematic's 16 um, and a
        shorted dummy abutted to the outer drain strip of A B B A shorts d1 or d2.
      - medium
-     - One 4 um device a site, four a side. Dummies tie gate and diffusions to the row's
-       source net and share no diffusion with a drain.
+     - One device a site, four a side (4 um by 4 um, later 8 um by 8 um for offset).
+       Dummies tie gate and diffusions to the row's source net and share no diffusion
+       with a drain.
      - LVS of sylgap_ea_pair in signoff/sylgap_ea_pair.toml.
    * - LS4
      - Without mismatch, d1 equals d2 at zero input in any wiring that is symmetric, so an

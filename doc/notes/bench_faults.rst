@@ -26,9 +26,9 @@ and the case fails with that reason.
 
 A sixth was found in the start-up deck after the core was drawn. Its supply source had a
 DC value of vdd and a ramp from 0 V, so the transient started from the operating point at
-vdd, the running state, and the ramp only collapsed the supply under charged nets; both
-ramps then gave the same error to five digits. The deck now sets the source's DC value
+vdd, the running state, and the ramp only collapsed the supply under charged nets. The deck now sets the source's DC value
 to 0 V after it has taken the running reference, so the ramp starts from the unpowered
 state (every net at 0 V in the initial transient solution). Starting with uic instead
 stopped at the first step in the npn array at the fast corner, −40 C. The errors stay as
-small: 2.6e-6 % at typical and 8.4e-6 % at the fast corner, −40 C, both ramps.
+small: 2.6e-6 % at typical and 8.4e-6 % at the fast corner, −40 C, for both ramps, which
+end in the same settled state.

@@ -8,7 +8,10 @@ are summed into a tapped rppd string, and a small multiple of the smaller of a P
 CTAT copy is taken out before the string. That inverted V flattens the curvature of VBE.
 
 Every block is a hand-written SPICE subcircuit on sg13_hv MOS, npn13G2, rppd and cap_cmim.
-The trim string is typed out by a short Tcl script, which is committed beside it.
+The trim string is typed out by a short Tcl script, which is committed beside it. The
+core is drawn: the npn array with R1 and R2 (sylgap_qr) and the amplifiers' input pair
+with its load mirror (sylgap_ea_pair) come from Magic Tcl scripts in layout/, and every
+bench of the whole circuit simulates their extracted netlists.
 
 ## Block diagram
 
@@ -16,13 +19,15 @@ The trim string is typed out by a short Tcl script, which is committed beside it
                                vdd
    +----------------------------+------------------------------------+
    | sylgap_core                                                     |
-   |  cascoded PMOS mirror array, references MPD1 (pg1), MPD2 (pg2)  |
-   |  Q1 (16) at na    R1 + Q2 (128) at nb    R2 at nc               |
+   |  sylgap_mirror: cascoded PMOS array, MPD1 (pg1), MPD2 (pg2)     |
+   |  sylgap_qr (drawn): Q1 (16) at na, R1+Q2 (128) at nb, R2 at nc  |
    +--+-------+-------+-----------+------------+----------+----------+
       na      nb      nc        pg1,pg2      ivp,ivc     ref (A*Iptat + B*Ictat)
       |       |       |           |            |          |
   sylgap_ea (nb,na -> pg1)        |       sylgap_vcurve --+ sinks c*min(ivp, ivc)
   sylgap_ea_ctat (nc,na -> pg2)   |                       |
+   (each: sylgap_ea_pair, drawn,  |                       |
+    and a schematic stage)        |                       |
   sylgap_startup (pulls pg1 until isu flows)        sylgap_rtrim (trim4..0) -> tap
                                                           |
                                              sylgap_buf (unity gain) -> vref
@@ -30,95 +35,135 @@ The trim string is typed out by a short Tcl script, which is committed beside it
 
 ## Results
 
-Figures from a whole `signoff run signoff/sylgap.toml` of this circuit in CI, all on the
-schematic (no block is drawn yet). Typical is tt, 3.3 V, 27 C; fast is ff, 3.6 V,
-125 C; slow is ss, 2.3 V, −40 C. TC figures carry a caveat: at 125 C VBE of Q2 is about
-0.41 V, below the model's stated range of 0.65 to 0.96 V.
+Figures from the whole sign-off in CI (`.ci/run` on a clean clone, 2026-12-25), unless a
+row says otherwise. Every figure of the whole circuit comes from the extracted core:
+sylgap_qr and sylgap_ea_pair from their layouts, the other blocks from their schematics
+(the run's netlist names each). Typical is tt, 3.3 V, 27 C; slow is ss, 2.3 V, −40 C with
+slow passives and npn; fast is ff, 3.6 V, 125 C with fast ones. The sign-off table calls
+every row of signoff/sylgap.toml "schematic", because that configuration is of kind
+models; the drawn cells' own configurations judge their layouts.
 
-| Row | Limit | Figure | Run | Source |
-|---|---|---|---|---|
-| vref_tt | 499 to 501 mV | 500.04 mV (code 15) | trim, typical | schematic |
-| vref_trim | 497.5 to 502.5 mV | 499.5 to 500.7 mV at typical and fast, 3.3 and 3.6 V; no operating point at 2.3 V or at slow 3.3 V (pending) | trim, every corner | schematic |
-| tc | 30 ppm/C | 3.1 typical, 12.9 fast, 16.5 slow at 3.6 V; missing runs as above (pending) | trim, every corner | schematic |
-| vref_trim_mc | 497.5 to 502.5 mV | 499.1 to 500.9 mV in 28 of 30 samples; 2 samples lose the operating point (pending) | trim, 30 samples | schematic |
-| vref_untrim_mc (stretch) | reported | 483.4 to 522.3 mV in 28 samples; 2 samples give no figure (pending) | trim, 30 samples | schematic |
-| tc_mc | 70 ppm/C | 52.1 ppm/C worst of 28 samples (pending) | trim, 30 samples | schematic |
-| line_reg | 2 mV/V | 0.025 to 0.031 mV/V | linereg, every corner, −40 and 125 C | schematic |
-| psrr_10k | 40 dB | 61.9 dB typical, 60.0 dB fast; at slow the DC point has the core off (pending) | psrr | schematic |
-| startup | 0.1 % | below 1e-5 % in 7 of 12 cases; at −40 C the slow corner's DC reference has the core off and some ramps stop with a timestep too small in the npn array (pending) | startup | schematic |
-| iq | 150 uA | 59.2 uA | iq, typical | schematic |
-| pm_core | 45 deg | 77.5 typical, 75.9 fast (pending at slow) | stab | schematic |
-| pm_ctat | 45 deg | 61.4 typical, 56.8 fast (pending at slow) | stab | schematic |
-| pm_buf | 45 deg | 67.5 typical, 67.3 fast (pending at slow) | stab | schematic |
-| model_vref | 0.3 mV | not built (pending) | model | none |
-| tc_tt (stretch) | 10 ppm/C | 3.1 ppm/C | trim, typical | schematic |
-| noise_10k (stretch) | 500 nV/rtHz | 398 typical, 460 fast; at slow the DC point has the core off (pending) | noise | schematic |
-| vcurve_gain (own) | 4 ppm/C | 8.3 without, 3.1 with, gain 5.2 ppm/C | vcurve, typical | schematic |
-| trim_span (own) | 12 % | 12.06 % | trim | schematic |
-| trim steps (own) | 1.5 to 2.3 mV | 1.94 to 1.96 mV | trim | schematic |
-| trim_order (own) | in order | in order | trim | schematic |
-| trim_mid (own) | code 12 to 19 | 15 | trim, typical | schematic |
-| dvbe_sigma (own) | 1.0 mV | 53.8 to 56.5 mV over 28 samples, sigma about 0.6 mV (pending) | trim, 30 samples | schematic |
-| pg1_rejection, pg2_rejection (own) | 40 dB | 76.1 and 84.0 dB typical, 74.7 and 80.2 dB fast (pending at slow) | psrr | schematic |
-| restart (own) | 0.1 % | 8.2e-6 % typical, 4.0e-6 % fast (pending at slow) | restart | schematic |
+| Row | Limit | Figure | Corners | Run | Netlist |
+|---|---|---|---|---|---|
+| vref_tt | 499 to 501 mV | 500.03 mV (code 15) | typical | trim, CI | extracted core |
+| vref_trim | 497.5 to 502.5 mV | 500.02 to 500.72 mV | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| tc | 30 ppm/C | 3.9 to 4.0 typical, 15.6 to 15.7 slow, 13.8 to 13.9 fast | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| vref_trim_mc | 497.5 to 502.5 mV | 499.05 to 500.79 mV | typical, 30 samples | trim, CI | extracted core |
+| vref_untrim_mc (stretch) | reported | 486.13 to 510.90 mV | typical, 30 samples | trim, CI | extracted core |
+| tc_mc | 70 ppm/C | 58.7 ppm/C worst (sample 13) | typical, 30 samples | trim, CI | extracted core |
+| line_reg | 2 mV/V | 0.0140 to 0.0187 mV/V; no operating point at slow, 125 C | all three, −40 and 125 C | linereg, CI (read from each run's log) | extracted core |
+| psrr_10k | 40 dB | 60.5 typical, 59.0 slow, 58.8 fast dB | all three | psrr, CI | extracted core |
+| startup | 0.1 % | 6.6e-7 to 9.6e-6 %, the two ramps equal in every case | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
+| iq | 150 uA | 59.2 uA | typical | iq, CI | extracted core |
+| pm_core | 45 deg | 69.4 typical, 71.5 slow, 67.4 fast | all three | stab, CI | extracted core |
+| pm_ctat | 45 deg | 62.1 typical, 64.5 slow, 60.0 fast | all three | stab, CI | extracted core |
+| pm_buf | 45 deg | 67.5 typical, 66.4 slow, 67.3 fast | all three | stab, CI | extracted core |
+| model_vref | 0.3 mV | no figure, the model is not built | typical | model | none |
+| tc_tt (stretch) | 10 ppm/C | 3.9 ppm/C | typical | trim, CI | extracted core |
+| noise_10k (stretch) | 500 nV/rtHz | 364.7 typical, 329.5 slow, 418.6 fast | all three | noise, CI | extracted core |
+| vcurve_gain (own) | 4 ppm/C | 8.0 without, 3.9 with, gain 4.08 | typical | vcurve, CI | extracted core |
+| trim_span (own) | 12 % | 12.06 % | all three | trim, CI | extracted core |
+| trim steps (own) | 1.5 to 2.3 mV | 1.943 to 1.960 mV | all three | trim, CI | extracted core |
+| trim_order (own) | in order | in order | all three | trim, CI | extracted core |
+| trim_mid (own) | code 12 to 19 | 15 | typical | trim, CI | extracted core |
+| dvbe_sigma (own) | 1.0 mV | 0.86 mV | typical, 30 samples | trim, CI | extracted core |
+| pg1_rejection, pg2_rejection (own) | 40 dB | 71.4 to 73.0 and 75.1 to 79.0 dB | all three | psrr, CI | extracted core |
+| restart (own) | 0.1 % | 1.4e-6 typical, 9.6e-6 slow, 1.0e-6 fast % | all three | restart, CI | extracted core |
+| dvbe_ratio (sylgap_qr) | 0.998 to 1.002 | 0.99993 to 0.99997 | all three | qr, CI | layout |
+| r2_over_r1 (sylgap_qr) | 11.264 to 11.310 | 11.287 | all three | qr, CI | layout |
+| gain_inn_d1 (sylgap_ea_pair) | 100 V/V | 864 fast to 1342 slow | all three | pair, CI | layout |
 
-The rppd resistors make thermal noise in .noise, so the noise figure includes them.
+Because one of its six runs gave no value, the sign-off table prints no figure for
+line_reg; the five that ran printed 0.0176 and 0.0140 mV/V at typical (−40 and 125 C),
+0.0187 at slow, −40 C, and 0.0165 and 0.0149 at fast, in their logs of the same CI run.
+What is open, and why, is listed in signoff/pending, which CI prints; doc/notes/
+holds a short note on each design and bench failure, and doc/crossings.rst the runs at
+the corners that the specification's ranges allow beyond these three.
 
-At the slow corner (2.3 V, −40 C) the DC operating point comes only from ngspice's
-transient fallback, and there the core is off, so psrr, stab, noise and restart print no
-figure; the start-up bench of the same case with the 10 us ramp runs the core to
-504.1 mV.
-
-Every row that is not met stands in signoff/pending with its reason. The main open fault
-is the DC operating point at 2.3 V and at the slow corner, which doc/notes/operating_point.rst
-describes; doc/notes/ holds a short note on each design and bench failure met so far.
-
-The plot below is the vcurve bench's output at typical, 3.3 V, on the schematic, from the
-same run.
+TC figures carry a caveat: at 125 C VBE of Q2 is about 0.41 V, below the model's stated
+range of 0.65 to 0.96 V. The rppd resistors make thermal noise in .noise, so the noise
+figure includes them.
 
 ![Vref against temperature with and without the V-curve cell](doc/plots/vref_vs_temperature.png)
+
+The plot above is the vcurve bench's output at typical, 3.3 V, on the extracted core, from
+the same CI run (`make plot` redraws it).
+
+## Error amplifiers
+
+The specification names the error amplifier a two-stage Miller amplifier. Both amplifiers
+have the two stages, but each is compensated by a cap_cmim from its first-stage output to
+vss (40 um by 40 um in sylgap_ea, 84 um by 84 um in sylgap_ea_ctat), not by a Miller
+capacitor. The second stage drives pg1 or pg2, which must follow vdd for the mirror array
+to reject supply ripple, and a Miller capacitor from pg1 or pg2 to the first-stage output
+would inject that ripple into the loop (item SR1 of doc/design_review.rst). With the
+grounded capacitor, the phase margins are 69.4, 71.5 and 67.4 deg (PTAT loop) and 62.1,
+64.5 and 60.0 deg (CTAT loop) at typical, slow and fast, psrr_10k is 60.5, 59.0 and
+58.8 dB, and the gate lines reject vdd ripple by 71.4 dB or more (the CI run above).
+
+## Layout
+
+| Cell | Size | Contents | Checks |
+|---|---|---|---|
+| sylgap_qr | 108.0 by 122.7 um | 16 + 128 npn13G2 on 3 by 3 positions of 4 by 4, Q1 at the centre, 52 dummies in a ring; R1 (10.1 units) and R2 (114 units) of rppd 1 um by 5 um interleaved in two rows with dummies at the ends | DRC, LVS, dvbe_ratio and r2_over_r1 at three corners (signoff/sylgap_qr.toml) |
+| sylgap_ea_pair | 58.0 by 41.5 um | input pair as a cross-coupled quad, four 8 um by 8 um PMOS a side; load mirror interdigitated, two 2 um by 16 um NMOS a side; dummies at the row ends | DRC, LVS, gain_inn_d1 at three corners (signoff/sylgap_ea_pair.toml) |
+
+Each script draws from Magic's device generators (the npn13G2 is the kit's own cell from
+sg13g2_pr.gds), checks the centroids of its matched groups, and measures two kit rules on
+its own flat result before it writes the GDS: LU.b (N+ outside a well within 20 um of a
+substrate tie) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2
+(layout/rules.tcl, with tcltest cases in tests/rules.test). The benches simulate
+sylgap_qr from its extraction without the shorted dummies and with selft=0 on each
+npn13G2 (layout/pex.tcl), because ngspice fails Newton on an npn13G2 in cutoff
+(doc/notes/layout_checks.rst).
+
+![sylgap_qr](doc/plots/sylgap_qr.png)
+
+![sylgap_ea_pair](doc/plots/sylgap_ea_pair.png)
 
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. The
-status is that of the same CI run, on the schematic.
+status is that of the CI run above.
 
-| Fault | Row it must fail | Status |
-|---|---|---|
-| vcurve_passes_maximum | vcurve_gain | caught |
-| startup_never_fires | startup | fails the row at typical (100 % error), pending while the row has no figure at the slow corner |
-| startup_never_releases | startup | fails the row at typical (no running DC state), pending for the same reason |
-| trim_bus_reversed | trim_order | pending while trim_order has no figure at the slow corner |
+| Fault | Configuration | Row it must fail | Status |
+|---|---|---|---|
+| vcurve_passes_maximum | sylgap | vcurve_gain | caught |
+| startup_never_fires | sylgap | startup | caught |
+| startup_never_releases | sylgap | startup | caught |
+| trim_bus_reversed | sylgap | trim_order | caught |
+| r2_unit_shorted (layout) | sylgap_qr | r2_over_r1 | caught |
 
 ## CPU time of a whole run
 
-A whole run of .ci/run on a clean clone took 386 s for the benches of the spec check and
-180 s for the four planted faults, in wall time on this machine (8 cores). The table gives
-each bench's time in that run, summed over its runs, as scripts/bench_times.tcl reads it
-from the run folders. One run is one ngspice thread, so the sums are CPU seconds, 2555 in
-all, about 43 CPU-minutes. Trim cases that lose the operating point end after four gmin
-stepping fallbacks, and they make up most of the longest trim runs.
+A whole run of .ci/run on a clean clone took 16.7 minutes in wall time on this machine (8
+cores): 803 s for the benches of the spec check of sylgap, 167 s for its four planted
+faults, and under a minute for the two drawn cells. The table gives each bench's time in
+that run, summed over its runs, as scripts/bench_times.tcl reads it from the run folders.
+One run is one ngspice thread, so the sums are CPU seconds, 5765 in all, about 96
+CPU-minutes.
 
 | Bench | Runs | Total s | Longest s |
 |---|---|---|---|
-| trim | 42 | 2027 | 256 |
-| startup | 12 | 184 | 33 |
-| restart | 3 | 134 | 58 |
-| vcurve | 1 | 50 | 50 |
-| stab | 3 | 45 | 17 |
-| linereg | 6 | 40 | 12 |
-| psrr | 3 | 32 | 22 |
-| noise | 3 | 27 | 19 |
-| iq | 1 | 16 | 16 |
+| trim | 42 | 3494 | 202 |
+| startup | 12 | 1214 | 209 |
+| linereg | 6 | 490 | 335 |
+| restart | 3 | 202 | 78 |
+| stab | 3 | 116 | 46 |
+| vcurve | 1 | 111 | 111 |
+| noise | 3 | 59 | 23 |
+| psrr | 3 | 57 | 20 |
+| iq | 1 | 22 | 22 |
 
-CI prints the same table after each whole run.
+The longest linereg run is the slow corner at 125 C, which ends without an operating point
+after its retries. CI prints the same table after each whole run.
 
 ## Tools
 
-sylgap needs `signoff`, the project's sign-off command, on the PATH, with ngspice, tclsh
-(with tcltest) and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off run is
-its verdict, and only SIGNOFF PASS is signed off. gnuplot (Debian's gnuplot-nox) draws the
-plot.
+sylgap needs `signoff`, the project's sign-off command, on the PATH, with ngspice, Magic,
+tclsh (with tcltest) and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off
+run is its verdict, and only SIGNOFF PASS is signed off. KLayout draws the layout
+pictures, and gnuplot (Debian's gnuplot-nox) the Vref plot.
 
 ## Commands
 
@@ -126,19 +171,23 @@ Run the trim bench at typical, which prints Vref and its TC at the chosen code:
 
     make trim
 
-Run the tests of the bench scripts:
+Run the tests of the bench and layout scripts:
 
     make test
 
-`make signoff` runs the whole sign-off, `make plot` redraws the plot from the vcurve bench,
-and `make check-cells` checks the generated trim string against its script.
+`make layout` draws the core into build/gds, `make pex` writes the simulated netlist of
+sylgap_qr, and `make signoff` runs the whole sign-off after both. `make crossings` runs the
+crossing corners (about 25 minutes on 8 cores), `make layout-plots` and `make plot` redraw
+the pictures, and `make check-cells` checks the generated trim string against its script.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one leaf block a file, and the top level sylgap.spice |
-| benches/ | plain ngspice decks, the Tcl command benches trim and vcurve, and their library |
-| signoff/ | the configuration, the copy of the locked limits, and pending |
+| cells/ | one leaf block a file, the levels above them, and the top level sylgap.spice |
+| layout/ | the Magic scripts of the drawn cells, the rule measurement and the netlist filter |
+| benches/ | plain ngspice decks, the Tcl command benches and their library |
+| signoff/ | the configurations, the copy of the locked limits, and pending |
+| crossings/ | the crossing corners and their runner |
 | tests/ | tcltest suites, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design_review.rst, notes on design failures, plots |
+| doc/ | design_review.rst, core_split.rst, crossings.rst, notes on failures, plots |
