@@ -8,10 +8,13 @@ PLOT_RUN := build/plot
 
 all: cells
 
-# generate the trim string from its script
-cells: cells/sylgap_rtrim.spice
+# generate the trim string and the npn array from their scripts
+cells: cells/sylgap_rtrim.spice cells/sylgap_qr.spice
 
 cells/sylgap_rtrim.spice: cells/sylgap_rtrim.tcl
+	tclsh $< > $@
+
+cells/sylgap_qr.spice: cells/sylgap_qr.tcl
 	tclsh $< > $@
 
 # fail when a generated netlist differs from its script's output
@@ -19,6 +22,8 @@ check-cells:
 	mkdir -p build
 	tclsh cells/sylgap_rtrim.tcl > build/sylgap_rtrim.spice
 	cmp build/sylgap_rtrim.spice cells/sylgap_rtrim.spice
+	tclsh cells/sylgap_qr.tcl > build/sylgap_qr.spice
+	cmp build/sylgap_qr.spice cells/sylgap_qr.spice
 
 # tcltest suites of the bench scripts
 test:

@@ -8,7 +8,8 @@ are summed into a tapped rppd string, and a small multiple of the smaller of a P
 CTAT copy is taken out before the string. That inverted V flattens the curvature of VBE.
 
 Every block is a hand-written SPICE subcircuit on sg13_hv MOS, npn13G2, rppd and cap_cmim.
-The trim string is typed out by a short Tcl script, which is committed beside it. The
+The trim string and the npn array with R1 and R2 are regular netlists typed out by short
+Tcl scripts, committed beside them. The
 core is drawn: the npn array with R1 and R2 (sylgap_qr) and the amplifiers' input pair
 with its load mirror (sylgap_ea_pair) come from Magic Tcl scripts in layout/, and every
 bench of the whole circuit simulates their extracted netlists.
@@ -178,7 +179,7 @@ Run the tests of the bench and layout scripts:
 `make layout` draws the core into build/gds, `make pex` writes the simulated netlist of
 sylgap_qr, and `make signoff` runs the whole sign-off after both. `make crossings` runs the
 crossing corners (about 25 minutes on 8 cores), `make layout-plots` and `make plot` redraw
-the pictures, and `make check-cells` checks the generated trim string against its script.
+the pictures, and `make check-cells` checks the generated netlists against their scripts.
 
 ## Files
 
