@@ -2,16 +2,7 @@
 
 set cell sylgap_ea_pair
 
-# Snap a coordinate in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one layer over a box in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source layout/draw.tcl
 
 # Paint a single-cut via or contact centred on a point
 proc cut {layer x y} {
@@ -254,30 +245,10 @@ if {[catch {
         inn metal3 $column(inn) $yLabel \
         d1 metal3 $column(d1) $yLabel \
         d2 metal3 $column(d2) $yLabel]
-    set index 0
-    foreach {name layer x y} $ports {
-        incr index
-        box values [grid $x] [grid $y] [grid $x] [grid $y]
-        label $name c $layer
-        port make $index
-    }
+    label_ports $ports
 
-    # Report the size
-    select top cell
-    lassign [box values] left bottom right top
-    puts [format "%s: %.2f by %.2f um" $cell [expr {$right - $left}] [expr {$top - $bottom}]]
-
-    # Measure LU.b and the wide-line spaces on a flat copy
-    file mkdir build/layout build/gds
-    flatten ${cell}_flat
-    load ${cell}_flat
-    cif write build/layout/${cell}_flat
-    ::rules::enforce build/layout/${cell}_flat.cif
-    load $cell
-
-    # Write the GDS last, once every check has passed
-    gds write build/gds/$cell.gds
-    puts "$cell: wrote build/gds/$cell.gds"
+    # Measure and write
+    finish_cell $cell
 } message]} {
     puts "$cell: $message"
     exit 1

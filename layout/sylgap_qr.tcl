@@ -2,16 +2,7 @@
 
 set cell sylgap_qr
 
-# Snap a coordinate in um to the 5 nm grid
-proc grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-# Paint one layer over a box in um
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source layout/draw.tcl
 
 # Queue a via area, painted after all metal
 #   Magic fills the area with as many cuts as fit, so the metal around it must reach at
@@ -413,36 +404,18 @@ if {[catch {
     set portAt(vss) [list metal1 $ringLeft [expr {($ringBottom + $ringTop) / 2.0}]]
     set portAt(na) [list metal4 $xMid [expr {($yn(6) + $yn(7)) / 2.0}]]
     set portAt(ne2) [list metal4 [lindex $ne2Straps 0] [expr {$rowY(A) + 6.0}]]
-    set index 0
+    set ports {}
     foreach name {vss na nb nc ne2} {
-        incr index
-        lassign $portAt($name) layer x y
-        box values [grid $x] [grid $y] [grid $x] [grid $y]
-        label $name c $layer
-        port make $index
+        lappend ports $name {*}$portAt($name)
     }
-
-    # Report the size
-    select top cell
-    lassign [box values] left bottom right top
-    puts [format "%s: %.2f by %.2f um" $cell [expr {$right - $left}] [expr {$top - $bottom}]]
-    select clear
+    label_ports $ports
 
     # Check the matched groups from their placement
     ::rules::enforce_centroids "npn array" $npnGroups 0.05
     ::rules::enforce_centroids "resistor array" $resGroups 0.05
 
-    # Measure LU.b and the wide-line spaces on a flat copy
-    file mkdir build/layout build/gds
-    flatten ${cell}_flat
-    load ${cell}_flat
-    cif write build/layout/${cell}_flat
-    ::rules::enforce build/layout/${cell}_flat.cif
-    load $cell
-
-    # Write the GDS last, once every check has passed
-    gds write build/gds/$cell.gds
-    puts "$cell: wrote build/gds/$cell.gds"
+    # Measure and write
+    finish_cell $cell
 } message]} {
     puts "$cell: $message"
     exit 1

@@ -6,8 +6,9 @@ source [file join [file dirname [info script]] .. benches lib trimflow.tcl]
 
 set cases [file normalize [file join [file dirname [info script]] cases]]
 
-# Put one stand-in first on PATH under the name ngspice
-proc with_fake {script body} {
+# Put one stand-in first on PATH under the name ngspice, with an optional FAKE_MODE
+proc with_fake {script body {mode ""}} {
+    set ::env(FAKE_MODE) $mode
     set bin [makeDirectory fakebin]
     file copy -force [file join $::cases $script] [file join $bin ngspice]
     file attributes [file join $bin ngspice] -permissions 0755
@@ -52,16 +53,16 @@ test ngspice-silent {a power-up with a clean exit and no data fails the run} -bo
 
 test ngspice-silent-scan {a trim scan with a clean exit and no data fails the run} -body {
     set dir [fake_environment]
-    with_fake fake_ngspice_state_only.sh {
+    with_fake fake_ngspice_power_up.sh {
         ::trimflow::trim_case $dir trim 1
     }
 } -returnCodes error -match glob -result {*no such file*}
 
 test power-up-retry {a power-up that stops with a timestep too small is run at the next accuracy} -body {
     set dir [fake_environment]
-    with_fake fake_ngspice_stiff_ramp.sh {
+    with_fake fake_ngspice_power_up.sh {
         catch {::trimflow::trim_case $dir trim 1} message
-    }
+    } stiff
     list [string match {*no such file*} $message] \
         [string match {*reltol=1e-4 method=gear*} [::run::read_file [file join $dir trim_state.sp]]]
 } -result {1 1}
@@ -75,9 +76,9 @@ test power-up-retry-ends {a power-up that stops at every accuracy fails the run}
 
 test power-up-settled {a scan lost from the quick power-up's state runs again from a settled one} -body {
     set dir [fake_environment]
-    with_fake fake_ngspice_quick_state_lost.sh {
+    with_fake fake_ngspice_power_up.sh {
         catch {::trimflow::trim_case $dir trim 1} message
-    }
+    } quick_lost
     list [string match {*no such file*} $message] \
         [string match {*tran 10n 200u*} [::run::read_file [file join $dir trim_state.sp]]]
 } -result {1 1}

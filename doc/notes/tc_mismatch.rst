@@ -50,3 +50,14 @@ crossover is the highest of the three loops, and its phase margin fell to 35.6 t
 degrees over the three corners (stab bench, extracted). Its compensation capacitor was
 doubled in area (84 um by 84 um), which brought the crossover from about 700 to 370 kHz
 and the margin back to 60.0 to 64.5 degrees.
+
+The redrawn pair also moved the nominal slope. With the V-curve cell, Vref at typical
+fell by about 2 uV/C from −40 to 125 C, its TC rose from 2.6 to 4.2 ppm/C, and the own
+row vcurve_gain (TC without the cell less TC with it) fell from 5.2 to 3.73 ppm/C
+against its floor of 4 (single vcurve run at typical, extracted core). The load mirror
+now has 16 um channels while the PTAT amplifier's common-source stage kept 8 um ones, so
+the two drains no longer sat at the same voltage. The stage's four devices were given
+the load's channel length at the same current density (4 um by 16 um), and the same run
+then gave 3.9 ppm/C with the cell, 8.0 without, a gain of 4.08 ppm/C, as in the whole
+sign-off in CI. The margin over the floor is small; most of the remaining slope is not
+from this offset, and moving it further needs a change of R1 or R2 in the drawn array.

@@ -104,6 +104,9 @@ grounded capacitor, the phase margins are 69.4, 71.5 and 67.4 deg (PTAT loop) an
 
 ## Layout
 
+The sizes are those that each layout script reports as it draws (`make layout`), and the
+checks are those of the CI run above, on the extracted layouts.
+
 | Cell | Size | Contents | Checks |
 |---|---|---|---|
 | sylgap_qr | 108.0 by 122.7 um | 16 + 128 npn13G2 on 3 by 3 positions of 4 by 4, Q1 at the centre, 52 dummies in a ring; R1 (10.1 units) and R2 (114 units) of rppd 1 um by 5 um interleaved in two rows with dummies at the ends | DRC, LVS, dvbe_ratio and r2_over_r1 at three corners (signoff/sylgap_qr.toml) |
@@ -178,7 +181,7 @@ Run the tests of the bench and layout scripts:
 
 `make layout` draws the core into build/gds, `make pex` writes the simulated netlist of
 sylgap_qr, and `make signoff` runs the whole sign-off after both. `make crossings` runs the
-crossing corners (about 25 minutes on 8 cores), `make layout-plots` and `make plot` redraw
+crossing corners (25 minutes on 8 cores in the run that doc/crossings.rst records), `make layout-plots` and `make plot` redraw
 the pictures, and `make check-cells` checks the generated netlists against their scripts.
 
 ## Files
@@ -186,7 +189,7 @@ the pictures, and `make check-cells` checks the generated netlists against their
 | Folder | Contents |
 |---|---|
 | cells/ | one leaf block a file, the levels above them, and the top level sylgap.spice |
-| layout/ | the Magic scripts of the drawn cells, the rule measurement and the netlist filter |
+| layout/ | the Magic scripts of the drawn cells, their shared drawing helpers, the rule measurement and the netlist filter |
 | benches/ | plain ngspice decks, the Tcl command benches and their library |
 | signoff/ | the configurations, the copy of the locked limits, and pending |
 | crossings/ | the crossing corners and their runner |
