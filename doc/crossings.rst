@@ -68,7 +68,9 @@ Results
 
 The figures are from the second whole crossing run (``make crossings``, 2026-12-25
 03:50 UTC, build/crossings/results.txt), with the redrawn input pair, the doubled CTAT
-compensation and the two-copy start-up release. Vref is trimmed at 27 C and 2.3 V, and
+compensation and the two-copy start-up release. It ran before the PTAT amplifier's
+common-source stage was given the load's channel length, which moved TC at typical from
+4.2 to 3.9 ppm/C in the whole sign-off; the crossings have not been run again since. Vref is trimmed at 27 C and 2.3 V, and
 TC is the box TC at 2.3, 3.3 and 3.6 V. Phase margins are core, CTAT and buffer.
 
 .. list-table:: Trim
