@@ -69,6 +69,11 @@ proc finer_sweeps {control} {
     return [join $lines \n]
 }
 
+# Tell whether a control block ramps the supply from 0 V before its analysis
+proc powers_up {control} {
+    return [regexp -nocase -line {^\s*alter\s+vsupply\s+pwl\s*=\s*\[\s*0\s+0\s} $control]
+}
+
 # Copy the figures and the bench's own messages from a log to signoff
 proc report {log} {
     set count 0
@@ -87,6 +92,18 @@ set dir [::run::env SIGNOFF_DIR]
 if {[catch {
     ::run::write_spiceinit $dir
     set deck [split_deck [::run::read_file [file join $::run::root benches $bench.sp]]]
+
+    # run a deck that powers its circuit up from 0 V itself as it stands
+    if {[powers_up [dict get $deck control]]} {
+        ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] \
+            [join [list [dict get $deck circuit] [dict get $deck analyses]] \n] \
+            [dict get $deck control]
+        ::run::ngspice $dir $bench.sp
+        if {[report [file join $dir $bench.log]] == 0} {
+            puts "$bench: no figure printed"
+        }
+        exit 0
+    }
 
     # probe the PTAT drop inside the top level, or in the bench's own wiring of the blocks
     set prefix [expr {[dict get $deck top] ? "xdut." : ""}]

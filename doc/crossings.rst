@@ -66,37 +66,35 @@ figure is from the drawn core's extraction, the rest of the circuit schematic.
 Results
 -------
 
-The figures are from the second whole crossing run (``make crossings``, 2026-12-25
-03:50 UTC, build/crossings/results.txt), with the redrawn input pair, the doubled CTAT
-compensation and the two-copy start-up release. It ran before the PTAT amplifier's
-common-source stage was given the load's channel length, which moved TC at typical from
-4.2 to 3.9 ppm/C in the whole sign-off; the crossings have not been run again since. Vref is trimmed at 27 C and 2.3 V, and
-TC is the box TC at 2.3, 3.3 and 3.6 V. Phase margins are core, CTAT and buffer.
+The figures are from the third whole crossing run (``make crossings``, 2026-12-25
+05:55 UTC, build/crossings/results.txt) on the signed-off design. Vref is trimmed at
+27 C, and TC is the box TC at the code that trims each supply. Phase margins are core,
+CTAT and buffer. Start-up is the 10 us ramp.
 
 .. list-table:: Trim
    :header-rows: 1
 
    * - Corner
-     - Vref trimmed
+     - Vref trimmed at 2.3 V
      - TC at 2.3, 3.3, 3.6 V
    * - ss_m40C_2v3_typ
-     - 499.97 mV
-     - 4.2, 4.1, 4.2 ppm/C
+     - 500.00 mV
+     - 3.9, 3.9, 3.9 ppm/C
    * - ff_125C_2v3
-     - 500.29 mV
-     - 14.3, 14.2, 14.3 ppm/C
+     - 500.32 mV
+     - 13.9, 13.8, 13.9 ppm/C
    * - tt_27C_3v3_hbt_wcs_res_bcs
-     - 499.21 mV
-     - 31.9, 31.9, 31.9 ppm/C (missed)
+     - 499.24 mV
+     - 32.2, 32.2, 32.2 ppm/C (missed)
    * - tt_27C_3v3_hbt_bcs_res_wcs
-     - 499.75 mV
-     - 31.3, 31.2, 31.3 ppm/C (missed)
+     - 499.78 mV
+     - 30.9, 30.9, 31.0 ppm/C (missed)
    * - ss_m40C_2v3_res_bcs_cap_bcs
-     - 499.31 mV
-     - 5.9, 6.0, 5.9 ppm/C
+     - 499.33 mV
+     - 6.3, 6.4, 6.3 ppm/C
    * - ff_125C_3v6_res_wcs_cap_wcs
-     - 500.79 mV
-     - 11.2, 11.2, 11.3 ppm/C
+     - 500.81 mV
+     - 10.9, 10.9, 11.0 ppm/C
 
 .. list-table:: Loops, rejection and start-up at −40 C and 125 C
    :header-rows: 1
@@ -107,51 +105,130 @@ TC is the box TC at 2.3, 3.3 and 3.6 V. Phase margins are core, CTAT and buffer.
      - psrr_10k at −40, 125 C
      - Start-up error at −40, 125 C
    * - ss_m40C_2v3_typ
-     - 67.5, 62.3, 65.4 deg
-     - 67.1, 65.0, 68.9 deg
-     - 60.2, 58.7 dB
-     - 9.8e-6, 2.1e-6 %
+     - 70.4, 62.3, 65.4 deg
+     - 70.0, 65.0, 68.9 deg
+     - 59.9, 58.4 dB
+     - 1.4e-05, 9.1e-07 %
    * - ff_125C_2v3
-     - 63.9, 57.6, 63.9 deg
-     - 63.5, 60.2, 67.2 deg
-     - 61.2, 59.5 dB
-     - 4.2e-6, 6.8e-6 %
+     - 67.9, 57.5, 63.9 deg
+     - 67.5, 60.2, 67.2 deg
+     - 60.8, 59.1 dB
+     - 1.1e-05, 1.2e-05 %
    * - tt_27C_3v3_hbt_wcs_res_bcs
-     - 66.8, 61.1, 65.8 deg
+     - 70.0, 61.1, 65.8 deg
      - no operating point
-     - 61.7 dB, no operating point
-     - 6.9e-8 %, no operating point
+     - 61.2 dB, no operating point
+     - 1.0e-05, 6.0e-06 %
    * - tt_27C_3v3_hbt_bcs_res_wcs
-     - 66.4, 61.1, 64.9 deg
-     - 66.0, 64.1, 68.8 deg
-     - 60.3, 58.4 dB
-     - 6.2e-6, 4.9e-6 %
+     - 69.5, 61.1, 64.9 deg
+     - 69.1, 64.1, 68.8 deg
+     - 59.8, 57.9 dB
+     - 1.2e-05, 2.3e-07 %
    * - ss_m40C_2v3_res_bcs_cap_bcs
-     - 65.6, 59.7, 64.1 deg
-     - 65.3, 62.4, 67.4 deg
-     - 61.2, 59.6 dB
-     - 4.4e-7, 9.9e-6 %
+     - 69.2, 59.6, 64.1 deg
+     - 68.8, 62.4, 67.4 deg
+     - 60.7, 59.2 dB
+     - 1.0e-05, 8.9e-06 %
    * - ff_125C_3v6_res_wcs_cap_wcs
-     - 67.4, 62.5, 66.3 deg
-     - 67.1, 65.2, 70.0 deg
-     - 59.2, 57.2 dB
-     - 1.2e-5, 4.1e-6 %
+     - 70.3, 62.5, 66.3 deg
+     - 69.9, 65.2, 70.0 deg
+     - 58.7, 56.8 dB
+     - 1.6e-05, 3.5e-06 %
 
 Misses
 ------
 
-* TC at the two crossings of npn against resistors, 31.9 ppm/C (npn wcs, resistors bcs)
-  and 31.3 ppm/C (npn bcs, resistors wcs), against the limit of 30. The single trim
-  scales the PTAT and CTAT shares together, and the npn's corner moves VBE and so the
-  CTAT share's slope, which a trim at one temperature cannot restore. The plan's review
-  (DR6) estimated +33 and −27 ppm/C. The rows stand in signoff/pending as
-  crossing_tc_npn_resistors.
-* At npn wcs with resistors bcs, 125 C, the stab, psrr and start-up benches find no DC
-  operating point: Newton fails from the power-up's state and from the settled
-  power-up's (200 us at reltol 1e-5), and the run ends where ngspice falls back to its
-  transient operating point. The start-up transient itself is not reached, because the
-  bench's DC reference comes first. This stands in signoff/pending as
-  crossing_op_npn_wcs_125.
+* TC at the two crossings of npn against resistors, 32.2 ppm/C (npn wcs, resistors bcs)
+  and 31.0 ppm/C (npn bcs, resistors wcs), against the limit of 30. The plan's review
+  (DR6) estimated +33 and −27 ppm/C. Three attempts are recorded below, and the row
+  stands in signoff/pending as crossing_tc_npn_resistors.
+* At npn wcs with resistors bcs, 125 C, the stab and psrr benches find no DC operating
+  point, from the power-up's state or from the settled power-up's. The start-up bench,
+  which missed its DC reference there in the second run, ran in this one. The attempts
+  are recorded below, and the row stands in signoff/pending as crossing_op_npn_wcs_125.
+
+Attempts at the TC of the npn-against-resistor crossings
+--------------------------------------------------------
+
+At both crossings Vref is almost a straight line over temperature after trim: +16.1 uV/C
+at npn wcs with resistors bcs and about −15.5 uV/C at npn bcs with resistors wcs, where
+30 ppm/C allows 15.2 uV/C. Both corners shift VBE at 27 C, the npn's through its
+saturation current and the resistors' through the bias current (ΔVBE over R), and a shift
+δ of VBE at T0 = 300 K changes its slope by δ/T0. In Vref that slope is scaled by
+Vref/Vbg, about 0.42, while the trim removes only the shift of magnitude, because it
+moves the magnitude and never the slope. The limit therefore holds only for |δ| under
+about 11 mV, and the two crossings shift VBE by about 11.5 mV. Each attempt below ran the
+trim bench at both crossings (``signoff sim crossings/sylgap.toml trim --corner ...``,
+extracted core, 2026-12-25) on a copy of the project with one change, and at typical
+where the change moves it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - npn wcs, resistors bcs
+     - npn bcs, resistors wcs
+     - Typical
+   * - None, the design as signed off
+     - 32.25 ppm/C
+     - 31.01 ppm/C
+     - 3.9 ppm/C
+   * - 1. V-curve weight c halved (replica at 1/64 of the stack)
+     - 34.71 ppm/C
+     - 28.97 ppm/C
+     - 4.0 ppm/C
+   * - 2. V-curve weight c doubled, tripled and four times (1/16, 3/32, 1/8)
+     - 31.85, 37.55, 47.39 ppm/C
+     - 30.37, 31.30, 41.26 ppm/C
+     - 10.5 ppm/C at 1/16
+   * - 3. PTAT share lowered by 0.053 % (MPA at 2.9984 um), which centres the two slopes
+     - 31.51 ppm/C
+     - 31.78 ppm/C
+     - 4.5 ppm/C
+
+The V-curve weight trades one crossing against the other, and at 1/16 it lifts the
+typical TC past the 10 ppm/C of tc_tt. Centring the slopes leaves both crossings at 31.5
+to 31.8 ppm/C, as the analysis above predicts. A trim that moves the PTAT share instead
+of the magnitude would remove the shift (trimming the sum to its zero-slope value trims
+Vref too, because the string and R2 are ratios of one rppd segment), but that is a change
+to the trim of the architecture, which moves the magnitude only. The row stays in
+signoff/pending with its best figure, 31.78 ppm/C at the worse crossing (attempt 3), and
+the design keeps c at 1/32 and the PTAT share as it was, because neither change meets the
+limit and both move typical.
+
+Attempts at the operating point at npn wcs, 125 C
+-------------------------------------------------
+
+The stab and psrr benches need a DC operating point for their AC analysis, and at npn wcs
+with resistors bcs, 125 C, ngspice finds none. The line regulation deck at the slow
+corner, 125 C, failed the same way, and its attempts are in
+doc/notes/line_reg_slow_hot.rst; it now measures in one transient, which AC cannot do.
+The attempts at this crossing:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Run
+     - Result
+   * - 1. Newton from the power-up's state (80 us at reltol 1e-3)
+     - every crossing run
+     - no convergence; gmin and source stepping fail
+   * - 2. Newton from a settled power-up (200 us at reltol 1e-5, 20 ns steps)
+     - every crossing run, by the benches' own retry
+     - no convergence; stab ends after gmin stepping fails four times (545 s), psrr in
+       ngspice's transient fallback
+   * - 3. ngspice's transient operating point, run for 300 us (``optran 1 1 1 100n 300u 0``)
+       on the psrr deck of the second run
+     - a copy of that deck, outside the benches
+     - the transient stops with a timestep too small at vdd, and no operating point is
+       written
+
+The same deck converges with the npn13G2 at hbt_typ. At 125 C a unit of Q2 carries 31 nA
+and its VBE of about 0.41 V lies below the model's stated range of 0.65 to 0.96 V, and
+``wrnodev`` writes none of the VBIC model's internal nodes, so each new operating point
+starts them from the model's junction guess. The row stays in signoff/pending with no
+figure at that point; the other eleven stab and psrr runs at the crossings have theirs.
 
 Faults found and mended
 -----------------------

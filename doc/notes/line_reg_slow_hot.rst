@@ -1,10 +1,10 @@
 Line regulation at the slow corner, 125 C
 =========================================
 
-The line regulation deck at the slow corner (ss, slow passives, npn13G2 at hbt_wcs) at
-125 C finds no DC operating point at its first point, 3.6 V, so line_reg has no figure
-there. The other five runs of the whole sign-off print 0.0140 to 0.0187 mV/V against the
-limit of 2 mV/V. The attempts to reach the point, each recorded with its run:
+The line regulation deck used to sweep the supply from 3.6 to 2.3 V in a DC sweep that
+started from the running state. At the slow corner (ss, slow passives, npn13G2 at
+hbt_wcs) at 125 C, ngspice found no DC operating point at its first point, so line_reg
+had no figure there. The attempts to reach the point, each recorded with its run:
 
 .. list-table::
    :header-rows: 1
@@ -37,5 +37,18 @@ those from the model's junction guess. The trim bench's temperature sweeps reach
 by continuation and are not affected. The crossing with npn wcs and resistors bcs at
 125 C (doc/crossings.rst) loses its operating point in the same way.
 
-A design fix would raise Q2's current density so that its VBE stays in the model's
-range at 125 C, which this array of 128 units at 4 uA cannot do.
+Fix
+---
+
+The deck now measures the line regulation in one transient. It ramps the supply from 0 V
+to 3.6 V, holds it for 190 us, and steps it down to 2.3 V in 0.1 V steps with 20 us
+holds. Vref is read at the end of each hold, and line_reg is the spread of the 14 settled
+values over 1.3 V. No Newton solution of the running state is needed, because the
+transient starts from the unpowered circuit, whose operating point converges at every
+corner. A slow supply ramp was tried first and rejected. Vref follows a 1.3 V/ms ramp
+with an offset of about 27 uV that vanishes when the ramp stops, which is larger than the
+DC figure itself.
+
+At the slow corner at 125 C the deck prints 0.0133 mV/V
+(``signoff sim signoff/sylgap.toml linereg --corner ss_m40C_2v3 --at temp=125``, extracted
+core). The DC sweep gave 0.0140 to 0.0187 mV/V at the five points where it converged.
