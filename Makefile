@@ -4,7 +4,7 @@ CONFIG := signoff/sylgap.toml
 TYPICAL := tt_27C_3v3
 PLOT_RUN := build/plot
 
-.PHONY: all cells check-cells test trim signoff plot crossings layout pex layout-plots clean
+.PHONY: all cells check-cells test model-test trim signoff plot crossings trim-sweep datasheet-plots layout pex layout-plots clean
 
 all: cells
 
@@ -25,9 +25,13 @@ check-cells:
 	tclsh cells/sylgap_qr.tcl > build/sylgap_qr.spice
 	cmp build/sylgap_qr.spice cells/sylgap_qr.spice
 
-# tcltest suites of the bench scripts
-test:
+# model testbench, then the tcltest suites of the scripts
+test: model-test
 	tclsh tests/all.tcl
+
+# real-number model against its testbench in Icarus, into build/model
+model-test:
+	tclsh tests/model/run.tcl
 
 # trim bench at typical, 3.3 V, no mismatch
 trim:
@@ -66,6 +70,10 @@ layout-plots: layout
 		klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds -rd png=doc/plots/$$cell.png || exit 1; \
 	done
 
+# full trim sweeps on the model at the three corners, recorded in doc/trim_sweep.md
+trim-sweep:
+	tclsh scripts/trim_sweep.tcl doc/trim_sweep.md
+
 # shortest benches at the crossing corners, outside CI
 crossings:
 	tclsh crossings/run.tcl 4
@@ -74,6 +82,10 @@ crossings:
 plot:
 	signoff sim $(CONFIG) vcurve --corner $(TYPICAL) --out $(PLOT_RUN)
 	gnuplot -e "dir='$(PLOT_RUN)/spec/vcurve/$(TYPICAL)'" doc/plots/vref_vs_temperature.gp
+
+# datasheet plots from fresh bench runs, three at once
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl
 
 clean:
 	rm -rf build

@@ -128,6 +128,15 @@ if {[catch {
             set attempts [list settled $control]
         }
         while {[catch {::run::ngspice $dir $bench.sp} message]} {
+            # a transient that stops with a timestep too small runs once more at a tenth of
+            # its reltol
+            if {[string match -nocase "*timestep too small*" $message]
+                    && [regexp -line {^\.option reltol=1e-4 } $circuit]} {
+                puts "$bench: timestep too small at reltol 1e-4; running again at reltol 1e-5"
+                regsub -line {^\.option reltol=1e-4 } $circuit {.option reltol=1e-5 } circuit
+                ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit $control
+                continue
+            }
             if {![string match "*operating point*" $message] || [llength $attempts] == 0} {
                 error $message
             }

@@ -28,6 +28,12 @@ if running
   setplot noise1
   let noise_nv = onoise_spectrum * 1e9
   echo "noise_10k_nv = $&noise_nv"
+
+  * keep the spectrum for the datasheet
+  * The sweep leaves its integrated noise as the current plot, made after its spectrum.
+  noise v(vref) vsupply dec 10 10 10meg
+  setplot previous
+  wrdata noise_spectrum.dat onoise_spectrum
 else
   echo "noise: core not running"
 end

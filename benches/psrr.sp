@@ -25,6 +25,7 @@ op
 let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
 if running
   ac dec 20 100 1meg
+  wrdata psrr_ac.dat vm(vref) vm(vdd)
   let vsg1 = v(vdd) - v(xdut.pg1)
   let vsg2 = v(vdd) - v(xdut.pg2)
   meas ac vref_ac find vm(vref) at=10k

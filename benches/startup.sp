@@ -33,6 +33,7 @@ let running_dc = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xd
 * under charged nets; with every net at 0 V (uic) the npn array stops at the first step.
 alter vsupply dc = 0
 run
+wrdata startup_wave.dat v(vdd) v(vref)
 let tcheck = tramp + 100e-6
 set tcheck = "$&tcheck"
 meas tran vref_end find v(vref) at=$tcheck

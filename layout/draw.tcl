@@ -13,6 +13,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Label the ports in order, from a list of name, layer, x and y
 proc label_ports {ports} {
+    set ::ports $ports
     set index 0
     foreach {name layer x y} $ports {
         incr index
@@ -29,6 +30,12 @@ proc finish_cell {cell} {
     lassign [box values] left bottom right top
     puts [format "%s: %.2f by %.2f um" $cell [expr {$right - $left}] [expr {$top - $bottom}]]
     select clear
+
+    # report each port from the lower left corner
+    foreach {name layer x y} $::ports {
+        puts [format "%s: port %s on %s at %.2f, %.2f um" $cell $name $layer \
+            [expr {[grid $x] - $left}] [expr {[grid $y] - $bottom}]]
+    }
 
     file mkdir build/layout build/gds
     flatten ${cell}_flat

@@ -165,9 +165,10 @@ after its retries. CI prints the same table after each whole run.
 ## Tools
 
 sylgap needs `signoff`, the project's sign-off command, on the PATH, with ngspice, Magic,
-tclsh (with tcltest) and the IHP SG13G2 kit under $PDK_ROOT. The last line of a sign-off
-run is its verdict, and only SIGNOFF PASS is signed off. KLayout draws the layout
-pictures, and gnuplot (Debian's gnuplot-nox) the Vref plot.
+tclsh (with tcltest), Icarus Verilog (iverilog and vvp, with -g2012) and the IHP SG13G2
+kit under $PDK_ROOT. The last line of a sign-off run is its verdict, and only SIGNOFF
+PASS is signed off. KLayout draws the layout pictures, and gnuplot (Debian's
+gnuplot-nox) the datasheet's curves.
 
 ## Commands
 
@@ -175,14 +176,27 @@ Run the trim bench at typical, which prints Vref and its TC at the chosen code:
 
     make trim
 
-Run the tests of the bench and layout scripts:
+Run the tests, which are the model's testbench in Icarus and the tcltest suites of the
+bench, fit and layout scripts:
 
     make test
 
 `make layout` draws the core into build/gds, `make pex` writes the simulated netlist of
 sylgap_qr, and `make signoff` runs the whole sign-off after both. `make crossings` runs the
-crossing corners (25 minutes on 8 cores in the run that doc/crossings.rst records), `make layout-plots` and `make plot` redraw
-the pictures, and `make check-cells` checks the generated netlists against their scripts.
+crossing corners (about 25 minutes on 8 cores at three runs at once), `make trim-sweep`
+runs the full trim sweeps on the model at the three corners and records them in
+doc/trim_sweep.md, `make datasheet-plots`, `make layout-plots` and `make plot` redraw the
+pictures, and `make check-cells` checks the generated netlists against their scripts.
+
+## Model
+
+model/sylgap.sv is the real-number model of sylgap for top-level simulations, and
+doc/datasheet.md tells you how to use it. The model bench (benches/model.tcl) runs the
+whole circuit at 27 C (trim scan, temperature sweep at the trimmed code, a supply ramp and
+steps, the supply rejection), fits the model's parameters with model/fit.tcl, runs the
+model in Icarus and the circuit at the bench's temperature, and prints their difference
+as vref_err_mv. tests/model/sylgap_tb.sv checks the model against known answers, and
+tests/fit.test the fit.
 
 ## Files
 
@@ -193,5 +207,7 @@ the pictures, and `make check-cells` checks the generated netlists against their
 | benches/ | plain ngspice decks, the Tcl command benches and their library |
 | signoff/ | the configurations, the copy of the locked limits, and pending |
 | crossings/ | the crossing corners and their runner |
-| tests/ | tcltest suites, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design_review.rst, core_split.rst, crossings.rst, notes on failures, plots |
+| model/ | the real-number model, its parameter fit and its Icarus runner |
+| scripts/ | bench times, the trim sweeps on the model and the datasheet's plots |
+| tests/ | tcltest suites, the model's testbench in tests/model/, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet.md, trim_sweep.md, design_review.rst, core_split.rst, crossings.rst, notes on failures, plots |
