@@ -667,8 +667,8 @@ proc ::fit::check {params dir code} {
         [largest $errors] [expr {0.1 * $step}] V {}
 
     # Temperature sweep: worst residual within a tenth of the data's spread of that of the
-    # least-squares quartic. No quartic follows the kink of the V-curve, and on sweeps of
-    # the whole circuit the best one misses by a fifth to a third of the spread. The mean
+    # least-squares fit of the same law. The quartic with its vertex still misses the
+    # circuit's sweeps by some 20 uV, so the best fit's residual sets the floor. The mean
     # residual is the scan's share and is taken out, as it can be as large as the bow.
     lassign [dict get $blocks sweep] temps vrefs
     set best [dict merge $params [temperature_shape $temps $vrefs $tempNominal]]

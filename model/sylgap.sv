@@ -3,22 +3,22 @@
 
 module sylgap #(
     // The fit of the model bench gives these values for one corner. The defaults are
-    // round figures of the typical corner.
+    // those of the typical corner, rounded.
     parameter real vdd_nominal_v = 3.3,
     parameter real temp_nominal_c = 27.0,
-    parameter real vref_code0_v = 0.4705,
-    parameter real trim_step_v = 0.00197,
-    parameter real tc1_per_c = 0.0,
-    parameter real tc2_per_c2 = 0.0,
-    parameter real tc3_per_c3 = 0.0,
-    parameter real tc4_per_c4 = 0.0,
-    parameter real vcurve_per_c = 0.0,
-    parameter real vcurve_temp_c = 27.0,
-    parameter real line_sensitivity_v_per_v = 1.5e-5,
-    parameter real supply_gain_hf_v_per_v = 0.01,
-    parameter real supply_pole_hz = 100e3,
-    parameter real vdd_min_v = 1.2,
-    parameter real startup_delay_s = 20e-6,
+    parameter real vref_code0_v = 0.4708,
+    parameter real trim_step_v = 0.00195,
+    parameter real tc1_per_c = -3.6e-6,
+    parameter real tc2_per_c2 = -2.9e-7,
+    parameter real tc3_per_c3 = 2.4e-10,
+    parameter real tc4_per_c4 = 1.1e-11,
+    parameter real vcurve_per_c = 1.8e-5,
+    parameter real vcurve_temp_c = 28.0,
+    parameter real line_sensitivity_v_per_v = 1.1e-5,
+    parameter real supply_gain_hf_v_per_v = 0.059,
+    parameter real supply_pole_hz = 1.07e6,
+    parameter real vdd_min_v = 1.3,
+    parameter real startup_delay_s = 30e-6,
     parameter real update_step_s = 10e-9
 ) (
     input real vdd,

@@ -36,8 +36,8 @@ bench of the whole circuit simulates their extracted netlists.
 
 ## Results
 
-Figures from the whole sign-off in CI (`.ci/run` on a clean clone, 2026-12-25), unless a
-row says otherwise. Every figure of the whole circuit comes from the extracted core:
+Figures from the whole sign-off in CI (`.ci/run` on a clean clone of commit 2f3b9e0,
+2026-12-25, SIGNOFF PASS for all three configurations), unless a row says otherwise. Every figure of the whole circuit comes from the extracted core:
 sylgap_qr and sylgap_ea_pair from their layouts, the other blocks from their schematics
 (the run's netlist names each). Typical is tt, 3.3 V, 27 C; slow is ss, 2.3 V, −40 C with
 slow passives and npn; fast is ff, 3.6 V, 125 C with fast ones. The sign-off table calls
@@ -52,14 +52,14 @@ models; the drawn cells' own configurations judge their layouts.
 | vref_trim_mc | 497.5 to 502.5 mV | 499.05 to 500.79 mV | typical, 30 samples | trim, CI | extracted core |
 | vref_untrim_mc (stretch) | reported | 486.13 to 510.90 mV | typical, 30 samples | trim, CI | extracted core |
 | tc_mc | 70 ppm/C | 58.7 ppm/C worst (sample 13) | typical, 30 samples | trim, CI | extracted core |
-| line_reg | 2 mV/V | 0.0140 to 0.0187 mV/V; no operating point at slow, 125 C | all three, −40 and 125 C | linereg, CI (read from each run's log) | extracted core |
+| line_reg | 2 mV/V | 0.0133 to 0.0186 mV/V | all three, −40 and 125 C | linereg, CI | extracted core |
 | psrr_10k | 40 dB | 60.5 typical, 59.0 slow, 58.8 fast dB | all three | psrr, CI | extracted core |
 | startup | 0.1 % | 6.6e-7 to 9.6e-6 %, the two ramps equal in every case | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
 | iq | 150 uA | 59.2 uA | typical | iq, CI | extracted core |
 | pm_core | 45 deg | 69.4 typical, 71.5 slow, 67.4 fast | all three | stab, CI | extracted core |
 | pm_ctat | 45 deg | 62.1 typical, 64.5 slow, 60.0 fast | all three | stab, CI | extracted core |
 | pm_buf | 45 deg | 67.5 typical, 66.4 slow, 67.3 fast | all three | stab, CI | extracted core |
-| model_vref | 0.3 mV | no figure, the model is not built | typical | model | none |
+| model_vref | 0.3 mV | 0.0246 at −40 C, 0.0003 at 27 C, 0.0058 at 125 C | typical | model, CI | model against extracted core |
 | tc_tt (stretch) | 10 ppm/C | 3.9 ppm/C | typical | trim, CI | extracted core |
 | noise_10k (stretch) | 500 nV/rtHz | 364.7 typical, 329.5 slow, 418.6 fast | all three | noise, CI | extracted core |
 | vcurve_gain (own) | 4 ppm/C | 8.0 without, 3.9 with, gain 4.08 | typical | vcurve, CI | extracted core |
@@ -70,13 +70,12 @@ models; the drawn cells' own configurations judge their layouts.
 | dvbe_sigma (own) | 1.0 mV | 0.86 mV | typical, 30 samples | trim, CI | extracted core |
 | pg1_rejection, pg2_rejection (own) | 40 dB | 71.4 to 73.0 and 75.1 to 79.0 dB | all three | psrr, CI | extracted core |
 | restart (own) | 0.1 % | 1.4e-6 typical, 9.6e-6 slow, 1.0e-6 fast % | all three | restart, CI | extracted core |
+| startup_27c (own) | 0.1 % | 1.4e-6 %, both ramps | typical, 27 C | startup, CI | extracted core |
+| model_tc (own) | 30 ppm/C | 3.70 ppm/C | typical | model, CI | model |
 | dvbe_ratio (sylgap_qr) | 0.998 to 1.002 | 0.99993 to 0.99997 | all three | qr, CI | layout |
 | r2_over_r1 (sylgap_qr) | 11.264 to 11.310 | 11.287 | all three | qr, CI | layout |
 | gain_inn_d1 (sylgap_ea_pair) | 100 V/V | 864 fast to 1342 slow | all three | pair, CI | layout |
 
-Because one of its six runs gave no value, the sign-off table prints no figure for
-line_reg; the five that ran printed 0.0176 and 0.0140 mV/V at typical (−40 and 125 C),
-0.0187 at slow, −40 C, and 0.0165 and 0.0149 at fast, in their logs of the same CI run.
 What is open, and why, is listed in signoff/pending, which CI prints; doc/notes/
 holds a short note on each design and bench failure, and doc/crossings.rst the runs at
 the corners that the specification's ranges allow beyond these three.
@@ -136,31 +135,32 @@ status is that of the CI run above.
 | startup_never_fires | sylgap | startup | caught |
 | startup_never_releases | sylgap | startup | caught |
 | trim_bus_reversed | sylgap | trim_order | caught |
+| ptat_unit_short_channel | sylgap | model_tc | caught |
 | r2_unit_shorted (layout) | sylgap_qr | r2_over_r1 | caught |
 
 ## CPU time of a whole run
 
-A whole run of .ci/run on a clean clone took 16.7 minutes in wall time on this machine (8
-cores): 803 s for the benches of the spec check of sylgap, 167 s for its four planted
-faults, and under a minute for the two drawn cells. The table gives each bench's time in
-that run, summed over its runs, as scripts/bench_times.tcl reads it from the run folders.
-One run is one ngspice thread, so the sums are CPU seconds, 5765 in all, about 96
-CPU-minutes.
+A whole run of .ci/run on a clean clone (commit 2f3b9e0) took 20.2 minutes in wall time on
+this machine (8 cores): 900 s for the benches of the spec check of sylgap, 269 s for its
+five planted faults, and under a minute for the two drawn cells. The table gives each
+bench's time in that run, summed over its runs, as scripts/bench_times.tcl reads it from
+the run folders. One run is one ngspice thread, so the sums are CPU seconds, 6736 in all,
+about 112 CPU-minutes.
 
 | Bench | Runs | Total s | Longest s |
 |---|---|---|---|
-| trim | 42 | 3494 | 202 |
-| startup | 12 | 1214 | 209 |
-| linereg | 6 | 490 | 335 |
-| restart | 3 | 202 | 78 |
-| stab | 3 | 116 | 46 |
-| vcurve | 1 | 111 | 111 |
-| noise | 3 | 59 | 23 |
-| psrr | 3 | 57 | 20 |
-| iq | 1 | 22 | 22 |
+| trim | 42 | 4025 | 197 |
+| startup | 14 | 1440 | 198 |
+| model | 3 | 472 | 163 |
+| linereg | 6 | 249 | 47 |
+| restart | 3 | 201 | 88 |
+| stab | 3 | 101 | 37 |
+| vcurve | 1 | 100 | 100 |
+| psrr | 3 | 72 | 27 |
+| noise | 3 | 55 | 22 |
+| iq | 1 | 21 | 21 |
 
-The longest linereg run is the slow corner at 125 C, which ends without an operating point
-after its retries. CI prints the same table after each whole run.
+CI prints the same table after each whole run.
 
 ## Tools
 

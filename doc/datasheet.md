@@ -55,15 +55,47 @@ The trim pins are gates only and draw no DC current. Hold them static while you 
 
 ## Electrical characteristics
 
-The table of figures comes from the whole sign-off in CI and is added with that run;
-signoff/pending lists it until then.
+Every figure below comes from the whole sign-off in CI (`.ci/run` on a clean clone of
+commit 2f3b9e0, 2026-12-25), where every row passed. The transistor figures are from the
+whole circuit with its core extracted from the layout (the npn array with R1 and R2, and
+the amplifiers' input pair), the other blocks from their schematics. Typical is tt, 3.3 V;
+slow is ss, 2.3 V, −40 C with slow passives and npn; fast is ff, 3.6 V, 125 C with fast
+ones. Mismatch is a 30-sample fixed-seed run at typical. Vref is trimmed at 27 C.
+
+| Parameter | Conditions | Limit | Typical | Slow | Fast | Mismatch | Source |
+|---|---|---|---|---|---|---|---|
+| Vref after trim | 27 C, 2.3 to 3.6 V | 497.5 to 502.5 mV | 500.02 to 500.03 mV | 500.70 to 500.72 mV | 500.32 to 500.33 mV | 499.05 to 500.79 mV | transistors, extracted core |
+| Vref before trim | 27 C, code 15 | reported | 500.03 mV | | | 486.13 to 510.90 mV | transistors, extracted core |
+| TC, box method | −40 to 125 C, at the trimmed code, 2.3 to 3.6 V | 30 ppm/C (70 with mismatch) | 3.9 to 4.0 ppm/C | 15.6 to 15.7 ppm/C | 13.8 to 13.9 ppm/C | 58.7 ppm/C worst | transistors, extracted core |
+| TC at typical (stretch) | 3.3 V | 10 ppm/C | 3.9 ppm/C | | | | transistors, extracted core |
+| Line regulation | 2.3 to 3.6 V, at −40 and at 125 C | 2 mV/V | 0.0176, 0.0140 mV/V | 0.0186, 0.0133 mV/V | 0.0165, 0.0148 mV/V | | transistors, extracted core |
+| Supply rejection | 10 kHz, 10 pF and 50 kOhm load | 40 dB | 60.5 dB | 59.0 dB | 58.8 dB | | transistors, extracted core |
+| Start-up error | 100 us after a 10 us or 1 ms ramp ends, at −40 and at 125 C | 0.1 % | 2.6e-6, 6.6e-6 % | 9.6e-6, 6.6e-7 % | 8.4e-6, 1.0e-6 % | | transistors, extracted core |
+| Start-up error at 27 C | as above | 0.1 % | 1.4e-6 % | | | | transistors, extracted core |
+| Supply current | 3.3 V, 27 C, load current excluded | 150 uA | 59.2 uA | | | | transistors, extracted core |
+| Output noise (stretch) | 10 kHz | 500 nV/rtHz | 364.7 nV/rtHz | 329.5 nV/rtHz | 418.6 nV/rtHz | | transistors, extracted core |
+| Trim span | code 0 to 31 | 12 % | 12.06 % | 12.06 % | 12.06 % | | transistors, extracted core |
+| Trim step | 27 C | 1.5 to 2.3 mV | 1.949 mV | 1.960 mV | 1.943 mV | | transistors, extracted core |
+| Phase margin, PTAT loop | | 45 deg | 69.4 deg | 71.5 deg | 67.4 deg | | transistors, extracted core |
+| Phase margin, CTAT loop | | 45 deg | 62.1 deg | 64.5 deg | 60.0 deg | | transistors, extracted core |
+| Phase margin, buffer | 10 pF and 50 kOhm | 45 deg | 67.5 deg | 66.4 deg | 67.3 deg | | transistors, extracted core |
+| Model against transistors | at −40, 27 and 125 C | 0.3 mV | 0.0246, 0.0003, 0.0058 mV | | | | model and transistors, extracted core |
+
+The start-up error is the same for both ramps in every case. Two crossings of the
+corners that the ranges above allow are not met: TC reaches 32.2 ppm/C with weak npn and
+fast resistors and 31.0 ppm/C with strong npn and slow resistors (typical MOS, 3.3 V,
+`make crossings`, third run), because the trim moves the magnitude of Vref and not its
+slope. With weak npn and fast resistors at 125 C ngspice finds no operating point for the
+loop and rejection benches, so that point has no phase margin and no rejection figure.
+doc/crossings.rst holds every crossing figure and the attempts at both.
 
 ## Typical curves
 
 Every curve below comes from `make datasheet-plots` (scripts/datasheet_plots.tcl), which
 runs the project's benches with `signoff sim` and draws the PNGs with the gnuplot scripts
-in doc/plots. The runs use the extracted npn array and input pairs, with the rest of the
-circuit from its schematic.
+in doc/plots. Its last run (2026-12-25, on the design of commit 2f3b9e0) took 6 minutes.
+The runs use the extracted npn array and input pairs, with the rest of the circuit from
+its schematic, and start-up is drawn at 27 C.
 
 ![Vref against temperature at the three corners](plots/vref_corners.png)
 
@@ -79,18 +111,18 @@ circuit from its schematic.
 
 ## Trimming
 
-You trim sylgap once, at 27 C and your operating supply, with the load in place:
+You trim each part once, at 27 C and your operating supply, with the load in place:
 
-1. Set code 15 (trim4 low, trim3 to trim0 high) and power up. Vref settles within about
-   30 us of the supply passing 1.3 V.
+1. Set code 15 (trim4 low, trim3 to trim0 high) and power up. Vref settles about 30 us
+   after a fast supply ramp (see the start-up curves).
 2. Measure Vref. Each code step moves it by about 1.95 mV, and code 0 to 31 spans about
    60 mV (12 % of 500 mV), so the code you need is about 15 + (500 mV − Vref) / 1.95 mV.
-3. Set that code, measure again, and keep the code of the two neighbours that lies
-   nearest 500 mV.
+3. Set that code and measure again, then compare it with its two neighbours and keep the
+   one nearest 500 mV.
 
-Vref at code 15 before trim spreads by about ±12 mV over mismatch, well inside the span.
-Because the trim moves the magnitude only, the TC you get is that of the trimmed circuit
-at every code (see the model's trim sweeps below).
+Vref at code 15 before trim spreads from 486.1 to 510.9 mV over the mismatch run of the
+sign-off, well inside the span. The trim moves the magnitude only, so the TC does not
+depend on the code you choose (within about 0.1 ppm/C at typical).
 
 ## Using the model
 
@@ -122,7 +154,7 @@ supply passes vdd_min_v, Vref rises with a time constant of startup_delay_s / ln
 and settled goes high startup_delay_s later, when Vref is within 0.1 % of its value. An x
 or z on a trim pin holds Vref at 0 and settled low, with a warning.
 
-The default parameters are round figures of the typical corner. For a corner, take the
+The default parameters are those of the typical corner, rounded. For a corner, take the
 parameters that the model bench fits (`signoff sim signoff/sylgap.toml model --corner
 CORNER --at temp=27`, file model_params.txt in its run folder), or those listed in the
 trim sweep record.
@@ -132,12 +164,18 @@ trim sweep record.
 The model bench holds the model to the transistors at typical, on the whole circuit with
 the extracted core, at the trimmed code and 3.3 V:
 
-The figures of that CI run are added with it.
+| Temperature | Model | Transistors | Difference |
+|---|---|---|---|
+| −40 C | 500.1673 mV | 500.1427 mV | 0.0246 mV |
+| 27 C | 500.0279 mV | 500.0276 mV | 0.0003 mV |
+| 125 C | 499.9321 mV | 499.9379 mV | 0.0058 mV |
+
+The model's TC at typical is 3.70 ppm/C against the circuit's 3.9 ppm/C (same CI run).
 
 Over temperature the fitted curve lies within about 30 uV of the circuit's sweep at each
 corner, with the V-curve's vertex at 27.5 to 29 C. The supply path follows the circuit
 within about 1 dB from its zero (a few hundred hertz) to 100 kHz, which holds the 10 kHz
-rejection. Near 1 MHz the circuit's loops peak and the model reads up to 5 dB low there,
+rejection. Near 1 MHz the circuit's loops peak and the model reads about 5 dB low there at typical,
 and above the peak the model keeps the peak's gain while the circuit falls, so it
 overstates ripple at the highest frequencies. Below its zero the model's supply gain is
 its DC line sensitivity over 2.3 to 3.6 V, about 11 uV/V at every corner, while the
