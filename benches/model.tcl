@@ -21,10 +21,13 @@ proc write_table {path title rows} {
 }
 
 # Return the bench around the whole reference at one code, with ripple on the supply
+#   The trim pins follow the supply, as CMOS levels of vdd do, because the supply ramps
+#   and steps here.
 proc circuit_at_code {code {nodeset ""}} {
     set body [::run::bench_body $nodeset]
     foreach {old new} [list "Vsupply supply 0 {vdd}" "Vsupply supply 0 dc {vdd} ac 1" \
-                            "Vcode code 0 0" "Vcode code 0 $code"] {
+                            "Vcode code 0 0" "Vcode code 0 $code" \
+                            "V = {vdd} *" "V = v(supply) *"] {
         if {[string first $old $body] < 0} {
             error "model: bench body lacks \"$old\""
         }
@@ -59,6 +62,23 @@ proc staircase_pwl {vdd} {
         set start [expr {$start + $stepLength}]
     }
     return $points
+}
+
+# Run one transient of the supply at 27 C and return its rows of time, supply and Vref
+proc supply_transient {dir name title circuit pwl} {
+    global tempNominal
+    set control [list \
+        "option temp=$tempNominal" \
+        "alter vsupply pwl = \[ $pwl \]" \
+        "tran 10n [lindex $pwl end-1] 0 100n" \
+        "wrdata $name.dat v(supply) v(vref)"]
+    ::run::write_deck [file join $dir $name.sp] $title $circuit [join $control \n]
+    ::run::ngspice $dir $name.sp
+    set wave {}
+    foreach row [::fit::read_table [file join $dir $name.dat] 4 100] {
+        lappend wave [list [lindex $row 0] [lindex $row 1] [lindex $row 3]]
+    }
+    return $wave
 }
 
 # Return the value of a sampled waveform at one time, by linear interpolation
@@ -104,31 +124,17 @@ if {[catch {
     write_table [file join $dir sweep.txt] "temperature (C), vref (V) at code $code and $vdd V" $rows
 
     # ramp the supply up, then step it down, at 27 C and the trimmed code
-    set pwl [staircase_pwl $vdd]
-    set end [lindex $pwl end-1]
-    set control [list \
-        "option temp=$tempNominal" \
-        "alter vsupply pwl = \[ $pwl \]" \
-        "tran 10n $end 0 100n" \
-        "wrdata model_wave.dat v(supply) v(vref)"]
-    ::run::write_deck [file join $dir model_wave.sp] "sylgap start-up and supply steps" \
-        [join [list [circuit_at_code $code] ".option reltol=1e-5 method=gear"] \n] [join $control \n]
-    ::run::ngspice $dir model_wave.sp
-    set wave [::fit::read_table [file join $dir model_wave.dat] 4 100]
-    set times {}
-    set supplies {}
-    set vrefs {}
-    foreach row $wave {
-        lappend times [lindex $row 0]
-        lappend supplies [lindex $row 1]
-        lappend vrefs [lindex $row 3]
-    }
+    set circuit [join [list [circuit_at_code $code] ".option reltol=1e-5 method=gear"] \n]
+    set wave [supply_transient $dir model_wave "sylgap start-up and supply steps" $circuit \
+        [staircase_pwl $vdd]]
+    set times [lmap row $wave {lindex $row 0}]
+    set vrefs [lmap row $wave {lindex $row 2}]
     set rows {}
-    foreach t $times supply $supplies value $vrefs {
-        if {$t > $holdEnd} {
+    foreach row $wave {
+        if {[lindex $row 0] > $holdEnd} {
             break
         }
-        lappend rows [list $t $supply $value]
+        lappend rows $row
     }
     write_table [file join $dir startup.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in 10 us" $rows
     set rows {}
@@ -138,6 +144,11 @@ if {[catch {
         lappend rows [list $level [sample_at $times $vrefs [expr {$start - 0.5e-6}]]]
     }
     write_table [file join $dir supply.txt] "vdd (V), settled vref (V) at code $code and $tempNominal C" $rows
+
+    # ramp the supply slowly from the unpowered state, to see where the core starts
+    write_table [file join $dir ramp.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in 1 ms" \
+        [supply_transient $dir model_ramp "sylgap slow supply ramp" $circuit \
+            [list 0 0 1e-3 $vdd 1.05e-3 $vdd]]
 
     # supply rejection from the running state at 27 C
     set state [::run::power_up_state $dir model_ac [circuit_at_code $code] \
@@ -193,4 +204,5 @@ figure trim_step_mv [expr {[dict get $params trim_step_v] * 1e3}]
 figure line_sensitivity_uv_per_v [expr {[dict get $params line_sensitivity_v_per_v] * 1e6}] %.3f
 figure supply_pole_khz [expr {[dict get $params supply_pole_hz] * 1e-3}] %.3f
 figure vdd_min_v [dict get $params vdd_min_v] %.3f
+figure vdd_on_v [dict get $params vdd_on_v] %.3f
 figure startup_delay_us [expr {[dict get $params startup_delay_s] * 1e6}] %.3f

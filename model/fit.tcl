@@ -10,7 +10,7 @@ namespace eval ::fit {
         temp_nominal_c vdd_nominal_v vref_code0_v trim_step_v
         tc1_per_c tc2_per_c2 tc3_per_c3 tc4_per_c4 vcurve_per_c vcurve_temp_c
         line_sensitivity_v_per_v supply_gain_hf_v_per_v supply_pole_hz
-        vdd_min_v startup_delay_s
+        vdd_min_v vdd_on_v startup_delay_s
     }
     variable title "# sylgap model parameters, fitted by model/fit.tcl"
 
@@ -22,7 +22,7 @@ namespace eval ::fit {
     variable settleTolerance 0.001
 
     # least rows of each block file
-    variable minimumRows {scan 32 sweep 8 supply 8 psrr 8 startup 20}
+    variable minimumRows {scan 32 sweep 8 supply 8 psrr 8 startup 20 ramp 20}
 
     # set to 0 to keep the fit and the check quiet
     variable verbose 1
@@ -433,6 +433,27 @@ proc ::fit::supply_rejection {freqs gains a0} {
         worst_error_db $worst top_hz [lindex $freqs end]]
 }
 
+# Supply on a slow ramp from which Vref stays within tolerance of its final value
+#   Vref can pass through the band on its way to an overshoot, so the band is entered for
+#   good after the last sample outside it.
+proc ::fit::supply_on {times vdds vrefs tolerance} {
+    require_pairs $times $vdds 2 "the slow ramp"
+    require_pairs $times $vrefs 2 "the slow ramp"
+    set final [lindex $vrefs end]
+    if {abs($final) < 0.1} {
+        error "fit: Vref ends at $final V on the slow ramp, the reference did not start"
+    }
+    set entry {}
+    foreach vdd $vdds vref $vrefs {
+        if {abs($vref - $final) > $tolerance * abs($final)} {
+            set entry {}
+        } elseif {$entry eq ""} {
+            set entry $vdd
+        }
+    }
+    return $entry
+}
+
 # Time at which a column first reaches a level, interpolated between samples
 proc ::fit::first_crossing {times values level} {
     set previous {}
@@ -517,7 +538,7 @@ proc ::fit::read_blocks {dir} {
     variable codes
     variable minimumRows
     set blocks {}
-    foreach {block ncols} {scan 2 sweep 2 supply 2 psrr 2 startup 3} {
+    foreach {block ncols} {scan 2 sweep 2 supply 2 psrr 2 startup 3 ramp 3} {
         set rows [read_table [file join $dir $block.txt] $ncols [dict get $minimumRows $block]]
         dict set blocks $block [columns $rows]
     }
@@ -605,11 +626,17 @@ proc ::fit::fit_blocks {dir code vddNominal tempNominal} {
         [dict get $rejection supply_gain_hf_v_per_v] [dict get $rejection supply_pole_hz] \
         [dict get $rejection worst_error_db] [dict get $rejection top_hz]]
 
+    # fit the start-up on a slow ramp, never below the supply that keeps the core running
+    lassign [dict get $blocks ramp] times vdds vrefs
+    dict set params vdd_on_v [expr {max([supply_on $times $vdds $vrefs $dropoutTolerance],
+                                        [dict get $params vdd_min_v])}]
+
     # fit the start-up delay
     lassign [dict get $blocks startup] times vdds vrefs
     dict set params startup_delay_s \
-        [startup $times $vdds $vrefs [dict get $params vdd_min_v] $settleTolerance]
-    note [format "start-up: delay %.4g s" [dict get $params startup_delay_s]]
+        [startup $times $vdds $vrefs [dict get $params vdd_on_v] $settleTolerance]
+    note [format "start-up: runs from %.3f V on a slow ramp, delay %.4g s" \
+        [dict get $params vdd_on_v] [dict get $params startup_delay_s]]
 
     return [dict create {*}[concat {*}[lmap key $keys {list $key [dict get $params $key]}]]]
 }
@@ -723,12 +750,24 @@ proc ::fit::check {params dir code} {
         lappend results $group Inf 3.0 dB "Ahf and the pole must be positive"
     }
 
-    # Start-up delay: within 10 % of the delay measured from the data at vdd_min_v, by the
+    # Supply on: within 2 % of the supply at which the slow ramp brings Vref within 1 % of
+    # its end, or of vdd_min_v where that lies higher. The ramp moves some 3 mV a sample.
+    lassign [dict get $blocks ramp] times vdds vrefs
+    set group "supply on (vdd_on_v)"
+    if {[catch {supply_on $times $vdds $vrefs $dropoutTolerance} measured]} {
+        lappend results $group Inf 0.0 V $measured
+    } else {
+        set measured [expr {max($measured, [dict get $params vdd_min_v])}]
+        lappend results $group [expr {abs([dict get $params vdd_on_v] - $measured)}] \
+            [expr {0.02 * $measured}] V {}
+    }
+
+    # Start-up delay: within 10 % of the delay measured from the data at vdd_on_v, by the
     # same rule as the model's settled output. Only the sampling of the record separates
     # a good fit from the data, and a delay off by 2 is 50 % or 100 % away.
     lassign [dict get $blocks startup] times vdds vrefs
     set group "start-up delay (startup_delay_s)"
-    if {[catch {startup $times $vdds $vrefs [dict get $params vdd_min_v] $settleTolerance} \
+    if {[catch {startup $times $vdds $vrefs [dict get $params vdd_on_v] $settleTolerance} \
             measured]} {
         lappend results $group Inf 0.0 s $measured
     } else {

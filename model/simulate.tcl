@@ -8,7 +8,7 @@ namespace eval ::model {
         temp_nominal_c vdd_nominal_v vref_code0_v trim_step_v
         tc1_per_c tc2_per_c2 tc3_per_c3 tc4_per_c4 vcurve_per_c vcurve_temp_c
         line_sensitivity_v_per_v supply_gain_hf_v_per_v supply_pole_hz
-        vdd_min_v startup_delay_s
+        vdd_min_v vdd_on_v startup_delay_s
     }
 
     # time to power up and settle before the first reading, and after a supply change

@@ -15,10 +15,11 @@ module sylgap #(
     parameter real vcurve_per_c = 1.8e-5,
     parameter real vcurve_temp_c = 28.0,
     parameter real line_sensitivity_v_per_v = 1.1e-5,
-    parameter real supply_gain_hf_v_per_v = 0.059,
-    parameter real supply_pole_hz = 1.07e6,
+    parameter real supply_gain_hf_v_per_v = 0.092,
+    parameter real supply_pole_hz = 0.91e6,
     parameter real vdd_min_v = 1.3,
-    parameter real startup_delay_s = 30e-6,
+    parameter real vdd_on_v = 1.58,
+    parameter real startup_delay_s = 29e-6,
     parameter real update_step_s = 10e-9
 ) (
     input real vdd,
@@ -90,9 +91,10 @@ module sylgap #(
                           * (vdd - vdd_lowpass_v);
         vref_target_v = vref_static_v + vref_supply_v;
 
-        // An unknown trim code stops the core like a low supply, so that settled never
-        // stays high over a vref that jumps when the code becomes known again.
-        if (vdd >= vdd_min_v && !code_unknown) begin
+        // The core starts once the supply reaches vdd_on_v and runs down to vdd_min_v.
+        // An unknown trim code stops it like a low supply, so that settled never stays
+        // high over a vref that jumps when the code becomes known again.
+        if (!code_unknown && (vdd >= vdd_on_v || (core_on && vdd >= vdd_min_v))) begin
             if (!core_on)
                 on_time_ns = $realtime;
             core_on = 1'b1;

@@ -19,7 +19,7 @@ set truth [dict create \
     tc1_per_c 1.5e-6 tc2_per_c2 -4e-8 tc3_per_c3 2e-10 tc4_per_c4 -3e-12 \
     vcurve_per_c 0 vcurve_temp_c 27 \
     line_sensitivity_v_per_v 1.5e-5 supply_gain_hf_v_per_v 0.03 supply_pole_hz 3e5 \
-    vdd_min_v 1.4 startup_delay_s 3e-5]
+    vdd_min_v 1.4 vdd_on_v 1.55 startup_delay_s 3e-5]
 set code 15
 
 # Draw Gaussian noise of unit sigma
@@ -57,7 +57,7 @@ proc make_blocks {dir kind} {
     set a0 [dict get $truth line_sensitivity_v_per_v]
     set gainHf [dict get $truth supply_gain_hf_v_per_v]
     set pole [dict get $truth supply_pole_hz]
-    set vddMin [dict get $truth vdd_min_v]
+    set vddOn [dict get $truth vdd_on_v]
     set delay [dict get $truth startup_delay_s]
 
     # scan the codes
@@ -117,7 +117,7 @@ proc make_blocks {dir kind} {
     #   The realistic start-up waits 2 us, rings at 125 kHz and is sampled unevenly.
     set rows {}
     set tau [expr {$delay / log(1000.0)}]
-    set on [expr {1e-5 * $vddMin / 3.3}]
+    set on [expr {1e-5 * $vddOn / 3.3}]
     set t 0.0
     while {$t <= 200e-6 + 1e-12} {
         set vdd [expr {$t < 1e-5 ? 3.3 * $t / 1e-5 : 3.3}]
@@ -138,6 +138,22 @@ proc make_blocks {dir kind} {
         }
     }
     write_table [file join $dir startup.txt] "time (s), vdd (V), vref (V)" $rows
+
+    # ramp the supply slowly: the core starts at vdd_on_v, and the realistic one creeps
+    # up from 0.3 V before it
+    set rows {}
+    for {set k 0} {$k <= 2100} {incr k} {
+        set t [expr {$k * 5e-7}]
+        set vdd [expr {min(3.3 * $t / 1e-3, 3.3)}]
+        set vref 0.0
+        if {$vdd >= $vddOn} {
+            set vref [::fit::model_vref $truth 27 $vdd $code]
+        } elseif {$kind eq "realistic" && $vdd > 0.3} {
+            set vref [expr {0.02 * ($vdd - 0.3)}]
+        }
+        lappend rows [list $t $vdd [expr {$vref + $sigma * [gauss]}]]
+    }
+    write_table [file join $dir ramp.txt] "time (s), vdd (V), vref (V)" $rows
     return $dir
 }
 
@@ -325,6 +341,18 @@ test rejection-zero {a gain of zero fails} -body {
     ::fit::supply_rejection {1 10 100 1000} {1.5e-5 0 1e-4 1e-3} 1.5e-5
 } -returnCodes error -match glob -result {*expected positive values}
 
+test supply-on {the first supply within the band of the final value} -body {
+    ::fit::supply_on {0 1 2 3 4} {0.5 1.0 1.5 2.0 2.5} {0 0.2 0.497 0.5 0.5} 0.01
+} -result 1.5
+
+test supply-on-overshoot {a pass through the band before an overshoot does not count} -body {
+    ::fit::supply_on {0 1 2 3 4} {1.2 1.25 1.3 1.35 1.4} {0.3 0.5 0.62 0.502 0.5} 0.01
+} -result 1.35
+
+test supply-on-never {a reference that never reaches its band fails} -body {
+    ::fit::supply_on {0 1 2} {1.0 2.0 3.0} {0 0 0.05} 0.01
+} -returnCodes error -match glob -result {*did not start*}
+
 test startup-never {a supply that never reaches the minimum fails} -body {
     ::fit::startup {0 1e-5 2e-5} {0 1.0 1.0} {0 0 0} 1.4 0.001
 } -returnCodes error -match glob -result {*never reaches 1.4 V*}
@@ -358,7 +386,7 @@ test fit-exact {every parameter is recovered from noise-free blocks} -body {
         vref_code0_v 1e-8 trim_step_v 1e-6
         tc1_per_c 1e-6 tc2_per_c2 1e-6 tc3_per_c3 1e-6 tc4_per_c4 1e-6
         line_sensitivity_v_per_v 1e-6 supply_gain_hf_v_per_v 0.005 supply_pole_hz 0.005
-        vdd_min_v {abs 1e-9} startup_delay_s 1e-4
+        vdd_min_v {abs 1e-9} vdd_on_v {abs 2e-3} startup_delay_s 1e-3
     }
 } -result {}
 
@@ -370,7 +398,7 @@ test fit-noisy {every parameter is recovered from blocks with 0.2 uV and 1 % noi
         vref_code0_v 1e-6 trim_step_v 1e-5
         tc1_per_c 0.02 tc2_per_c2 0.02 tc3_per_c3 0.02 tc4_per_c4 0.02
         line_sensitivity_v_per_v 0.03 supply_gain_hf_v_per_v 0.03 supply_pole_hz 0.03
-        vdd_min_v {abs 1e-9} startup_delay_s 0.002
+        vdd_min_v {abs 1e-9} vdd_on_v {abs 2e-3} startup_delay_s 0.002
     }
 } -result {}
 
@@ -380,20 +408,21 @@ test fit-keys {the fit returns every key in file order} -body {
 
 test check-exact {the fit of noise-free blocks passes the check} -body {
     dict size [::fit::check [fitted exact] $folder(exact) $code]
-} -result 6
+} -result 7
 
 test check-noisy {the fit of noisy blocks passes the check} -body {
     dict size [::fit::check [fitted noisy] $folder(noisy) $code]
-} -result 6
+} -result 7
 
 test check-realistic {the fit of realistic blocks passes the check} -body {
     dict size [::fit::check [fitted realistic] $folder(realistic) $code]
-} -result 6
+} -result 7
 
 test fit-realistic {the realistic blocks give the values they were drawn around} -body {
     misses [fitted realistic] $truth {
         vref_code0_v 1e-5 trim_step_v 1e-4 vdd_min_v {abs 1e-9}
         supply_gain_hf_v_per_v 0.1 supply_pole_hz 0.15 startup_delay_s 0.1
+        vdd_on_v {abs 2e-3}
     }
 } -result {}
 
@@ -447,6 +476,7 @@ foreach {group key factors} {
     {temperature sweep} tc4_per_c4 {2 -1}
     {line sensitivity} line_sensitivity_v_per_v {2 0.5 -1}
     {supply minimum} vdd_min_v {2 -1}
+    {supply on} vdd_on_v {2 -1}
     {supply rejection} supply_gain_hf_v_per_v {2 0.5 -1}
     {supply rejection} supply_pole_hz {2 0.5}
     {start-up delay} startup_delay_s {2 0.5 -1}
@@ -465,6 +495,7 @@ foreach {block case result} {
     supply nan.txt {*supply.txt line 2: not a finite number: nan}
     psrr short.txt {*psrr.txt holds 3 rows, expected at least 8}
     startup empty.txt {*startup.txt holds no rows}
+    ramp missing {fit: no such file: *ramp.txt}
 } {
     test fit-broken-$block "a $block block from $case fails the fit" -body {
         ::fit::fit_blocks [broken_blocks $block $case] $code 3.3 27
@@ -509,7 +540,7 @@ test params-check {the parameters read back from their file pass the check} -bod
     set path [file join [makeDirectory params] realistic.params]
     ::fit::write_params $path [fitted realistic]
     dict size [::fit::check [::fit::read_params $path] $folder(realistic) $code]
-} -result 6
+} -result 7
 
 test params-title {the file begins with its title line} -body {
     set path [file join [makeDirectory params] sylgap.params]

@@ -16,7 +16,7 @@ set params [dict create \
     tc1_per_c -3.6e-6 tc2_per_c2 -2.9e-7 tc3_per_c3 2.4e-10 tc4_per_c4 1.1e-11 \
     vcurve_per_c 1.8e-5 vcurve_temp_c 28 \
     line_sensitivity_v_per_v 1.1e-5 supply_gain_hf_v_per_v 0.059 supply_pole_hz 1.08e6 \
-    vdd_min_v 1.3 startup_delay_s 3e-5]
+    vdd_min_v 1.3 vdd_on_v 1.55 startup_delay_s 3e-5]
 
 test instance-keys {the instance sets every parameter} -body {
     set text [::model::instance $params]

@@ -18,6 +18,7 @@ module sylgap_tb;
     localparam real supply_gain_hf_v_per_v = 0.05;
     localparam real supply_pole_hz = 200e3;
     localparam real vdd_min_v = 2.0;
+    localparam real vdd_on_v = 2.2;
     localparam real startup_delay_s = 20e-6;
     localparam real update_step_s = 10e-9;
 
@@ -47,6 +48,7 @@ module sylgap_tb;
     int checks = 0;
     int failures = 0;
     real crossing_ns = -1.0;
+    bit core_expected = 1'b0;
     real rise_ns = -1.0;
     logic powered = 1'b0;
     int guard_samples = 0;
@@ -67,6 +69,7 @@ module sylgap_tb;
         .supply_gain_hf_v_per_v(supply_gain_hf_v_per_v),
         .supply_pole_hz(supply_pole_hz),
         .vdd_min_v(vdd_min_v),
+        .vdd_on_v(vdd_on_v),
         .startup_delay_s(startup_delay_s),
         .update_step_s(update_step_s)
     ) dut (
@@ -118,10 +121,15 @@ module sylgap_tb;
         #(count * update_step_ns);
     endtask
 
-    // set the supply and note when it rises through vdd_min_v
+    // set the supply and note when the core must start, at vdd_on_v from off, and stop,
+    // below vdd_min_v
     task automatic set_vdd(input real value);
-        if (vdd < vdd_min_v && value >= vdd_min_v)
+        if (!core_expected && value >= vdd_on_v) begin
             crossing_ns = $realtime;
+            core_expected = 1'b1;
+        end
+        if (core_expected && value < vdd_min_v)
+            core_expected = 1'b0;
         vdd = value;
     endtask
 
@@ -214,7 +222,13 @@ module sylgap_tb;
         check("below vdd_min_v", settled === 1'b0 && vref == 0.0,
               $sformatf("vdd %.3f V: settled %b, vref %g V", vdd, settled, vref));
 
-        // ramp through vdd_min_v and time the start-up
+        // rise between the two thresholds, where the core must not start
+        ramp_vdd(0.5 * (vdd_min_v + vdd_on_v), 0.5e-6);
+        wait_steps($rtoi(2.0 * startup_delay_ns / update_step_ns));
+        check("between thresholds rising", settled === 1'b0 && vref == 0.0,
+              $sformatf("vdd %.3f V: settled %b, vref %g V", vdd, settled, vref));
+
+        // ramp through vdd_on_v and time the start-up
         ramp_vdd(vdd_nominal_v, 0.5e-6);
         wait_settled();
         check_rise("start-up delay");
@@ -319,6 +333,14 @@ module sylgap_tb;
               magnitude((vref - vref_before_v) / expected_v - 1.0) <= supply_dc_tolerance,
               $sformatf("%.6f mV, expected %.6f mV within 1 %%",
                         (vref - vref_before_v) * 1e3, expected_v * 1e3));
+
+        // dip the supply between the thresholds, where the running core must hold
+        set_vdd(0.5 * (vdd_min_v + vdd_on_v));
+        wait_steps(200);
+        check("between thresholds falling", settled === 1'b1 && vref > 0.0,
+              $sformatf("vdd %.3f V: settled %b, vref %g V", vdd, settled, vref));
+        set_vdd(vdd_nominal_v);
+        wait_steps($rtoi(20.0 * supply_tau_s / update_step_s));
 
         // dip the supply below vdd_min_v and restart
         set_vdd(0.5 * vdd_min_v);

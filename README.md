@@ -12,7 +12,8 @@ The trim string and the npn array with R1 and R2 are regular netlists typed out 
 Tcl scripts, committed beside them. The
 core is drawn: the npn array with R1 and R2 (sylgap_qr) and the amplifiers' input pair
 with its load mirror (sylgap_ea_pair) come from Magic Tcl scripts in layout/, and every
-bench of the whole circuit simulates their extracted netlists.
+bench of the whole circuit simulates their extracted netlists. doc/datasheet.md is the
+user's guide, with the figures, curves, trim procedure and real-number model.
 
 ## Block diagram
 
@@ -192,7 +193,7 @@ pictures, and `make check-cells` checks the generated netlists against their scr
 
 model/sylgap.sv is the real-number model of sylgap for top-level simulations, and
 doc/datasheet.md tells you how to use it. The model bench (benches/model.tcl) runs the
-whole circuit at 27 C (trim scan, temperature sweep at the trimmed code, a supply ramp and
+whole circuit at 27 C (trim scan, temperature sweep at the trimmed code, supply ramps and
 steps, the supply rejection), fits the model's parameters with model/fit.tcl, runs the
 model in Icarus and the circuit at the bench's temperature, and prints their difference
 as vref_err_mv. tests/model/sylgap_tb.sv checks the model against known answers, and

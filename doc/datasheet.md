@@ -149,10 +149,11 @@ The model computes, on a 10 ns update step,
 with dT = T − 27 C, where the last temperature term is the V-curve cell's inverted V with
 its vertex at Tv. The supply path has the DC line sensitivity and one pole: its gain is
 A0 at DC, rises from a zero at fp·A0/Ahf, and stays at Ahf, the circuit's largest supply
-gain, above the pole fp. Below vdd_min_v the model gives 0 V with settled low. When the
-supply passes vdd_min_v, Vref rises with a time constant of startup_delay_s / ln(1000),
-and settled goes high startup_delay_s later, when Vref is within 0.1 % of its value. An x
-or z on a trim pin holds Vref at 0 and settled low, with a warning.
+gain, above the pole fp. The core starts when the supply reaches vdd_on_v and then runs
+down to vdd_min_v, below which the model gives 0 V with settled low. From the start, Vref
+rises with a time constant of startup_delay_s / ln(1000), and settled goes high
+startup_delay_s later, when Vref is within 0.1 % of its value. An x or z on a trim pin
+holds Vref at 0 and settled low, with a warning.
 
 The default parameters are those of the typical corner, rounded. For a corner, take the
 parameters that the model bench fits (`signoff sim signoff/sylgap.toml model --corner
@@ -181,17 +182,20 @@ overstates ripple at the highest frequencies. Below its zero the model's supply 
 its DC line sensitivity over 2.3 to 3.6 V, about 11 uV/V at every corner, while the
 circuit's small-signal gain at 3.6 V and the fast corner is 27 uV/V.
 
-The model turns on at vdd_min_v, the lowest supply at which a running circuit still holds
-Vref within 1 % (1.3 V at typical, from supply steps downward). On a rising supply the
-circuit's start-up cell fires later, at about 1.55 V on the 1 ms ramp at typical, so on
-slow ramps the model's settled flag rises up to about 60 us before the circuit's Vref has
-settled. On the 10 us ramp, from which startup_delay_s is fitted, the two agree.
+The model starts at vdd_on_v, the supply at which a 1 ms ramp brings the circuit's Vref
+within 1 % of its final value, and stops below vdd_min_v, the lowest supply at which a
+running circuit still holds Vref within 1 % on supply steps downward. startup_delay_s is
+fitted on the 10 us ramp, from the crossing of vdd_on_v to Vref within 0.1 %. On slow
+ramps the circuit settles sooner after that crossing, so there the model's settled flag
+rises late, never early: on the 1 ms ramp at typical the circuit starts at 1.58 V and is
+within 0.1 % at once, and the model's flag follows 29 us later (model bench at typical,
+27 C).
 
 ### Trim sweeps
 
 `make trim-sweep` fits the model at the three corners and runs it over all 32 codes,
 −40 to 125 C in 5 C steps and at 27 C, and 2.3, 3.3 and 3.6 V. doc/trim_sweep.md records
-its last run (2026-12-25 06:40 UTC) with every parameter set and table. The code that trims each
+its last run (2026-12-25 07:28 UTC) with every parameter set and table. The code that trims each
 corner is the same at all three supplies:
 
 | Corner | Code | Vref at 27 C | TC at that code (model) |

@@ -2,7 +2,7 @@
 
 # Trim sweeps on the model
 
-Run of 2026-12-25 06:40 UTC, `make trim-sweep`, on the real-number model
+Run of 2026-12-25 07:28 UTC, `make trim-sweep`, on the real-number model
 with the parameters that the model bench fitted at each corner (27 C, no mismatch).
 Every figure below is from the model, not from transistors.
 
@@ -20,11 +20,12 @@ Every figure below is from the model, not from transistors.
 | tc4_per_c4 | 1.06444e-11 | 1.1514e-11 | 9.82113e-12 |
 | vcurve_per_c | 1.7727e-05 | 1.8026e-05 | 1.73518e-05 |
 | vcurve_temp_c | 28 | 29 | 27.5 |
-| line_sensitivity_v_per_v | 1.09158e-05 | 1.09966e-05 | 1.09732e-05 |
-| supply_gain_hf_v_per_v | 0.0588411 | 0.074264 | 0.096017 |
-| supply_pole_hz | 1.07353e+06 | 793961 | 975656 |
+| line_sensitivity_v_per_v | 1.09226e-05 | 1.10094e-05 | 1.09738e-05 |
+| supply_gain_hf_v_per_v | 0.0918649 | 0.0874675 | 0.0972933 |
+| supply_pole_hz | 906567 | 753616 | 972817 |
 | vdd_min_v | 1.3 | 1.3 | 1.2 |
-| startup_delay_s | 2.95471e-05 | 5.39733e-05 | 2.36029e-05 |
+| vdd_on_v | 1.58165 | 1.57597 | 1.49385 |
+| startup_delay_s | 2.86936e-05 | 5.27717e-05 | 2.27868e-05 |
 
 ## Vref against code at 27 C and 3.3 V
 
