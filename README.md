@@ -37,7 +37,7 @@ user's guide, with the figures, curves, trim procedure and real-number model.
 
 ## Results
 
-Figures from the whole sign-off in CI (`.ci/run` on a clean clone of commit 2f3b9e0,
+Figures from the whole sign-off in CI (`.ci/run` on a clean clone of commit 2840eed,
 2026-12-25, SIGNOFF PASS for all three configurations), unless a row says otherwise. Every figure of the whole circuit comes from the extracted core:
 sylgap_qr and sylgap_ea_pair from their layouts, the other blocks from their schematics
 (the run's netlist names each). Typical is tt, 3.3 V, 27 C; slow is ss, 2.3 V, −40 C with
@@ -141,25 +141,25 @@ status is that of the CI run above.
 
 ## CPU time of a whole run
 
-A whole run of .ci/run on a clean clone (commit 2f3b9e0) took 20.2 minutes in wall time on
-this machine (8 cores): 900 s for the benches of the spec check of sylgap, 269 s for its
+A whole run of .ci/run on a clean clone (commit 2840eed) took 23.9 minutes in wall time on
+this machine (8 cores): 978 s for the benches of the spec check of sylgap, 397 s for its
 five planted faults, and under a minute for the two drawn cells. The table gives each
 bench's time in that run, summed over its runs, as scripts/bench_times.tcl reads it from
-the run folders. One run is one ngspice thread, so the sums are CPU seconds, 6736 in all,
-about 112 CPU-minutes.
+the run folders. One run is one ngspice thread, so the sums are CPU seconds, 7289 in all,
+about 121 CPU-minutes.
 
 | Bench | Runs | Total s | Longest s |
 |---|---|---|---|
-| trim | 42 | 4025 | 197 |
-| startup | 14 | 1440 | 198 |
-| model | 3 | 472 | 163 |
-| linereg | 6 | 249 | 47 |
-| restart | 3 | 201 | 88 |
-| stab | 3 | 101 | 37 |
-| vcurve | 1 | 100 | 100 |
-| psrr | 3 | 72 | 27 |
-| noise | 3 | 55 | 22 |
-| iq | 1 | 21 | 21 |
+| trim | 42 | 3922 | 229 |
+| startup | 14 | 1540 | 235 |
+| model | 3 | 953 | 319 |
+| restart | 3 | 242 | 102 |
+| linereg | 6 | 218 | 43 |
+| stab | 3 | 131 | 46 |
+| vcurve | 1 | 126 | 126 |
+| noise | 3 | 76 | 26 |
+| psrr | 3 | 57 | 20 |
+| iq | 1 | 24 | 24 |
 
 CI prints the same table after each whole run.
 

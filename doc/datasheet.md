@@ -56,7 +56,7 @@ The trim pins are gates only and draw no DC current. Hold them static while you 
 ## Electrical characteristics
 
 Every figure below comes from the whole sign-off in CI (`.ci/run` on a clean clone of
-commit 2f3b9e0, 2026-12-25), where every row passed. The transistor figures are from the
+commit 2840eed, 2026-12-25), where every row passed. The transistor figures are from the
 whole circuit with its core extracted from the layout (the npn array with R1 and R2, and
 the amplifiers' input pair), the other blocks from their schematics. Typical is tt, 3.3 V;
 slow is ss, 2.3 V, −40 C with slow passives and npn; fast is ff, 3.6 V, 125 C with fast
