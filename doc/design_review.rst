@@ -58,9 +58,11 @@ configuration are named as in signoff/sylgap.toml.
        ppm/C, and uncascoded copies add tilt through λ.
      - medium
      - Cascoded mirror array.
-     - Crossing runs of the trim bench (doc/crossings.rst): 31.9 ppm/C at npn wcs with
-       resistors bcs and 31.3 ppm/C at npn bcs with resistors wcs, both over the limit
-       of 30, so the item stands in signoff/pending.
+     - Crossing runs of the trim bench (doc/crossings.rst, third run, extracted core):
+       32.2 ppm/C at npn wcs with resistors bcs and 31.0 ppm/C at npn bcs with resistors
+       wcs, both over the limit of 30. Three recorded attempts (V-curve weight both ways,
+       PTAT share centred) reach 31.78 ppm/C at best, so the item stands in
+       signoff/pending as crossing_tc_npn_resistors.
    * - DR7
      - With the trim bus reversed the same 32 taps are reached, so the search still trims
        while one LSB moves Vref by 31 mV.
@@ -105,7 +107,8 @@ configuration are named as in signoff/sylgap.toml.
        from its first-stage output to vss, which does not follow vdd. This departs from
        the specification's two-stage Miller amplifier: the second stage is there, but
        its pole is split by a grounded capacitor at the first stage's output, not by a
-       Miller capacitor. In the whole sign-off run in CI the phase margins are 69.4,
+       Miller capacitor. In the whole sign-off run in CI (commit 2840eed, extracted
+       core) the phase margins are 69.4,
        71.5 and 67.4 deg (PTAT loop) and 62.1, 64.5 and 60.0 deg (CTAT loop) at
        typical, slow and fast, and psrr_10k is 60.5, 59.0 and 58.8 dB.
      - psrr bench with the rows psrr_10k, pg1_rejection and pg2_rejection, and stab bench

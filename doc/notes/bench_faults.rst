@@ -32,3 +32,20 @@ state (every net at 0 V in the initial transient solution). Starting with uic in
 stopped at the first step in the npn array at the fast corner, −40 C. The errors stay as
 small: 2.6e-6 % at typical and 8.4e-6 % at the fast corner, −40 C, for both ramps, which
 end in the same settled state.
+
+Four more were met with the model and the datasheet's curves:
+
+* The model bench took the model's TC with Vref at 27 C as reference, read from its sweep
+  in 5 C steps from −40 C, which holds no 27 C point, and the run failed. The model now
+  reads 27 C as a point of its own.
+* The trim sweep record looked up Vref at 27 C for the code table in the same grid and
+  failed; its temperatures now include 27 C. Its first run also failed to start the
+  model bench, because a Tcl pipe cannot be opened with its output redirected to a file;
+  the script now reads each pipe and writes the log itself.
+* The noise deck analyses 10 kHz alone, which gives no spectrum to draw. A second
+  analysis from 10 Hz to 10 MHz now follows the figure. A one-point noise analysis makes
+  no integrated-noise plot, so the sweep's spectrum is not the plot named noise3 but the
+  one before the sweep's last; the deck selects it with ``setplot previous``.
+* The model bench's settled power-up at the bench temperature ran 200 us at 20 ns steps
+  and took 128 s; the quick power-up with an operating point from its nodeset gives the
+  same DC value, and the bench now uses it.

@@ -22,8 +22,15 @@ steps from 2.3 to 3.6 V give a mean slope of 11 uV/V, because Vref bends up towa
 The model's DC line sensitivity is that mean slope, and above the zero its gain is
 Ahf f / fp whatever A0. The pole is therefore fitted, and the check holds the model to
 3 dB, over the range from three times the lowest-frequency gain up to a tenth of the
-largest gain, which contains the specification's 10 kHz. The three corners then pass
+largest gain, which contains the specification's 10 kHz. The three corners then passed
 with 1.1, 0.6 and 0.6 dB (typical, slow, fast).
+
+The trim pins of the model bench were driven from the bench's constant supply value, so
+they stayed at 3.3 V while the supply ramped, stepped and carried ripple. They now follow
+the supply, as CMOS levels of vdd do. The ripple on the pins raises the largest supply
+gain at typical from 0.059 to 0.092. In the trim sweep run of 2026-12-25 07:28 UTC
+(doc/trim_sweep.md, extracted core) the three corners pass the check with 0.61, 0.52 and
+0.61 dB, and the model misses the peak by up to 3.5 dB.
 
 Vertex of the V-curve
 ---------------------

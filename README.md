@@ -81,14 +81,17 @@ What is open, and why, is listed in signoff/pending, which CI prints; doc/notes/
 holds a short note on each design and bench failure, and doc/crossings.rst the runs at
 the corners that the specification's ranges allow beyond these three.
 
-TC figures carry a caveat: at 125 C VBE of Q2 is about 0.41 V, below the model's stated
-range of 0.65 to 0.96 V. The rppd resistors make thermal noise in .noise, so the noise
+TC figures carry a caveat: at 125 C VBE of Q2 is about 0.41 V (vbe_q2_125_mv of the trim
+bench in the CI run, extracted core), below the npn13G2 model's stated range of 0.65 to
+0.96 V. The rppd resistors make thermal noise in .noise, so the noise
 figure includes them.
 
 ![Vref against temperature with and without the V-curve cell](doc/plots/vref_vs_temperature.png)
 
 The plot above is the vcurve bench's output at typical, 3.3 V, on the extracted core, from
-the same CI run (`make plot` redraws it).
+the `make datasheet-plots` run of 2026-12-25 on the design of commit 2f3b9e0, whose
+circuit is that of the CI run (`make plot` redraws it alone). doc/datasheet.md holds the
+other curves.
 
 ## Error amplifiers
 
@@ -100,7 +103,8 @@ to reject supply ripple, and a Miller capacitor from pg1 or pg2 to the first-sta
 would inject that ripple into the loop (item SR1 of doc/design_review.rst). With the
 grounded capacitor, the phase margins are 69.4, 71.5 and 67.4 deg (PTAT loop) and 62.1,
 64.5 and 60.0 deg (CTAT loop) at typical, slow and fast, psrr_10k is 60.5, 59.0 and
-58.8 dB, and the gate lines reject vdd ripple by 71.4 dB or more (the CI run above).
+58.8 dB, and the gate lines reject vdd ripple by 71.4 dB or more (the CI run above,
+extracted core).
 
 ## Layout
 
@@ -184,7 +188,8 @@ bench, fit and layout scripts:
 
 `make layout` draws the core into build/gds, `make pex` writes the simulated netlist of
 sylgap_qr, and `make signoff` runs the whole sign-off after both. `make crossings` runs the
-crossing corners (about 25 minutes on 8 cores at three runs at once), `make trim-sweep`
+crossing corners (about 25 minutes on 8 cores at three runs at once in the third run of
+doc/crossings.rst), `make trim-sweep`
 runs the full trim sweeps on the model at the three corners and records them in
 doc/trim_sweep.md, `make datasheet-plots`, `make layout-plots` and `make plot` redraw the
 pictures, and `make check-cells` checks the generated netlists against their scripts.

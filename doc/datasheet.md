@@ -84,7 +84,7 @@ ones. Mismatch is a 30-sample fixed-seed run at typical. Vref is trimmed at 27 C
 The start-up error is the same for both ramps in every case. Two crossings of the
 corners that the ranges above allow are not met: TC reaches 32.2 ppm/C with weak npn and
 fast resistors and 31.0 ppm/C with strong npn and slow resistors (typical MOS, 3.3 V,
-`make crossings`, third run), because the trim moves the magnitude of Vref and not its
+`make crossings`, third run, transistors with the extracted core), because the trim moves the magnitude of Vref and not its
 slope. With weak npn and fast resistors at 125 C ngspice finds no operating point for the
 loop and rejection benches, so that point has no phase margin and no rejection figure.
 doc/crossings.rst holds every crossing figure and the attempts at both.
@@ -114,15 +114,17 @@ its schematic, and start-up is drawn at 27 C.
 You trim each part once, at 27 C and your operating supply, with the load in place:
 
 1. Set code 15 (trim4 low, trim3 to trim0 high) and power up. Vref settles about 30 us
-   after a fast supply ramp (see the start-up curves).
+   after a fast supply ramp (the start-up curve above, extracted core).
 2. Measure Vref. Each code step moves it by about 1.95 mV, and code 0 to 31 spans about
-   60 mV (12 % of 500 mV), so the code you need is about 15 + (500 mV − Vref) / 1.95 mV.
+   60 mV (12 % of 500 mV) in the CI run above (extracted core), so the code you need is
+   about 15 + (500 mV − Vref) / 1.95 mV.
 3. Set that code and measure again, then compare it with its two neighbours and keep the
    one nearest 500 mV.
 
 Vref at code 15 before trim spreads from 486.1 to 510.9 mV over the mismatch run of the
-sign-off, well inside the span. The trim moves the magnitude only, so the TC does not
-depend on the code you choose (within about 0.1 ppm/C at typical).
+CI sign-off (extracted core), well inside the span. The trim moves the magnitude only, so
+the TC does not depend on the code you choose (3.98 ppm/C at code 0 and 3.87 ppm/C at
+code 31, trim bench at typical in the `make datasheet-plots` run, extracted core).
 
 ## Using the model
 
@@ -132,7 +134,7 @@ as a real and a settled flag:
 
 ```systemverilog
 sylgap #(
-    .vref_code0_v(0.470785748), .trim_step_v(0.00194947409)  // and the rest of a corner's fit
+    .vref_code0_v(0.470785748), .trim_step_v(0.00194947409)  // typical fit, doc/trim_sweep.md
 ) u_reference (
     .vdd(vdd_v), .temp(temp_c),
     .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
@@ -162,8 +164,8 @@ trim sweep record.
 
 ### Accuracy
 
-The model bench holds the model to the transistors at typical, on the whole circuit with
-the extracted core, at the trimmed code and 3.3 V:
+In the CI run above the model bench holds the model to the transistors at typical, on the
+whole circuit with the extracted core, at the trimmed code and 3.3 V:
 
 | Temperature | Model | Transistors | Difference |
 |---|---|---|---|
@@ -171,15 +173,19 @@ the extracted core, at the trimmed code and 3.3 V:
 | 27 C | 500.0279 mV | 500.0276 mV | 0.0003 mV |
 | 125 C | 499.9321 mV | 499.9379 mV | 0.0058 mV |
 
-The model's TC at typical is 3.70 ppm/C against the circuit's 3.9 ppm/C (same CI run).
+The model's TC at typical is 3.70 ppm/C against the circuit's 3.9 ppm/C on the extracted
+core (same CI run).
 
-Over temperature the fitted curve lies within about 30 uV of the circuit's sweep at each
-corner, with the V-curve's vertex at 27.5 to 29 C. The supply path follows the circuit
-within about 1 dB from its zero (a few hundred hertz) to 100 kHz, which holds the 10 kHz
-rejection. Near 1 MHz the circuit's loops peak and the model reads about 5 dB low there at typical,
-and above the peak the model keeps the peak's gain while the circuit falls, so it
-overstates ripple at the highest frequencies. Below its zero the model's supply gain is
-its DC line sensitivity over 2.3 to 3.6 V, about 11 uV/V at every corner, while the
+The figures of this paragraph come from the fits of the trim sweep run recorded in
+doc/trim_sweep.md, each against its own corner's whole circuit with the extracted core.
+Over temperature the model lies within 32 uV of the circuit's sweep at every corner, with
+the V-curve's vertex at 27.5 to 29 C. The supply path follows the circuit within 0.6 dB
+from its zero (a few hundred hertz) up to where the gain reaches a tenth of its largest
+value, near 100 kHz, and reads 59.9 dB of rejection at 10 kHz at typical against the
+circuit's 60.5 dB. Near 1 MHz the circuit's loops peak, and the model reads up to about
+3.5 dB low there. Above the peak the model keeps the peak's gain while the circuit falls,
+so it overstates ripple at the highest frequencies. Below its zero the model's supply
+gain is its DC line sensitivity over 2.3 to 3.6 V, 11 uV/V at every corner, while the
 circuit's small-signal gain at 3.6 V and the fast corner is 27 uV/V.
 
 The model starts at vdd_on_v, the supply at which a 1 ms ramp brings the circuit's Vref
@@ -189,7 +195,7 @@ fitted on the 10 us ramp, from the crossing of vdd_on_v to Vref within 0.1 %. On
 ramps the circuit settles sooner after that crossing, so there the model's settled flag
 rises late, never early: on the 1 ms ramp at typical the circuit starts at 1.58 V and is
 within 0.1 % at once, and the model's flag follows 29 us later (model bench at typical,
-27 C).
+27 C, in the CI run above, extracted core).
 
 ### Trim sweeps
 
@@ -207,7 +213,7 @@ corner is the same at all three supplies:
 The model's TC is the same at every code, because it scales its whole temperature curve
 with the code as the trim string does. The circuit's own TC at typical moves from
 code 0 to code 31 by about 0.1 ppm/C (trim bench at typical, `make datasheet-plots` run,
-3.98 and 3.87 ppm/C).
+extracted core, 3.98 and 3.87 ppm/C).
 
 ## Layout
 
