@@ -104,9 +104,11 @@ test bits-before-edge {at 15.2 the bits still hold code 15} -body {
     lmap bit {0 1 2 3 4} {bit_at $bit 15.2}
 } -result {1.0 1.0 1.0 1.0 0.0}
 
-test apply-code {a code is applied through the code source} -body {
-    ::run::apply_code 19
-} -result "alter vcode dc=19"
+test columns-known {a row of probes gives Q1 and Q2 VBE and 4.000 uA from the R1 drop} -body {
+    set data [::trimflow::columns {{27 0.5012 27 0.7010 27 0.7987240 27 0.7440000}}]
+    list [dict get $data vbe1] [dict get $data vbe2] \
+        [format %.3f [expr {[lindex [dict get $data iptat] 0] * 1e6}]]
+} -result {0.7010 0.7440000 4.000}
 
 test integer-rows {integer codes are kept in code order, fractions dropped} -body {
     set ::trimflow::codes 3
@@ -127,6 +129,44 @@ test sweep-down {a half that runs down steps down} -body {
     list [::trimflow::sweep_analysis 25 -40 5] [::trimflow::sweep_analysis 25 125 1] \
         [::trimflow::sweep_analysis 27 27 5]
 } -result {{dc temp 25 -40 -5} {dc temp 25 125 1} {dc temp 27 27 1}}
+
+test half-steps {a half in 5 C steps starts on the grid at 25 C, finer ones at 27 C} -body {
+    list [::trimflow::sweep_start 5] [::trimflow::sweep_start 1] [::trimflow::sweep_start 0.25] \
+        [lrange [::trimflow::half_control 12 125 hot.txt point.txt 5] 1 2] \
+        [lindex [::trimflow::half_control 12 -40 cold.txt "" 1] 1]
+} -result {25 27 27 {{dc temp 27 27 1} {wrdata point.txt v(vref) v(xdut.na) v(xdut.nb) v(xdut.xcore.ne2)}} {dc temp 27 -40 -1}}
+
+# Write one half of a sweep as wrdata would, vref rising 10 uV/C from 500 mV at 27 C
+proc write_half {path start stop step} {
+    set handle [open $path w]
+    set count [expr {int(round(abs($stop - $start) / $step))}]
+    set sign [expr {$stop < $start ? -1 : 1}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set t [expr {$start + $sign * $i * $step}]
+        set vref [expr {0.5 + 10e-6 * ($t - 27)}]
+        puts $handle [format "%.8e %.8e %.8e 0.7 %.8e 0.75 %.8e 0.69" $t $vref $t $t $t]
+    }
+    close $handle
+}
+
+test sweep-join-tc {halves in 5 C steps join to 34 points and a box TC of 20.00 ppm/C} -body {
+    set dir [makeDirectory joined]
+    write_half [file join $dir trim_hot.txt] 25 125 5
+    write_half [file join $dir trim_cold.txt] 25 -40 5
+    set sweep [::trimflow::read_sweep $dir trim]
+    set temps [dict get $sweep temp]
+    list [llength $temps] [lindex $temps 0] [lindex $temps end] \
+        [format %.2f [::measure::box_tc $temps [dict get $sweep vref] 0.5]]
+} -result {34 -4.00000000e+01 1.25000000e+02 20.00}
+
+test sweep-join-fine {halves in 1 C steps from 27 C give the same 34 points} -body {
+    set dir [makeDirectory joinedfine]
+    write_half [file join $dir trim_hot.txt] 27 125 1
+    write_half [file join $dir trim_cold.txt] 27 -40 1
+    set sweep [::trimflow::read_sweep $dir trim]
+    list [llength [dict get $sweep temp]] \
+        [format %.2f [::measure::box_tc [dict get $sweep temp] [dict get $sweep vref] 0.5]]
+} -result {34 20.00}
 
 test grid-rows {a sweep in steps of 1 C keeps the 5 C grid, below zero too} -body {
     set rows {}

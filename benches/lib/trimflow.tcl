@@ -51,7 +51,7 @@ proc ::trimflow::require_running {data what} {
 # Steps of the code scan and of the temperature sweeps, each list tried in turn while the
 # operating point is lost between points (doc/notes/running_state.rst)
 set ::trimflow::scanSteps {0.05 0.01}
-set ::trimflow::sweepSteps {1 0.25}
+set ::trimflow::sweepSteps {5 1 0.25}
 
 # Run one DC deck, again at each finer step while it loses the operating point
 #   builder is a command prefix that takes the step and returns the control lines.
@@ -78,9 +78,28 @@ proc ::trimflow::code_state_control {code icFile step} {
     return [list "dc vcode 0 $code $step temp 27 27 1" "wrnodev $icFile"]
 }
 
-# Control lines of one temperature half from 27 C at one step
-proc ::trimflow::half_control {code stop file step} {
-    return [list [::run::apply_code $code] [sweep_analysis 27 $stop $step] [write_probes $file]]
+# Control lines of one temperature half at one step, with the 27 C point first where asked
+#   A half in steps of 5 C starts at 25 C, so that every point lies on the grid; Newton
+#   reaches it from the 27 C state.
+proc ::trimflow::half_control {code stop file pointFile step} {
+    set lines [list [::run::apply_code $code]]
+    if {$pointFile ne ""} {
+        lappend lines [sweep_analysis 27 27 1] [write_probes $pointFile]
+    }
+    lappend lines [sweep_analysis [sweep_start $step] $stop $step] [write_probes $file]
+    return $lines
+}
+
+# Return the first temperature of a half, the last point of the step's grid at or below 27 C
+proc ::trimflow::sweep_start {step} {
+    set start [expr {$step * floor(27.0 / $step + 1e-9)}]
+    return [expr {$start == round($start) ? int(round($start)) : $start}]
+}
+
+# Count the fallbacks to gmin or source stepping in the log of one session
+proc ::trimflow::fallback_count {dir deck} {
+    set log [::run::read_file [file join $dir [file rootname $deck].log]]
+    return [llength [regexp -all -inline -line {^.*Starting (dynamic gmin|true gmin|source) stepping.*$} $log]]
 }
 
 # Return the control line of a temperature sweep from start to stop at one step
@@ -107,9 +126,17 @@ proc ::trimflow::grid_rows {rows} {
 }
 
 # Read both halves of a sweep into one on the 5 C grid, in rising temperature
+#   Both halves may hold 25 C, so the cold half gives the points below 27 C and the hot
+#   half those above.
 proc ::trimflow::read_sweep {dir prefix} {
-    set hot [grid_rows [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 20]]
-    set cold [grid_rows [::measure::read_columns [file join $dir ${prefix}_cold.txt] 8 14]]
+    set hot [lmap row [grid_rows [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 20]] {
+        if {[lindex $row 0] < 27.0} continue
+        set row
+    }]
+    set cold [lmap row [grid_rows [::measure::read_columns [file join $dir ${prefix}_cold.txt] 8 14]] {
+        if {[lindex $row 0] > 27.0} continue
+        set row
+    }]
     if {[llength $hot] != 20 || [llength $cold] != 14} {
         error "trimflow: $prefix sweep holds [llength $cold] cold and [llength $hot] hot points, expected 14 and 20"
     }
@@ -125,9 +152,9 @@ proc ::trimflow::read_sweep {dir prefix} {
     return [columns $rows]
 }
 
-# Return the 27 C point of a sweep, the first point of its hot half
+# Return the 27 C point of a sweep, written by its hot half
 proc ::trimflow::read_point {dir prefix} {
-    set first [lindex [::measure::read_columns [file join $dir ${prefix}_hot.txt] 8 1] 0]
+    set first [lindex [::measure::read_columns [file join $dir ${prefix}_point.txt] 8 1] 0]
     if {abs([lindex $first 0] - 27.0) > 1e-6} {
         error "trimflow: $prefix sweep starts at [lindex $first 0] C, not 27 C"
     }
@@ -184,7 +211,8 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
 
             # sweep temperature at the chosen code, and at both end codes where asked
             #   Each sweep starts from the state at its own code and 27 C, found by walking the
-            #   code up from the power-up state, and runs up and down in 1 C steps.
+            #   code up from the power-up state, and runs up and down in 5 C steps. A half
+            #   that loses the operating point runs again alone at the next finer step.
             foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
                 if {$file ne [file join $dir $scanFile]} {
                     file delete -force $file
@@ -202,9 +230,11 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
                     [list ::trimflow::code_state_control $code $ic]
                 ::run::ic_to_nodeset [file join $dir $ic] [file join $dir ${prefix}_start.nodeset]
                 set start [join [list $topLevel [::run::bench_body [file join $dir ${prefix}_start.nodeset]]] \n]
-                foreach {half stop} {hot 125 cold -40} {
-                    run_with_steps $dir ${prefix}_${half}_sweep.sp "sylgap temperature sweep" $start \
-                        $sweepSteps [list ::trimflow::half_control $code $stop ${prefix}_$half.txt]
+                foreach {half stop point} [list hot 125 ${prefix}_point.txt cold -40 ""] {
+                    set deck ${prefix}_${half}_sweep.sp
+                    set step [run_with_steps $dir $deck "sylgap temperature sweep" $start \
+                        $sweepSteps [list ::trimflow::half_control $code $stop ${prefix}_$half.txt $point]]
+                    puts "trimflow: $deck ran in steps of $step C with [fallback_count $dir $deck] fallbacks to gmin or source stepping"
                 }
             }
         } message]} {
