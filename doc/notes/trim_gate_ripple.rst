@@ -49,10 +49,10 @@ worst of the three.
      - tt_27C_3v3
      - ss_m40C_2v3
      - ff_125C_3v6
-   * - Inverters on vdd, 1 um switches (code 16 only)
-     - 60.5
-     - 59.0
-     - 58.8
+   * - Inverters on vdd, 1 um switches
+     - 60.9, 60.5, 60.1
+     - 59.5, 59.0, 58.7
+     - 59.2, 58.8, 58.4
    * - Diode rail, 1.35 pF, bits buffered on the rail
      - 67.0, 66.4, 65.9
      - 64.5, 64.0, 63.5
