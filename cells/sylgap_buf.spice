@@ -1,42 +1,52 @@
 * sylgap output buffer
 .subckt sylgap_buf vdd vss inp inn out ib
 
-* bias from ib
-XMNB ib ib vss vss sg13_hv_nmos w=2u l=4u ; ib diode, L=4u for mirror accuracy
-XMNM pb ib vss vss sg13_hv_nmos w=2u l=4u ; 1:1 copy into the PMOS bias diode
-XMPB pb pb vdd vdd sg13_hv_pmos w=4u l=4u ; PMOS bias diode, 2 uA unit
+* Every bias current below is a multiple of the unit Iu = ib/2, which is PTAT from the core's
+* mirror: about 1.0 uA at typical, 0.71 uA at ss -40 C and 1.5 uA at ff 125 C.
 
-* input stage, 4 uA tail
-XMPT1 tail pb vdd vdd sg13_hv_pmos w=4u l=4u ; tail unit 1 of 2, long L for supply rejection
-XMPT2 tail pb vdd vdd sg13_hv_pmos w=4u l=4u ; tail unit 2 of 2
-XM1 n3 inn tail tail sg13_hv_pmos w=8u l=4u ; pair, body on source for headroom at 2.3 V
-XM2 n1 inp tail tail sg13_hv_pmos w=8u l=4u ; pair, 32 um2 each for offset
-XM3 n3 n3 vss vss sg13_hv_nmos w=2u l=4u ; mirror diode, low gm against offset
-XM4 n1 n3 vss vss sg13_hv_nmos w=2u l=4u ; mirror output
+* NMOS bias from ib
+XMNB1 ib ib vss vss sg13_hv_nmos w=2u l=16u ; ib diode, Iu each
+XMNB2 ib ib vss vss sg13_hv_nmos w=2u l=16u
+XMNM pb ib vss vss sg13_hv_nmos w=2u l=16u  ; Iu into the PMOS bias diode
+XMPB pb pb vdd vdd sg13_hv_pmos w=4u l=4u   ; PMOS bias diode, Iu
 
-* output stage, 28 uA
-XM6A out n1 vss vss sg13_hv_nmos w=2u l=2u ; driver unit 1 of 7, 14x the mirror's W/L
-XM6B out n1 vss vss sg13_hv_nmos w=2u l=2u ; driver unit 2 of 7
-XM6C out n1 vss vss sg13_hv_nmos w=2u l=2u ; driver unit 3 of 7
-XM6D out n1 vss vss sg13_hv_nmos w=2u l=2u ; driver unit 4 of 7
-XM6E out n1 vss vss sg13_hv_nmos w=2u l=2u ; driver unit 5 of 7
-XM6F out n1 vss vss sg13_hv_nmos w=2u l=2u ; driver unit 6 of 7
-XM6G out n1 vss vss sg13_hv_nmos w=2u l=2u ; driver unit 7 of 7
-XMPO1 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 1 of 14, 2 uA each
-XMPO2 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 2 of 14
-XMPO3 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 3 of 14
-XMPO4 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 4 of 14
-XMPO5 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 5 of 14
-XMPO6 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 6 of 14
-XMPO7 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 7 of 14
-XMPO8 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 8 of 14
-XMPO9 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 9 of 14
-XMPO10 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 10 of 14
-XMPO11 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 11 of 14
-XMPO12 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 12 of 14
-XMPO13 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 13 of 14
-XMPO14 out pb vdd vdd sg13_hv_pmos w=4u l=4u ; source unit 14 of 14
+* cascode gate line
+XMPK ncas pb vdd vdd sg13_hv_pmos w=4u l=4u ; Iu
+XMNK ncas ncas vss vss sg13_hv_nmos w=1u l=24u ; weak diode, fold sinks' drains at 0.4 to 0.7 V
 
-* Miller compensation
-XCC n1 out cap_cmim w=42u l=42u ; about 2.7 pF for 1 MHz crossover, bottom plate on out
+* input pair, 4 Iu tail
+XMPT1 tail pb vdd vdd sg13_hv_pmos w=4u l=4u
+XMPT2 tail pb vdd vdd sg13_hv_pmos w=4u l=4u
+XMPT3 tail pb vdd vdd sg13_hv_pmos w=4u l=4u
+XMPT4 tail pb vdd vdd sg13_hv_pmos w=4u l=4u
+XM1 f1 inp tail tail sg13_hv_pmos w=20u l=4u ; body on source for headroom at 2.3 V
+XM2 f2 inn tail tail sg13_hv_pmos w=20u l=4u ; wide for gm against noise
+
+* fold sinks, 3 Iu a side, so Iu is left in each cascode
+* Long channels keep the sinks' flicker noise low, which the input sees at full weight.
+XMS1A f1 ib vss vss sg13_hv_nmos w=2u l=16u
+XMS1B f1 ib vss vss sg13_hv_nmos w=2u l=16u
+XMS1C f1 ib vss vss sg13_hv_nmos w=2u l=16u
+XMS2A f2 ib vss vss sg13_hv_nmos w=2u l=16u
+XMS2B f2 ib vss vss sg13_hv_nmos w=2u l=16u
+XMS2C f2 ib vss vss sg13_hv_nmos w=2u l=16u
+XMC1 d1 ncas f1 vss sg13_hv_nmos w=4u l=2u
+XMC2 n1 ncas f2 vss sg13_hv_nmos w=4u l=2u
+
+* PMOS load mirror, diode on the inp side
+XML1 d1 d1 vdd vdd sg13_hv_pmos w=6u l=6u
+XML2 n1 d1 vdd vdd sg13_hv_pmos w=6u l=6u
+
+* output stage, NMOS follower and 2 Iu sink
+* The follower supplies the load's current, so only the sink's current is quiescent, and its
+* drain on vdd keeps supply ripple off vref.
+XMD1 vdd n1 out vss sg13_hv_nmos w=20u l=1u
+XMD2 vdd n1 out vss sg13_hv_nmos w=20u l=1u
+XMD3 vdd n1 out vss sg13_hv_nmos w=20u l=1u
+XMD4 vdd n1 out vss sg13_hv_nmos w=20u l=1u
+XMO1 out ib vss vss sg13_hv_nmos w=2u l=16u
+XMO2 out ib vss vss sg13_hv_nmos w=2u l=16u
+
+* compensate
+XCD n1 vss cap_cmim w=50u l=50u ; dominant pole
 .ends sylgap_buf

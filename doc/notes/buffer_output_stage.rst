@@ -1,0 +1,114 @@
+Buffer output stage and the PTAT amplifier's noise
+==================================================
+
+The buffer is a folded-cascode amplifier with an NMOS source follower at its output. A
+PMOS pair (tail 4 Iu) folds into long-channel NMOS sinks (3 Iu a side), the cascodes
+carry Iu each into a PMOS load mirror, and the mirror's output n1 drives four NMOS
+followers whose drains sit on vdd. A sink of 2 Iu at vref is the only quiescent current
+of the output stage, because the follower supplies the load's current. Iu is half of ib,
+so it is PTAT: about 1.0 uA at typical, 0.71 uA at the slow corner and 1.49 uA at the fast
+corner. A cap_cmim of 50 um by 50 um from n1 to vss sets the dominant pole.
+
+The figures below come from the schematic benches with the drawn cells extracted
+(``signoff sim signoff/sylgap.toml BENCH --corner CORNER``), and the operating points
+from ``op`` in copies of the noise bench's deck, started from its running state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Iu (uA)
+     - Follower (uA)
+     - Sink (uA)
+     - vref - tap (mV)
+   * - typical
+     - 1.01
+     - 12.0
+     - 2.02
+     - +0.127
+   * - slow
+     - 0.71
+     - 11.5
+     - 1.41
+     - −0.002
+   * - fast
+     - 1.49
+     - 12.9
+     - 2.93
+     - +0.247
+
+The offset comes from the load mirror. n1 sits one follower VGS above vref, 1.1 V below
+the mirror's diode at typical and 1.6 V below it at the fast corner, and the channel-length
+modulation of the mirror's output device unbalances the mirror. At 2.3 V the two nodes
+meet.
+
+Fewer source units could not hold the slow corner
+-------------------------------------------------
+
+The earlier buffer drove vref with an NMOS common-source stage against 14 PMOS source
+units of 2 uA at typical. Its unit current is PTAT and the load's 10 uA is not: a unit
+carried 2.07 uA at typical, 1.44 uA at the slow corner and 3.03 uA at the fast corner. The
+seven units that the supply current allows at typical give 10.0 uA at the slow corner,
+below the 10.08 uA that the load draws there, so the driver would be left without current.
+The first stage was therefore folded, so that the output device can supply the load
+itself.
+
+Supply rejection with a PMOS driver
+-----------------------------------
+
+The first folded buffer drove vref with PMOS common-source devices, compensated by a
+Miller capacitor from n1 to vref. It cut iq to 45.2 uA, but psrr_10k fell to 38.0 dB at
+typical, 36.5 dB slow and 39.0 dB fast, below the 40 dB limit. At 10 kHz the Miller
+capacitor holds n1 to vref, so the whole supply ripple appears across the driver's VSG
+and only the loop gain (about 37 dB at 10 kHz) removes it.
+
+Two ways of keeping the PMOS driver failed the buffer's loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Result at typical
+   * - Capacitor from vref to the output cascode's source (f2) instead of n1
+     - psrr_10k 61.0 dB, but the loop gain peaks at +7.5 dB near 5.6 MHz and crosses
+       0 dB again at 4.0 MHz. The cascode carries 1 uA (14 uS) and cannot pass the
+       capacitor's current above about 600 kHz.
+   * - The same, with 2.4 pF from n1 to vdd
+     - The peak moves down to the crossover and pm_buf falls to 24 deg
+
+With the NMOS follower, vref follows n1 and the follower's drain is on vdd, so no
+capacitor couples the supply into the output stage. psrr_10k is 60.2 dB typical,
+58.7 dB slow and 58.6 dB fast, and pm_buf is 75.7, 77.9 and 73.0 deg, with no second
+crossing of the loop gain below 1 GHz at typical.
+
+Tail current of the PTAT amplifier
+----------------------------------
+
+The PTAT amplifier's input pair and load mirror made 307.5 of the 364.7 nV/rtHz at
+10 kHz at typical (71 % of the power). The pair cell is drawn, so its tail current is the
+only lever, and it is limited by headroom at the fast corner. There the inputs sit at
+about 0.48 V and the pair's source at one VSG above them, while the mirror's diode rises
+with the current. Three tail currents were tried:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail
+     - noise_10k (nV/rtHz)
+     - Fast corner
+   * - 4 units, dominant-pole cap 80 um by 80 um
+     - 275.0 typical
+     - The power-up settles at Vref 637 mV with a PTAT drop of 110 mV, twice the
+       running value, with the pair's diode side 0.16 V from its source. The bench
+       reports the core not running.
+   * - 3 units, common-source stage resized to the load's density, cap 70 um by 70 um
+     - 277.2 typical, 337.4 fast
+     - The pair keeps 0.21 V across it, the PTAT loop's DC gain falls from 49.2 to
+       26.9 dB and its input offset reaches 0.92 mV
+   * - 2 units, common-source stage at the load's density, cap 56 um by 56 um
+     - 298.0 typical, 271.1 slow, 339.9 fast
+     - Loop gain 40.4 dB, input offset 0.013 mV
+
+Two units are kept, so noise_10k stays above 250 nV/rtHz at typical and 300 nV/rtHz at the
+fast corner. Meeting both would need the amplifier's share to fall to about 190 nV/rtHz at
+typical and 245 nV/rtHz at the fast corner, against 250 and 292 with two units.
