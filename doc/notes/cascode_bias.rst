@@ -37,8 +37,9 @@ Fix
 ---
 
 The weak diode was replaced by the two replicas above. The lengths of the strings were
-chosen in a study deck of one unit, its cascode and a replica at each corner's current,
-then checked in the whole circuit:
+chosen with scripts/cascode_study.tcl, which builds one unit, its cascode and a replica
+at one corner's process, temperature and unit current (for example ``tclsh
+scripts/cascode_study.tcl ss -40 0.8u 2.3``), then checked in the whole circuit:
 
 .. list-table::
    :header-rows: 1
@@ -51,16 +52,25 @@ then checked in the whole circuit:
      - 0.104 V (XMPD2)
      - 0.240 V
      - −0.122 V (XMPD2C)
-   * - Replicas, strings of 4 and 5 units (study deck)
+   * - Strings of 4 units (cascode_study.tcl, PTAT current)
      - 0.113 V
      - 0.143 V
-     - 0.19 V
+     - 0.191 V (cascode)
+   * - Strings of 5 units (cascode_study.tcl, PTAT current)
+     - 0.163 V
+     - 0.206 V
+     - 0.103 V (cascode)
+   * - Strings of 5 units, cascodes 6u/2u (cascode_study.tcl, PTAT current)
+     - 0.196 V
+     - 0.247 V
+     - 0.090 V (cascode)
    * - Replicas, strings of 4.5 and 5 units (satmargin bench)
      - 0.129 V (XMP1)
      - 0.179 V
      - 0.129 V (XMPD1C)
 
-The figures are the least margin over the mirror. With a proportional bias the PTAT
+The study runs use unit currents of 0.8 uA (slow corner, −40 C), 1 uA (typical) and
+1.35 uA (fast corner, 125 C). The figures are the least margin over the mirror. With a proportional bias the PTAT
 units are the limit at both ends: at the slow corner their VDSAT is 0.205 V, and at the
 fast corner it is 0.373 V, where the pg1 reference cascode has only VSG - VDS of its
 bottom device left. A longer PTAT string raises the first margin and lowers the second

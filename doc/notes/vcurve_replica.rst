@@ -1,0 +1,110 @@
+V-curve replica ratio
+=====================
+
+The V-curve cell sinks c times the smaller of its two input copies from ref. The stack
+that selects the smaller copy is made of 2u/8u units, four in parallel for the PTAT diode
+(XMP1) and four for the CTAT sink (XMC2). Its replica repeats both levels, each as one
+string of ten of the same units in series, so c = 1/40 follows from the unit count alone
+and holds at every corner and temperature.
+
+Fault
+-----
+
+The first replica was one 0.5u/16u device per level, drawn at 1/32 of the stack's W/L.
+The narrow, long device does not scale with the 2u/8u unit, so c came out near 1/38.6
+instead of 1/32. With that replica, vcurve_gain was 4.079 ppm/C against its floor of
+4 ppm/C (vcurve bench, tt_27C_3v3, schematic, run build/before_vcurve_tt).
+
+c is measured by scripts/vcurve_ratio.tcl on the folders of a trim run. It solves the
+circuit of each corner once more at 27 C and the trimmed code, from that code's own
+state, and divides the current of the PTAT diode (the smaller copy, which the stack
+passes) by the current that the replica sinks from ref.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - ss_m40C_2v3
+     - tt_27C_3v3
+     - ff_125C_3v6
+   * - One 0.5u/16u device per level (runs build/before_trim_*)
+     - 1/38.3
+     - 1/38.6
+     - 1/38.8
+   * - Strings of ten 2u/8u units (runs build/after_trim_*)
+     - 1/38.9
+     - 1/39.1
+     - 1/39.2
+
+Fix
+---
+
+The replica was rebuilt from the unit, and c was chosen from the vcurve bench at
+tt_27C_3v3 (schematic), with the cascode bias of doc/notes/cascode_bias.rst in place.
+Too large a c overcorrects near the point where the two copies cross, and the box TC is
+then set by a dip there:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica strings
+     - c
+     - tc_with_ppm
+     - vcurve_gain (ppm/C)
+   * - 7 units
+     - 1/28
+     - 4.877
+     - 3.127
+   * - 8 units
+     - 1/32
+     - 3.608
+     - 4.396
+   * - 9.5 units (last segment two in parallel)
+     - 1/38
+     - 2.314
+     - 5.690
+   * - 10 units
+     - 1/40
+     - 2.392
+     - 5.612
+   * - 12 units
+     - 1/48
+     - 3.165
+     - 4.839
+
+The TC without the cell is 8.004 ppm/C in every run. Strings of ten units were kept,
+because a whole number of units per string is the simpler layout and the gain differs
+from that of 9.5 units by less than the effect of one trim code. The measured c is 1/39
+rather than 1/40 because the top of the replica sits at ref, well below its gate, while
+the diode it copies has its drain at its gate.
+
+Corners
+-------
+
+The new replica tilts Vref against temperature by about +2.4 uV/C at every corner, which
+helps the fast corner and costs the slow one (trim bench, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - V-curve cell
+     - tc at ss_m40C_2v3, 2.3 V
+     - tc at tt_27C_3v3, 3.3 V
+     - tc at ff_125C_3v6, 3.6 V
+   * - One 0.5u/16u device per level
+     - 15.671 ppm/C
+     - 3.917 ppm/C
+     - 13.919 ppm/C
+   * - Strings of ten units, c = 1/40
+     - 20.276 ppm/C
+     - 2.392 ppm/C
+     - 9.679 ppm/C
+
+The tilt does not come from the new cascode bias: with the new mirror and the first
+replica, the slow corner gives 15.674 ppm/C. Neither does it follow c, because strings
+of 9.5 units give 20.239 ppm/C there. Moving the point where the copies cross moves the
+tilt. A CTAT limit raised by an eighth (a sink of 4.5 units, with c = 1/36) gave
+3.669 ppm/C of gain at typical. A CTAT diode of 3 2/3 units (raising the limit by an
+eleventh) gave 18.117 ppm/C at the slow corner but only 4.959 ppm/C of gain at typical.
+Both were dropped in favour of the full gain at typical. Every figure stays within the
+30 ppm/C of the tc row.
