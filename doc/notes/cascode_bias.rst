@@ -28,9 +28,9 @@ Fault
 The first cut took one vcas line from a weak diode (1u/12u) at a PTAT current. The line
 did not follow the CTAT units, and at the fast corner the diode's drop grew faster than
 the units' VSG, so the bottom devices took too much of it. The satmargin bench at
-ff_125C_3v6 (run build/before_sat_ff) showed the cascode of the pg2 reference diode in
+ff_125C_3v6, run on the first cut, showed the cascode of the pg2 reference diode in
 triode (VDS 0.117 V against a VDSAT of 0.239 V) and 28 mV of margin on the pg1 reference
-cascode. At ss_m40C_2v3 (run build/before_sat_ss) the CTAT bottom devices kept only
+cascode. At ss_m40C_2v3 the CTAT bottom devices kept only
 0.104 V.
 
 Fix
