@@ -2,10 +2,10 @@ V-curve replica ratio
 =====================
 
 The V-curve cell sinks c times the smaller of its two input copies from ref. The stack
-that selects the smaller copy is made of 2u/8u units, four in parallel for the PTAT diode
-(XMP1) and four for the CTAT sink (XMC2). Its replica repeats both levels, each as one
-string of ten of the same units in series, so c = 1/40 follows from the unit count alone
-and holds at every corner and temperature.
+that selects the smaller copy is made of 2u/8u units, twenty in parallel for the PTAT
+diode (XMP1), twenty for the CTAT sink (XMC2) and twenty for the CTAT diode (XMC1). Its
+replica repeats both levels, each as one string of two of the same units in series, so
+c = 1/40 follows from the unit count alone and holds at every corner and temperature.
 
 Fault
 -----
@@ -31,7 +31,7 @@ passes) by the current that the replica sinks from ref.
      - 1/38.3
      - 1/38.6
      - 1/38.8
-   * - Strings of ten 2u/8u units (runs build/after_trim_*)
+   * - Strings of ten 2u/8u units against four (runs build/after_trim_*)
      - 1/38.9
      - 1/39.1
      - 1/39.2
@@ -39,8 +39,9 @@ passes) by the current that the replica sinks from ref.
 Fix
 ---
 
-The replica was rebuilt from the unit, and c was chosen from the vcurve bench at
-tt_27C_3v3 (schematic), with the cascode bias of doc/notes/cascode_bias.rst in place.
+The replica was rebuilt from the unit, first as strings of n units against the four
+units of the first stack, and c was chosen from the vcurve bench at tt_27C_3v3
+(schematic), with the cascode bias of doc/notes/cascode_bias.rst in place.
 Too large a c overcorrects near the point where the two copies cross, and the box TC is
 then set by a dip there:
 
@@ -72,9 +73,9 @@ then set by a dip there:
      - 3.165
      - 4.839
 
-The TC without the cell is 8.004 ppm/C in every run. Strings of ten units were kept,
-because a whole number of units per string is the simpler layout and the gain differs
-from that of 9.5 units by less than the effect of one trim code. The measured c is 1/39
+The TC without the cell is 8.004 ppm/C in every run. c = 1/40 was kept, because a whole
+number of units per string is the simpler layout and the gain differs from that of 9.5
+units by less than the effect of one trim code. The measured c is 1/39
 rather than 1/40 because the top of the replica sits at ref, well below its gate, while
 the diode it copies has its drain at its gate.
 
@@ -108,3 +109,33 @@ tilt. A CTAT limit raised by an eighth (a sink of 4.5 units, with c = 1/36) gave
 eleventh) gave 18.117 ppm/C at the slow corner but only 4.959 ppm/C of gain at typical.
 Both were dropped in favour of the full gain at typical. Every figure stays within the
 30 ppm/C of the tc row.
+
+Supply rejection
+----------------
+
+Strings of ten units cost 12.8 dB of supply rejection at the fast corner: psrr_10k_db
+fell from 58.754 dB to 45.980 dB (psrr bench, ff_125C_3v6). With the new mirror and the
+first replica it was 58.750 dB, and with the first mirror and the new replica 45.980 dB,
+so the replica alone caused it. At 125 C the PTAT copy is the larger one, its mirror
+output leaves saturation, and ivp follows vdd. The strongly driven replica XRP then
+couples ivp into ref through its whole gate area, 160 um2 against the 8 um2 of the first
+replica, and ref sees about 110 kOhm of trim string.
+
+The stack was therefore made five times wider (twenty units a level) and each replica
+string cut to two units, which keeps c = 1/40 with a fifth of the gate area:
+
+.. list-table::
+   :header-rows: 1
+
+   * - V-curve cell
+     - psrr_10k_db at ff_125C_3v6
+     - vcurve_gain at tt_27C_3v3
+   * - First replica, 0.5u/16u
+     - 58.754 dB
+     - 4.079 ppm/C
+   * - Four units a level, strings of ten
+     - 45.980 dB
+     - 5.612 ppm/C
+   * - Twenty units a level, strings of two
+     - 55.021 dB
+     - 5.506 ppm/C
