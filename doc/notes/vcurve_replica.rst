@@ -2,10 +2,10 @@ V-curve replica ratio
 =====================
 
 The V-curve cell sinks c times the smaller of its two input copies from ref. The stack
-that selects the smaller copy is made of 2u/8u units, twenty in parallel for the PTAT
-diode (XMP1), twenty for the CTAT sink (XMC2) and twenty for the CTAT diode (XMC1). Its
-replica repeats both levels, each as one string of two of the same units in series, so
-c = 1/40 follows from the unit count alone and holds at every corner and temperature.
+that selects the smaller copy is made of 2u/8u units, ten in parallel for the PTAT diode
+(XMP1), ten for the CTAT sink (XMC2) and ten for the CTAT diode (XMC1). Its replica
+repeats both levels, each as one string of four of the same units in series, so c = 1/40
+follows from the unit count alone and holds at every corner and temperature.
 
 Fault
 -----
@@ -96,10 +96,14 @@ helps the fast corner and costs the slow one (trim bench, schematic):
      - 15.671 ppm/C
      - 3.917 ppm/C
      - 13.919 ppm/C
-   * - Strings of ten units, c = 1/40
+   * - Strings of ten units against four, c = 1/40
      - 20.276 ppm/C
      - 2.392 ppm/C
      - 9.679 ppm/C
+   * - Strings of four units against ten, c = 1/40
+     - 20.268 ppm/C
+     - 2.458 ppm/C
+     - 9.682 ppm/C
 
 The tilt does not come from the new cascode bias: with the new mirror and the first
 replica, the slow corner gives 15.674 ppm/C. Neither does it follow c, because strings
@@ -121,8 +125,8 @@ output leaves saturation, and ivp follows vdd. The strongly driven replica XRP t
 couples ivp into ref through its whole gate area, 160 um2 against the 8 um2 of the first
 replica, and ref sees about 110 kOhm of trim string.
 
-The stack was therefore made five times wider (twenty units a level) and each replica
-string cut to two units, which keeps c = 1/40 with a fifth of the gate area:
+The stack was therefore made wider and each replica string shorter, which keeps
+c = 1/40 with less gate area on ivp:
 
 .. list-table::
    :header-rows: 1
@@ -139,3 +143,13 @@ string cut to two units, which keeps c = 1/40 with a fifth of the gate area:
    * - Twenty units a level, strings of two
      - 55.021 dB
      - 5.506 ppm/C
+   * - Ten units a level, strings of four
+     - 51.743 dB
+     - 5.546 ppm/C
+
+Twenty units a level gave the better rejection, but the supply current bench then
+stopped with a timestep too small in an npn13G2 of the array, 1.7 us into its supply
+ramp (iq bench, tt_27C_3v3), so no supply current could be measured. The larger load
+of sixty units on ivp and ivc changes the ramp enough to reach that fault of the
+npn13G2 model. With ten units a level the same bench runs and gives 61.26 uA, so ten
+units a level were kept.
