@@ -15,7 +15,8 @@ The narrow, long device does not scale with the 2u/8u unit, so c came out near 1
 instead of 1/32. With that replica, vcurve_gain was 4.079 ppm/C against its floor of
 4 ppm/C (vcurve bench, tt_27C_3v3, schematic, run build/before_vcurve_tt).
 
-c is measured by scripts/vcurve_ratio.tcl on the folders of a trim run. It solves the
+c is measured by scripts/vcurve_ratio.tcl on the folders of the trim bench's runs at the
+three corners (2.3, 3.3 and 3.6 V, schematic). It solves the
 circuit of each corner once more at 27 C and the trimmed code, from that code's own
 state, and divides the current of the PTAT diode (the smaller copy, which the stack
 passes) by the current that the replica sinks from ref.
@@ -27,14 +28,18 @@ passes) by the current that the replica sinks from ref.
      - ss_m40C_2v3
      - tt_27C_3v3
      - ff_125C_3v6
-   * - One 0.5u/16u device per level (runs build/before_trim_*)
+   * - One 0.5u/16u device per level
      - 1/38.3
      - 1/38.6
      - 1/38.8
-   * - Strings of ten 2u/8u units against four (runs build/after_trim_*)
+   * - Strings of ten 2u/8u units against four
      - 1/38.9
      - 1/39.1
      - 1/39.2
+   * - Strings of four 2u/8u units against ten
+     - 1/39.3
+     - 1/39.5
+     - 1/39.6
 
 Fix
 ---
@@ -75,8 +80,8 @@ then set by a dip there:
 
 The TC without the cell is 8.004 ppm/C in every run. c = 1/40 was kept, because a whole
 number of units per string is the simpler layout and the gain differs from that of 9.5
-units by less than the effect of one trim code. The measured c is 1/39
-rather than 1/40 because the top of the replica sits at ref, well below its gate, while
+units by less than the effect of one trim code. The measured c is
+about 1/39.5 rather than 1/40 because the top of the replica sits at ref, well below its gate, while
 the diode it copies has its drain at its gate.
 
 Corners
