@@ -80,9 +80,9 @@ then set by a dip there:
 
 The TC without the cell is 8.004 ppm/C in every run. c = 1/40 was kept, because a whole
 number of units per string is the simpler layout and the gain differs from that of 9.5
-units by less than the effect of one trim code. The measured c is
-about 1/39.5 rather than 1/40 because the top of the replica sits at ref, well below its gate, while
-the diode it copies has its drain at its gate.
+units by less than the effect of one trim code. The measured c is about 1/39.5 rather
+than 1/40 because the top of the replica sits at ref, well below its gate, while the
+diode it copies has its drain at its gate.
 
 Corners
 -------
