@@ -43,6 +43,24 @@ let running = (vref_end gt 0.45) and (vref_end lt 0.55) and (ptat_end gt 0.027)
 if op1.running_dc
   let error = abs(vref_end - op1.vref_dc) / op1.vref_dc * 100
   echo "settle_err_pct = $&error"
+
+  * settling into 0.1 % against the later of vdd at 2.0 V and the ramp's end, plus 20 us
+  * The last point outside the band is the settling time; the run ends 110 us after the
+  * ramp, past every deadline.
+  let outside = abs(v(vref) - op1.vref_dc) gt (1e-3 * op1.vref_dc)
+  let settle = vecmax(time * outside)
+  meas tran supply_2v when v(vdd)=2.0 rise=1
+  let deadline = supply_2v + (tramp - supply_2v) * (tramp gt supply_2v) + 20e-6
+  let settle_us = settle * 1e6
+  let deadline_us = deadline * 1e6
+  let margin_us = (deadline - settle) * 1e6
+  echo "settle_time_us = $&settle_us"
+  echo "settle_deadline_us = $&deadline_us"
+  echo "settle_margin_us = $&margin_us"
+
+  * overshoot above the running value on the way up
+  let overshoot = (vecmax(v(vref)) - op1.vref_dc) / op1.vref_dc * 100
+  echo "overshoot_pct = $&overshoot"
   if running
     echo "startup: core runs after the ramp"
   else

@@ -56,5 +56,47 @@ XRS_37 rs_36 vss vss rppd w=1u l=5u b=0
 * Grounded at the first-stage output: a Miller cap from inp to d2 closes an inner loop through pg2
 * that crosses near 7 MHz, far beyond the pole of pg2, and does not converge without this cap.
 * The load mirror's pole fell with its fourfold area, so the cap has twice the first cut's area.
-XCD d1 vss cap_cmim w=84u l=84u                 ; dominant pole
+* The 40 segments in series with the cap put a zero near 300 kHz. Without it the loop
+* overshot by 2 to 5 % of Vref when it came up at power-up.
+XCD zc vss cap_cmim w=84u l=84u                 ; dominant pole
+XRZ_01 d1 rz_1 vss rppd w=1u l=5u b=0
+XRZ_02 rz_1 rz_2 vss rppd w=1u l=5u b=0
+XRZ_03 rz_2 rz_3 vss rppd w=1u l=5u b=0
+XRZ_04 rz_3 rz_4 vss rppd w=1u l=5u b=0
+XRZ_05 rz_4 rz_5 vss rppd w=1u l=5u b=0
+XRZ_06 rz_5 rz_6 vss rppd w=1u l=5u b=0
+XRZ_07 rz_6 rz_7 vss rppd w=1u l=5u b=0
+XRZ_08 rz_7 rz_8 vss rppd w=1u l=5u b=0
+XRZ_09 rz_8 rz_9 vss rppd w=1u l=5u b=0
+XRZ_10 rz_9 rz_10 vss rppd w=1u l=5u b=0
+XRZ_11 rz_10 rz_11 vss rppd w=1u l=5u b=0
+XRZ_12 rz_11 rz_12 vss rppd w=1u l=5u b=0
+XRZ_13 rz_12 rz_13 vss rppd w=1u l=5u b=0
+XRZ_14 rz_13 rz_14 vss rppd w=1u l=5u b=0
+XRZ_15 rz_14 rz_15 vss rppd w=1u l=5u b=0
+XRZ_16 rz_15 rz_16 vss rppd w=1u l=5u b=0
+XRZ_17 rz_16 rz_17 vss rppd w=1u l=5u b=0
+XRZ_18 rz_17 rz_18 vss rppd w=1u l=5u b=0
+XRZ_19 rz_18 rz_19 vss rppd w=1u l=5u b=0
+XRZ_20 rz_19 rz_20 vss rppd w=1u l=5u b=0
+XRZ_21 rz_20 rz_21 vss rppd w=1u l=5u b=0
+XRZ_22 rz_21 rz_22 vss rppd w=1u l=5u b=0
+XRZ_23 rz_22 rz_23 vss rppd w=1u l=5u b=0
+XRZ_24 rz_23 rz_24 vss rppd w=1u l=5u b=0
+XRZ_25 rz_24 rz_25 vss rppd w=1u l=5u b=0
+XRZ_26 rz_25 rz_26 vss rppd w=1u l=5u b=0
+XRZ_27 rz_26 rz_27 vss rppd w=1u l=5u b=0
+XRZ_28 rz_27 rz_28 vss rppd w=1u l=5u b=0
+XRZ_29 rz_28 rz_29 vss rppd w=1u l=5u b=0
+XRZ_30 rz_29 rz_30 vss rppd w=1u l=5u b=0
+XRZ_31 rz_30 rz_31 vss rppd w=1u l=5u b=0
+XRZ_32 rz_31 rz_32 vss rppd w=1u l=5u b=0
+XRZ_33 rz_32 rz_33 vss rppd w=1u l=5u b=0
+XRZ_34 rz_33 rz_34 vss rppd w=1u l=5u b=0
+XRZ_35 rz_34 rz_35 vss rppd w=1u l=5u b=0
+XRZ_36 rz_35 rz_36 vss rppd w=1u l=5u b=0
+XRZ_37 rz_36 rz_37 vss rppd w=1u l=5u b=0
+XRZ_38 rz_37 rz_38 vss rppd w=1u l=5u b=0
+XRZ_39 rz_38 rz_39 vss rppd w=1u l=5u b=0
+XRZ_40 rz_39 zc vss rppd w=1u l=5u b=0
 .ends sylgap_ea_ctat_stage

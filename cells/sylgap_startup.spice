@@ -1,29 +1,44 @@
 * sylgap start-up cell
-.subckt sylgap_startup vdd vss pg1 isu
+.subckt sylgap_startup vdd vss pg1 isu na nb d1 d1c
 
-* Release happens when the isu copy in XREL1..2 outweighs the weak pull-up XUP1..4, a level
-* test (about 0.1 uA of isu at 3.3 V), not a timed one. The kick forces isu above running at once,
-* so the first release is fast, and if the core then dies isu stops, kick rises and pg1 is
-* pulled again. Nothing latches, so a slow ramp that releases too early retries by itself.
-* The loop kick-pg1-isu is single pole (CKICK at kick), so it settles and does not ring.
+* The cell holds kick high until the PTAT loop is near its running current, judged by the
+* PTAT drop itself and not by the level of isu. A start-up that let go at a small isu
+* left both amplifiers slewing on a starved tail, so Vref sat at 25 to 75 mV for tens of us.
+* While kick is high it pushes current into both first-stage outputs, so each amplifier
+* comes up on the side it will regulate from, and a weak pull-down on pg1 gives the first
+* current from the unpowered state. Nothing latches, so a slow ramp retries by itself.
 
-* sense isu
-XSU isu isu vss vss sg13_hv_nmos w=1u l=4u      ; VGS about 0.8 V at 0.5 uA
-XREL1 kick isu vss vss sg13_hv_nmos w=1u l=4u   ; 2:1 copy of XSU, compared with the pull-up;
-XREL2 kick isu vss vss sg13_hv_nmos w=1u l=4u   ; 1:1 left kick at 0.65 V at ff, 3.6 V, -40 C
+* compare the PTAT drop, tail from isu
+* The na side is 3 units against 2, so the pair balances at na - nb = n VT ln 1.5, about
+* 14 mV at 27 C, and kick falls once the core carries about three quarters of its current.
+XCA_1 run na isu isu sg13_hv_pmos w=4u l=4u     ; na side, weak inversion
+XCA_2 run na isu isu sg13_hv_pmos w=4u l=4u
+XCA_3 run na isu isu sg13_hv_pmos w=4u l=4u
+XCB_1 sense nb isu isu sg13_hv_pmos w=4u l=4u   ; nb side, 2 units
+XCB_2 sense nb isu isu sg13_hv_pmos w=4u l=4u
+XSU sense sense vss vss sg13_hv_nmos w=1u l=4u  ; mirror diode of the nb side
+XMR run sense vss vss sg13_hv_nmos w=1u l=4u    ; run rises when the na side wins
+
+* release kick once the core runs
+XREL kick run vss vss sg13_hv_nmos w=1u l=4u    ; its drain junction also discharges CKICK at power-down
 
 * weak pull-up of kick
 XUP1 up1 vss vdd vdd sg13_hv_pmos w=0.5u l=50u  ; four in series, about 0.23 uA at 3.3 V
-XUP2 up2 vss up1 vdd sg13_hv_pmos w=0.5u l=50u  ; series stack instead of one 200 um device
+XUP2 up2 vss up1 vdd sg13_hv_pmos w=0.5u l=50u
 XUP3 up3 vss up2 vdd sg13_hv_pmos w=0.5u l=50u
 XUP4 kick vss up3 vdd sg13_hv_pmos w=0.5u l=50u
 
 * arm kick at power-up
-* Kick follows vdd through CKICK while the cap is uncharged. When vdd falls, the drain
-* junction of XREL clamps kick near -0.6 V and discharges CKICK into the supply.
-XCKICK vdd kick cap_cmim w=20u l=20u            ; 0.6 pF, arms kick and sets the loop pole
+XCKICK vdd kick cap_cmim w=20u l=20u            ; 0.6 pF, follows vdd while uncharged
 
-* pull-down of pg1
-XPD pg1 kick vss vss sg13_hv_nmos w=4u l=1u     ; sinks tens of uA with kick at vdd
+* push both first-stage outputs up while kick is high
+* Each push is well below the amplifier's tail current, so a running amplifier overrides it.
+XBN bg kick vss vss sg13_hv_nmos w=0.5u l=25u   ; a fraction of a uA, small gate so kick follows vdd
+XBD bg bg vdd vdd sg13_hv_pmos w=1u l=4u        ; push diode
+XBO d1 bg vdd vdd sg13_hv_pmos w=1u l=4u        ; into the PTAT amplifier, 1:1
+XBO2 d1c bg vdd vdd sg13_hv_pmos w=1u l=4u      ; into the CTAT amplifier, 1:1
+
+* weak pull-down of pg1 for the first current
+XPD pg1 kick vss vss sg13_hv_nmos w=0.5u l=25u   ; long, so the PTAT current stays near the release level
 
 .ends sylgap_startup
