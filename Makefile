@@ -33,9 +33,10 @@ test: model-test
 model-test:
 	tclsh tests/model/run.tcl
 
-# trim bench at typical, 3.3 V, no mismatch
-trim:
-	signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 0 --at vdd=3.3 --out build/trim
+# trim bench at typical, 3.3 V, no mismatch, after the drawn core and its extraction
+trim: cells layout pex
+	@echo "trim: trim bench at typical, 3.3 V, about two minutes"
+	tclsh scripts/follow.tcl build/trim signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 0 --at vdd=3.3 --out build/trim
 
 # whole sign-off, every bench at every corner
 signoff: layout pex
@@ -71,20 +72,20 @@ layout-plots: layout
 	done
 
 # full trim sweeps on the model at the three corners, recorded in doc/trim_sweep.md
-trim-sweep:
+trim-sweep: cells layout pex
 	tclsh scripts/trim_sweep.tcl doc/trim_sweep.md
 
 # shortest benches at the crossing corners, outside CI
-crossings:
+crossings: cells layout pex
 	tclsh crossings/run.tcl 4
 
 # Vref against temperature with and without the V-curve cell
-plot:
+plot: cells layout pex
 	signoff sim $(CONFIG) vcurve --corner $(TYPICAL) --out $(PLOT_RUN)
 	gnuplot -e "dir='$(PLOT_RUN)/spec/vcurve/$(TYPICAL)'" doc/plots/vref_vs_temperature.gp
 
 # datasheet plots from fresh bench runs, three at once
-datasheet-plots:
+datasheet-plots: cells layout pex
 	tclsh scripts/datasheet_plots.tcl
 
 clean:

@@ -44,6 +44,22 @@ figure vbe_q1_27_mv [expr {[dict get $result vbe1_27] * 1e3}] %.2f
 figure vbe_q2_27_mv [expr {[dict get $result vbe2_27] * 1e3}] %.2f
 figure dvbe_mv [expr {([dict get $result vbe1_27] - [dict get $result vbe2_27]) * 1e3}] %.3f
 
+# compare the array's VBE difference with kT/q ln 8 at both ends and at 27 C
+#   A ratio of 1 means the npn13G2 model stays ideal where it runs below its stated VBE and
+#   VCE range.
+set boltzmannOverCharge 8.617333e-5
+foreach end {-40 125 27} label {m40 125 27} {
+    if {$end == 27} {
+        set drop [expr {[dict get $result vbe1_27] - [dict get $result vbe2_27]}]
+    } else {
+        set drop [expr {[::measure::value_at $temps [dict get $result vbe1] $end]
+                        - [::measure::value_at $temps [dict get $result vbe2] $end]}]
+    }
+    set ideal [expr {$boltzmannOverCharge * ($end + 273.15) * log(8.0)}]
+    figure dvbe_${label}_mv [expr {$drop * 1e3}] %.3f
+    figure dvbe_ideal_ratio_${label} [expr {$drop / $ideal}] %.5f
+}
+
 # compare the TC at both ends of the trim range
 if {$typical} {
     figure tc_code0_ppm [dict get $result tc_code0] %.3f

@@ -38,13 +38,16 @@ XBD bg bg vdd vdd sg13_hv_pmos w=1u l=4u        ; push diode
 XBO d1 bg vdd vdd sg13_hv_pmos w=1u l=4u        ; into the PTAT amplifier, 1:1
 XBO2 d1c bg vdd vdd sg13_hv_pmos w=1u l=4u      ; into the CTAT amplifier, 1:1
 
-* clamp the PTAT push while kick is high
-* Two units of the common-stage device, as a diode on d1, bound the stage's current to twice
-* the push and the pair current. Unclamped, d1 ran to 0.85 V at the fast corner, -40 C,
-* while the supply was too low for the pair, and Vref overshot by 15 %.
+* clamp both pushes while kick is high
+* Two units of each common-source device, as a diode on its gate, bound each stage's current
+* to twice the push and the pair current. Unclamped, d1 ran to 0.85 V at the fast corner,
+* -40 C, and d1c to the supply at typical, -40 C, while the supply was too low for the
+* pairs' tails, and Vref overshot by 15 and 57 %.
 XCL_1 d1 d1 xs vss sg13_hv_nmos w=4u l=16u      ; unit of the PTAT common-source stage
 XCL_2 d1 d1 xs vss sg13_hv_nmos w=4u l=16u
-XSW xs kick vss vss sg13_hv_nmos w=1u l=1u      ; opens the clamp once kick falls
+XCC_1 d1c d1c xs vss sg13_hv_nmos w=8u l=2u     ; unit of the CTAT common-source stage
+XCC_2 d1c d1c xs vss sg13_hv_nmos w=8u l=2u
+XSW xs kick vss vss sg13_hv_nmos w=2u l=1u      ; opens both clamps once kick falls
 
 * weak pull-down of pg1 for the first current
 XPD pg1 kick vss vss sg13_hv_nmos w=0.5u l=25u   ; long, so the PTAT current stays near the release level
