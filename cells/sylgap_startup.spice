@@ -20,7 +20,7 @@ XSU sense sense vss vss sg13_hv_nmos w=1u l=4u  ; mirror diode of the nb side
 XMR run sense vss vss sg13_hv_nmos w=1u l=4u    ; run rises when the na side wins
 
 * release kick once the core runs
-XREL kick run vss vss sg13_hv_nmos w=1u l=4u    ; its drain junction also discharges CKICK at power-down
+XREL kick run vss vss sg13_hv_nmos w=4u l=2u    ; fast release; its drain junction discharges CKICK at power-down
 
 * weak pull-up of kick
 XUP1 up1 vss vdd vdd sg13_hv_pmos w=0.5u l=50u  ; four in series, about 0.23 uA at 3.3 V
@@ -29,7 +29,10 @@ XUP3 up3 vss up2 vdd sg13_hv_pmos w=0.5u l=50u
 XUP4 kick vss up3 vdd sg13_hv_pmos w=0.5u l=50u
 
 * arm kick at power-up
-XCKICK vdd kick cap_cmim w=20u l=20u            ; 0.6 pF, follows vdd while uncharged
+* A larger cap re-arms kick slowly through the pull-up, so a core that dips just after the
+* release has time to recover before the push returns. With 0.6 pF the cell and the core
+* kept each other in a 10 us cycle at typical, 125 C.
+XCKICK vdd kick cap_cmim w=30u l=30u            ; 1.35 pF, follows vdd while uncharged
 
 * push both first-stage outputs up while kick is high
 * Each push is well below the amplifier's tail current, so a running amplifier overrides it.
