@@ -6,7 +6,8 @@
 * left both amplifiers slewing on a starved tail, so Vref sat at 25 to 75 mV for tens of us.
 * While kick is high it pushes current into both first-stage outputs, so each amplifier
 * comes up on the side it will regulate from, and a weak pull-down on pg1 gives the first
-* current from the unpowered state. Nothing latches, so a slow ramp retries by itself.
+* current from the unpowered state. A core that stops lets kick rise again, so a slow ramp
+* retries by itself.
 
 * compare the PTAT drop, tail from isu
 * The na side is 3 units against 2, so the pair balances at na - nb = n VT ln 1.5, about
@@ -19,7 +20,11 @@ XCB_2 sense nb isu isu sg13_hv_pmos w=4u l=4u
 XSU sense sense vss vss sg13_hv_nmos w=1u l=4u  ; mirror diode of the nb side
 XMR run sense vss vss sg13_hv_nmos w=1u l=4u    ; run rises when the na side wins
 
-* release kick once the core runs
+* release kick once the core runs, and hold the release
+* Once kick falls, XHY adds to the na side, so a core that dips after the release does not
+* fire the cell again while isu flows. Without it the cell and the core could keep each
+* other in a 10 us cycle at typical, 125 C.
+XHY run kick isu isu sg13_hv_pmos w=1u l=8u     ; on only while kick is low
 XREL kick run vss vss sg13_hv_nmos w=4u l=2u    ; fast release; its drain junction discharges CKICK at power-down
 
 * weak pull-up of kick
@@ -30,8 +35,7 @@ XUP4 kick vss up3 vdd sg13_hv_pmos w=0.5u l=50u
 
 * arm kick at power-up
 * A larger cap re-arms kick slowly through the pull-up, so a core that dips just after the
-* release has time to recover before the push returns. With 0.6 pF the cell and the core
-* kept each other in a 10 us cycle at typical, 125 C.
+* release has time to recover before the push returns.
 XCKICK vdd kick cap_cmim w=30u l=30u            ; 1.35 pF, follows vdd while uncharged
 
 * push both first-stage outputs up while kick is high
