@@ -20,11 +20,15 @@ XCB_2 sense nb isu isu sg13_hv_pmos w=4u l=4u
 XSU sense sense vss vss sg13_hv_nmos w=1u l=4u  ; mirror diode of the nb side
 XMR run sense vss vss sg13_hv_nmos w=1u l=4u    ; run rises when the na side wins
 
-* release kick once the core runs, and hold the release
-* Once kick falls, XHY adds to the na side, so a core that dips after the release does not
-* fire the cell again while isu flows. Without it the cell and the core could keep each
-* other in a 10 us cycle at typical, 125 C.
-XHY run kick isu isu sg13_hv_pmos w=1u l=8u     ; on only while kick is low
+* add a fourth na unit once kick falls
+* The pair then balances at n VT ln 2, so a core that dips just after the release must fall
+* to about 60 % before the cell fires again. Without this the cell and the core kept each
+* other in a 10 us cycle at typical, 125 C. The added unit scales with isu, because a fixed
+* current held a false release at -40 C while isu was still a few nA.
+XHYS hy kick isu isu sg13_hv_pmos w=4u l=1u     ; switch, on only while kick is low
+XHY run na hy isu sg13_hv_pmos w=4u l=4u        ; na side, fourth unit
+
+* release kick once the core runs
 XREL kick run vss vss sg13_hv_nmos w=4u l=2u    ; fast release; its drain junction discharges CKICK at power-down
 
 * weak pull-up of kick
