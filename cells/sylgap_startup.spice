@@ -42,6 +42,15 @@ XUP4 kick vss up3 vdd sg13_hv_pmos w=0.5u l=50u
 * release has time to recover before the push returns.
 XCKICK vdd kick cap_cmim w=30u l=30u            ; 1.35 pF, follows vdd while uncharged
 
+* square kick up for the clamps
+* The clamps must be either on or off. Gated by kick itself, they held both outputs low at a
+* kick of 1.2 V, where the cell and the core found a common state with Vref at 294 mV
+* (typical, 125 C, 1 ms ramp).
+XKP1 kickb kick vdd vdd sg13_hv_pmos w=1u l=2u
+XKN1 kickb kick vss vss sg13_hv_nmos w=1u l=2u
+XKP2 en kickb vdd vdd sg13_hv_pmos w=1u l=2u
+XKN2 en kickb vss vss sg13_hv_nmos w=1u l=2u
+
 * push both first-stage outputs up while kick is high
 * Each push is well below the amplifier's tail current, so a running amplifier overrides it.
 XBN bg kick vss vss sg13_hv_nmos w=0.5u l=25u   ; a fraction of a uA, small gate so kick follows vdd
@@ -58,7 +67,7 @@ XCL_1 d1 d1 xs vss sg13_hv_nmos w=2u l=16u      ; unit of the PTAT common-source
 XCL_2 d1 d1 xs vss sg13_hv_nmos w=2u l=16u
 XCC_1 d1c d1c xs vss sg13_hv_nmos w=8u l=2u     ; unit of the CTAT common-source stage
 XCC_2 d1c d1c xs vss sg13_hv_nmos w=8u l=2u
-XSW xs kick vss vss sg13_hv_nmos w=2u l=1u      ; opens both clamps once kick falls
+XSW xs en vss vss sg13_hv_nmos w=2u l=1u        ; opens both clamps once kick falls
 
 * weak pull-down of pg1 for the first current
 XPD pg1 kick vss vss sg13_hv_nmos w=0.5u l=25u   ; long, so the PTAT current stays near the release level
