@@ -5,9 +5,9 @@
 * mirror: about 1.0 uA at typical, 0.71 uA at ss -40 C and 1.5 uA at ff 125 C.
 
 * NMOS bias from ib
-XMNB1 ib ib vss vss sg13_hv_nmos w=2u l=16u ; ib diode, Iu each
-XMNB2 ib ib vss vss sg13_hv_nmos w=2u l=16u
-XMNM pb ib vss vss sg13_hv_nmos w=2u l=16u  ; Iu into the PMOS bias diode
+XMNB1 ib ib vss vss sg13_hv_nmos w=4u l=16u ; ib diode, Iu each
+XMNB2 ib ib vss vss sg13_hv_nmos w=4u l=16u
+XMNM pb ib vss vss sg13_hv_nmos w=4u l=16u  ; Iu into the PMOS bias diode
 XMPB pb pb vdd vdd sg13_hv_pmos w=4u l=4u   ; PMOS bias diode, Iu
 
 * cascode gate line
@@ -24,12 +24,12 @@ XM2 f2 inn tail tail sg13_hv_pmos w=20u l=4u ; wide for gm against noise
 
 * fold sinks, 3 Iu a side, so Iu is left in each cascode
 * Long channels keep the sinks' flicker noise low, which the input sees at full weight.
-XMS1A f1 ib vss vss sg13_hv_nmos w=2u l=16u
-XMS1B f1 ib vss vss sg13_hv_nmos w=2u l=16u
-XMS1C f1 ib vss vss sg13_hv_nmos w=2u l=16u
-XMS2A f2 ib vss vss sg13_hv_nmos w=2u l=16u
-XMS2B f2 ib vss vss sg13_hv_nmos w=2u l=16u
-XMS2C f2 ib vss vss sg13_hv_nmos w=2u l=16u
+XMS1A f1 ib vss vss sg13_hv_nmos w=4u l=16u
+XMS1B f1 ib vss vss sg13_hv_nmos w=4u l=16u
+XMS1C f1 ib vss vss sg13_hv_nmos w=4u l=16u
+XMS2A f2 ib vss vss sg13_hv_nmos w=4u l=16u
+XMS2B f2 ib vss vss sg13_hv_nmos w=4u l=16u
+XMS2C f2 ib vss vss sg13_hv_nmos w=4u l=16u
 XMC1 d1 ncas f1 vss sg13_hv_nmos w=4u l=2u
 XMC2 n1 ncas f2 vss sg13_hv_nmos w=4u l=2u
 
@@ -38,14 +38,15 @@ XML1 d1 d1 vdd vdd sg13_hv_pmos w=6u l=6u
 XML2 n1 d1 vdd vdd sg13_hv_pmos w=6u l=6u
 
 * output stage, NMOS follower and 2 Iu sink
+* The ib family is 4 um wide so that the sink keeps 0.1 V above VDSAT at 0.5 V out, ff 125 C.
 * The follower supplies the load's current, so only the sink's current is quiescent, and its
 * drain on vdd keeps supply ripple off vref.
 XMD1 vdd n1 out vss sg13_hv_nmos w=20u l=1u
 XMD2 vdd n1 out vss sg13_hv_nmos w=20u l=1u
 XMD3 vdd n1 out vss sg13_hv_nmos w=20u l=1u
 XMD4 vdd n1 out vss sg13_hv_nmos w=20u l=1u
-XMO1 out ib vss vss sg13_hv_nmos w=2u l=16u
-XMO2 out ib vss vss sg13_hv_nmos w=2u l=16u
+XMO1 out ib vss vss sg13_hv_nmos w=4u l=16u
+XMO2 out ib vss vss sg13_hv_nmos w=4u l=16u
 
 * compensate
 XCD n1 vss cap_cmim w=50u l=50u ; dominant pole

@@ -49,9 +49,13 @@ Timestep too small in the npn array
 -----------------------------------
 
 The ramps at -40 C stopped with "Timestep too small" in q.xdut.xcore.xqr.x142, one of the
-128 Q2 units of the extracted array, which are identical and in parallel, so the unit named
-is only the first that ngspice checks. It happened where the start-up fires on a slow ramp
-and the array's current rises by decades within a microsecond at VT of 20 mV. At reltol
-1e-4 the truncation error of the junction charges rejected every step there; at reltol
-1e-5 the same deck ran to its end in 52 s (typical, -40 C, 1 ms ramp), faster than the
-failed run. The start-up deck now runs at reltol 1e-5 from the start.
+128 Q2 units of the extracted array. The units are identical and in parallel, so the unit
+named is only the first that ngspice checks. It happens where the start-up fires on a slow
+ramp and the array's current rises by decades within a microsecond at VT of 20 mV, while
+each unit's junction charge is still far below the default charge tolerance (chgtol,
+1e-14 C) that the truncation-error control adds to its relative tolerance. At reltol 1e-4
+the typical corner's 1 ms ramp at -40 C stopped there and ran at 1e-5 in 52 s. The slow
+corner's 1 ms ramp at -40 C then stopped at reltol 1e-5 too. On that deck a largest step of
+tramp/3000, reltol 1e-6 and chgtol 1e-16 each ran to the end with the same figures (margin
+210 to 213 us, overshoot 0.006 %), the trapezoidal method did not, and chgtol 1e-16 was the
+quickest (74 s). The start-up deck now runs at reltol 1e-5 with chgtol 1e-16.
