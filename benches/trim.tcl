@@ -64,6 +64,7 @@ foreach end {-40 125 27} label {m40 125 27} {
 if {$typical} {
     figure tc_code0_ppm [dict get $result tc_code0] %.3f
     figure tc_code31_ppm [dict get $result tc_code31] %.3f
+    figure tc_code_spread_ppm [expr {abs([dict get $result tc_code31] - [dict get $result tc_code0])}] %.3f
 }
 
 # keep the sweep for plots

@@ -63,8 +63,8 @@ XBO2 d1c bg vdd vdd sg13_hv_pmos w=1u l=4u      ; into the CTAT amplifier, 1:1
 * to twice the push and the pair current. Unclamped, d1 ran to 0.85 V at the fast corner,
 * -40 C, and d1c to the supply at typical, -40 C, while the supply was too low for the
 * pairs' tails, and Vref overshot by 15 and 57 %.
-XCL_1 d1 d1 xs vss sg13_hv_nmos w=2u l=16u      ; unit of the PTAT common-source stage
-XCL_2 d1 d1 xs vss sg13_hv_nmos w=2u l=16u
+XCL_1 d1 d1 xs vss sg13_hv_nmos w=4u l=16u      ; unit of the PTAT common-source stage
+XCL_2 d1 d1 xs vss sg13_hv_nmos w=4u l=16u
 XCC_1 d1c d1c xs vss sg13_hv_nmos w=8u l=2u     ; unit of the CTAT common-source stage
 XCC_2 d1c d1c xs vss sg13_hv_nmos w=8u l=2u
 XSW xs en vss vss sg13_hv_nmos w=2u l=1u        ; opens both clamps once kick falls

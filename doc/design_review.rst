@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-The plan of sylgap was reviewed before design work began, and a second set of cases was
-raised against the plan later. This table keeps each finding with its failing case, its
-severity, the fix and the test or run that covers it. Rows of the project's own
+The architecture of sylgap was reviewed before design work began, and a second set of
+cases was raised against it later. Each table below keeps a finding with its failing case,
+its severity, the fix and the test or run that covers it. Rows of the project's own
 configuration are named as in signoff/sylgap.toml.
 
 .. list-table::
@@ -85,20 +85,23 @@ configuration are named as in signoff/sylgap.toml.
      - The trim scan is one DC sweep of the code in one session and the sweep at the chosen
        code a second. The start-up benches stop 100 us after the ramp, and the power cycle
        is a bench of its own.
-     - The README records the time of each bench in a whole sign-off run, read by
-       scripts/bench_times.tcl, and CI prints it after every run.
+     - The bench-time table that scripts/bench_times.tcl prints after every CI run, and the
+       README's copy of it from the last CI run. No row or test fails on the time.
    * - DR10
      - At 125 C VBE of Q2 falls near 0.4 V, below the model's stated range of 0.65 to 0.96 V.
      - low
-     - About 4 uA a branch. Every TC figure carries the caveat.
-     - trim bench logs VBE of Q1 and Q2 at −40, 27 and 125 C (vbe_q1_m40_mv and the others).
+     - About 4 uA a branch. Every TC figure carries the caveat, with the measured VBE.
+     - The trim bench prints VBE of Q1 and Q2 at −40, 27 and 125 C and the array's ΔVBE over
+       kT/q ln 8 (dvbe_ideal_ratio_m40 and the others). These are printed figures and no
+       row holds them: the caveat is stated, not tested.
    * - DR11
      - The contact resistance of a short rppd segment has its own temperature coefficient,
        so a trim built from other segments would change the slope with the code.
      - low
      - R1, R2, Rbase, Runit and the degeneration of sylgap_ea_ctat all use one segment,
        w = 1 um and l = 5 um, in series and parallel.
-     - trim bench at typical prints tc_code0_ppm and tc_code31_ppm side by side.
+     - Row trim_slope of signoff/sylgap.toml: TC at code 31 less TC at code 0, typical, at
+       most 2 ppm/C.
    * - SR1
      - Miller capacitors from pg1 and pg2 to the first-stage outputs inject sCm·v of supply
        ripple, which only an input error can absorb, so 40 dB at 10 kHz is out of reach.
@@ -118,7 +121,7 @@ Core split for layout
 ---------------------
 
 The split of the leaf cells for layout (doc/core_split.rst) was reviewed against the
-specification and the plan before it was built.
+specification and the intended architecture before it was built.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +174,7 @@ specification and the plan before it was built.
      - Row gain_inn_d1 of signoff/sylgap_ea_pair.toml. The centroid check has tcltest
        cases with an off-centre Q1 in both orders.
    * - LS5
-     - The plan drew the PMOS mirror array common-centroid, and after the split it stays
+     - The mirror array was meant to be drawn common-centroid, and after the split it stays
        schematic.
      - low
      - Kept schematic. The specification's core is the npn array, R1, R2 and the
@@ -182,5 +185,5 @@ specification and the plan before it was built.
      - "10 in series and 10 in parallel" for R1 reads as 10.1 units or as two strings of
        ten, which doubles Iptat.
      - low
-     - The plan states 10.1 units: ten in series, then ten in parallel.
+     - R1 is 10.1 units: ten in series, then ten in parallel.
      - Row r2_over_r1 (11.29) of signoff/sylgap_qr.toml.
