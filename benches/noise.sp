@@ -34,6 +34,15 @@ if running
   noise v(vref) vsupply dec 10 10 10meg
   setplot previous
   wrdata noise_spectrum.dat onoise_spectrum
+
+  * integrate the output noise over the two bands a user quotes
+  * Each sweep leaves its integral as the current plot.
+  noise v(vref) vsupply dec 20 0.1 10
+  let band_low_uv = onoise_total * 1e6
+  echo "noise_01_10_uv = $&band_low_uv"
+  noise v(vref) vsupply dec 20 10 100k
+  let band_high_uv = onoise_total * 1e6
+  echo "noise_10_100k_uv = $&band_high_uv"
 else
   echo "noise: core not running"
 end

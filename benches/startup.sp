@@ -59,6 +59,13 @@ if op1.running_dc
   echo "settle_deadline_us = $&deadline_us"
   echo "settle_margin_us = $&margin_us"
 
+  * supply from which Vref stays within 1 % of its running value
+  let outside_1pct = abs(v(vref) - op1.vref_dc) gt (1e-2 * op1.vref_dc)
+  let on_time = vecmax(time * outside_1pct)
+  set on_time = "$&on_time"
+  meas tran supply_on_v find v(vdd) at=$on_time
+  echo "vref_on_supply_v = $&supply_on_v"
+
   * overshoot above the running value on the way up
   let overshoot = (vecmax(v(vref)) - op1.vref_dc) / op1.vref_dc * 100
   echo "overshoot_pct = $&overshoot"

@@ -187,3 +187,203 @@ specification and the intended architecture before it was built.
      - low
      - R1 is 10.1 units: ten in series, then ten in parallel.
      - Row r2_over_r1 (11.29) of signoff/sylgap_qr.toml.
+
+Review of the released design
+-----------------------------
+
+The signed-off release was reviewed as a design review would: netlists and operating points
+at the corners, the model at points its fit never used, the layout, and the documents as an
+integrating designer reads them. The figures below come from the runs named beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR1
+     - The cascode line came from a weak diode at a PTAT current and did not track the
+       mirror. From the settled running state, at ff, 3.6 V, 125 C the pg2 reference
+       cascode was in triode (VDS 0.117 V, VDSAT 0.239 V), and at ss, 2.3 V, −40 C the CTAT
+       bottom devices kept 0.10 V.
+     - high
+     - Two cascode lines, vcas1 for the pg1 units and vcas2 for the pg2 units, each from a
+       replica of its own unit and cascode at its own current: a string of unit devices in
+       triode under a diode-connected copy of the cascode. The bottom devices keep 0.13 V
+       or more above VDSAT at every corner, short of the 0.2 V aimed at (doc/notes/cascode_bias.rst).
+     - Row sat_margin of signoff/sylgap.toml (satmargin bench): the least VDS − VDSAT over
+       every MOS of the mirror, both amplifiers and the buffer, at least 0.1 V at every
+       corner.
+   * - RR2
+     - The buffer's class-A output stage took 28.9 of the 59.2 uA at typical, 18.9 uA of it
+       in the driver beyond the 10 uA load.
+     - medium
+     - A folded-cascode first stage drives an NMOS follower, which supplies the load, over a
+       sink of twice the buffer's unit current (doc/notes/buffer_output_stage.rst).
+     - Row iq_budget (at most 48 uA at typical) beside the specification's iq, and pm_buf at
+       every corner.
+   * - RR3
+     - The trim inverters run on vdd, and the channel charge of the 31 switch gates that are
+       high at every code coupled supply ripple into the string: psrr_10k 60.5 dB with the
+       inverters against 66.3 dB with quiet pins, at typical.
+     - medium
+     - The switches are of the kit's least size, 0.3 um by 0.45 um. A filtered rail of rppd
+       and cap_cmim could not reach a low enough pole in a sane area, and a diode rail
+       broke the trim flow's code scan (doc/notes/trim_gate_ripple.rst). The 64 dB aimed at
+       is not reached at every corner and code, and signoff/pending says so.
+     - psrr bench at codes 0, 15 and 31, printing the worst as psrr_10k_db (row psrr_10k).
+   * - RR4
+     - The V-curve replica was a narrow device against wide units, so c was 1/38.6 at
+       typical, not the 1/32 of its comment, and its ratio was set by short- and narrow-
+       channel effects.
+     - medium
+     - The selector has ten 1 um by 4 um units a level, and each side of the replica is a
+       string of four of the same units, so c = 1/40 by construction (doc/notes/vcurve_replica.rst).
+       The unit was halved from 2 um by 8 um because the replica's gate area coupled the
+       ripple of ivp into ref at the fast corner.
+     - Row vcurve_gain, and the planted fault vcurve_passes_maximum.
+   * - RR5
+     - The PTAT amplifier's pair and load mirror made 306 of the 363 nV/rtHz at 10 kHz.
+     - low
+     - The buffer's share fell from 128 to 64 nV/rtHz with its new first stage. More tail
+       current in the drawn pair lowers the noise but costs the pair its headroom at the fast
+       corner, so the pair keeps one tail unit. The 250 and 300 nV/rtHz aimed at are not met,
+       and signoff/pending says so with the attempts.
+     - Row noise_10k (stretch).
+   * - RR6
+     - On ramps of 30 to 300 us the start-up let go at a small isu, and both amplifiers then
+       slewed on starved tails: Vref sat at 25 to 75 mV for tens of us and came up 89 us into a
+       100 us ramp at typical, and overshot to 617 mV on the way.
+     - high
+     - The start-up holds kick until the PTAT drop shows three quarters of the running
+       current, pushes both first-stage outputs through clamps while kick is high, and holds
+       its release by a fourth comparator unit (doc/notes/startup_plateau.rst).
+     - Rows startup_settle and startup_overshoot on ramps of 10 us, 100 us and 1 ms at every
+       corner and both temperature ends, and the planted faults startup_never_fires and
+       startup_never_releases.
+   * - RR7
+     - Power-up transients at −40 C stopped with a timestep too small in
+       q.xdut.xcore.xqr.x142, so those runs could not finish.
+     - medium
+     - The junction charges of the npn units sit far below ngspice's default charge
+       tolerance there. The start-up deck runs with chgtol 1e-16 at reltol 1e-5
+       (doc/notes/startup_plateau.rst).
+     - Every startup run at −40 C runs to its end, or its row fails.
+   * - RR8
+     - The npn13G2 runs outside the model's stated range (VBE 0.65 to 0.96 V, VCE 0.4 to
+       2.0 V) at every temperature, not only at 125 C, because each device is diode-connected.
+     - low
+     - The README and the datasheet state the caveat with the measured VBE, and the trim
+       bench prints ΔVBE of the array over kT/q ln 8 at −40, 27 and 125 C.
+     - Printed figures of the trim bench. No row holds them.
+   * - RR9
+     - The model's start-up was a supply threshold and a fixed delay, so its settled flag
+       rose while the circuit read 45 mV on a 100 us ramp.
+     - high
+     - See the model's entries in doc/notes/model_fit.rst.
+     - Row settled_early of the model bench.
+   * - RR10
+     - The model had one supply-rejection curve for every supply and temperature.
+     - medium
+     - See doc/notes/model_fit.rst.
+     - The model bench's supply-path check at 2.3 and 3.6 V, −40 and 125 C.
+   * - RR11
+     - The fit was checked on its own Tcl formula, never on the SystemVerilog model.
+     - medium
+     - The fit's checks run the model in Icarus.
+     - tests/fit.test and the model bench.
+   * - RR12
+     - The model's testbench checked the model against a copy of its own equation, so a
+       model with wrong defaults passed every check.
+     - high
+     - The testbench checks the defaults against figures of the circuit, typed in with the
+       run that made them.
+     - Three wrong copies of the model in the suite, each of which must fail.
+   * - RR13
+     - make trim failed on a fresh clone until make layout pex had run, and was silent for
+       two minutes.
+     - low
+     - The targets that run the circuit depend on the drawn core and its extraction, and make
+       trim prints the progress of its runs (scripts/follow.tcl).
+     - A run of make trim on a fresh clone.
+   * - RR14
+     - The untrimmed spread was labelled code 15, but the bench measures it at code 16.
+     - low
+     - Every label says code 16.
+     - None; a document fix.
+   * - RR15
+     - The datasheet lacked the outline, the power-up behaviour, the trim pins' levels, the
+       output impedance and load limits, the supply current over corners, the integrated
+       noise, the total error after trim and the npn caveat.
+     - medium
+     - The datasheet has them, each with the run that made it.
+     - None; a document fix.
+   * - RR16
+     - Figures were credited to runs that do not hold them, and several files referred to a
+       plan that is not part of the project.
+     - low
+     - Each figure names its run, and the files say what the design intends in their own
+       words.
+     - None; a document fix.
+   * - RR17
+     - The whole sign-off took 102 to 121 CPU-minutes.
+     - medium
+     - The trim flow sweeps temperature in 5 C steps and refines only where the operating
+       point is lost; the box TC reads the 5 C grid only (doc/notes/trim_sweep_steps.rst).
+     - The bench-time table of the CI run.
+   * - RL1
+     - layout/rules.tcl counts uncontacted p+ as a substrate tie, so about 110 of the npn
+       array's 196 collector N+ areas lie beyond 20 um of a contacted tie.
+     - high
+     - Mended with the drawing of the whole reference.
+     - Open: signoff/pending, layout_lub_contacted_ties.
+   * - RL2
+     - The wide-line check judges Magic's box fragments, not merged shapes.
+     - medium
+     - Mended with the drawing of the whole reference.
+     - Open: signoff/pending, layout_wide_line_fragments.
+   * - RL3
+     - R1's ten series segments all sit in one row, so weighted by resistance R1 sits 4.9 um
+       from R2.
+     - medium
+     - Mended with the drawing of the whole reference.
+     - Open: signoff/pending, layout_r1_series_row.
+   * - RL4
+     - The centroid checks read the layout scripts' own role tables, so a swap of one Q1 and
+       one Q2 unit passes every check.
+     - medium
+     - Mended with the drawing of the whole reference.
+     - Open: signoff/pending, layout_centroid_from_tables.
+
+Review of the changes after the release
+---------------------------------------
+
+The stages after the release (the repairs above, the chopped mode and the whole reference
+drawn) were reviewed before they were built. Rows are added here as their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR4
+     - A PMOS common-source buffer output cannot be driven from the buffer's first stage: its
+       gate would need about vdd − VSG, 2.8 V at 3.6 V, against a first-stage output below
+       1.4 V.
+     - high
+     - The buffer's output is an NMOS follower from a folded-cascode first stage, and only
+       its sink's current is quiescent.
+     - Rows iq_budget and pm_buf.
+   * - CR5
+     - The CPU budget was already broken before the chopped mode: 102 CPU-minutes in CI.
+     - medium
+     - Sweep points that no row reads are dropped (5 C steps in the trim flow), and the
+       model bench runs its ramps and AC runs at 27 C only.
+     - The bench-time table of the CI run.
