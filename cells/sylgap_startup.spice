@@ -59,12 +59,14 @@ XBO d1 bg vdd vdd sg13_hv_pmos w=1u l=4u        ; into the PTAT amplifier, 1:1
 XBO2 d1c bg vdd vdd sg13_hv_pmos w=1u l=4u      ; into the CTAT amplifier, 1:1
 
 * clamp both pushes while kick is high
-* Two units of each common-source device, as a diode on its gate, bound each stage's current
-* to twice the push and the pair current. Unclamped, d1 ran to 0.85 V at the fast corner,
-* -40 C, and d1c to the supply at typical, -40 C, while the supply was too low for the
-* pairs' tails, and Vref overshot by 15 and 57 %.
+* A diode of the common-source device's kind on each gate bounds the stage's current to a
+* multiple of the push and the pair current. Unclamped, d1 ran to 0.85 V at the fast corner,
+* -40 C, and d1c to the supply at typical, -40 C, while the supply was too low for the pairs'
+* tails, and Vref overshot by 15 and 57 %. The PTAT clamp is one and a half units: with two,
+* the bound lay below the release level at typical, 125 C, and the core waited at 290 mV
+* until a 1 ms ramp ended; with one, Vref overshot by 1.2 % at the slow corner, -40 C.
 XCL_1 d1 d1 xs vss sg13_hv_nmos w=4u l=16u      ; unit of the PTAT common-source stage
-XCL_2 d1 d1 xs vss sg13_hv_nmos w=4u l=16u
+XCL_2 d1 d1 xs vss sg13_hv_nmos w=2u l=16u      ; half unit
 XCC_1 d1c d1c xs vss sg13_hv_nmos w=8u l=2u     ; unit of the CTAT common-source stage
 XCC_2 d1c d1c xs vss sg13_hv_nmos w=8u l=2u
 XSW xs en vss vss sg13_hv_nmos w=2u l=1u        ; opens both clamps once kick falls

@@ -30,8 +30,8 @@ user's guide, with the figures, curves, trim procedure and real-number model.
   sylgap_ea_ctat (nc,na -> pg2)   |                       |
    (each: sylgap_ea_pair, drawn,  |                       |
     and a schematic stage)        |                       |
-  sylgap_startup (pulls pg1 until isu flows)        sylgap_rtrim (trim4..0) -> tap
-                                                          |
+  sylgap_startup (pushes both loops until the       sylgap_rtrim (trim4..0) -> tap
+   PTAT drop shows the core running)                      |
                                              sylgap_buf (unity gain) -> vref
 ```
 

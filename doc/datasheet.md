@@ -23,8 +23,8 @@ selects a tap of the string, so it moves the magnitude of Vref and never its slo
       |       |       |           |            |          |
   sylgap_ea (nb,na -> pg1)        |       sylgap_vcurve --+ sinks c*min(ivp, ivc)
   sylgap_ea_ctat (nc,na -> pg2)   |                       |
-  sylgap_startup (pulls pg1 until isu flows)        sylgap_rtrim (trim4..0) -> tap
-                                                          |
+  sylgap_startup (pushes both loops until the       sylgap_rtrim (trim4..0) -> tap
+   PTAT drop shows the core running)                      |
                                              sylgap_buf (unity gain) -> vref
 ```
 
