@@ -109,6 +109,13 @@ with the current. Three tail currents were tried:
      - 298.0 typical, 271.1 slow, 339.9 fast
      - Loop gain 40.4 dB, input offset 0.013 mV
 
-Two units are kept, so noise_10k stays above 250 nV/rtHz at typical and 300 nV/rtHz at the
-fast corner. Meeting both would need the amplifier's share to fall to about 190 nV/rtHz at
-typical and 245 nV/rtHz at the fast corner, against 250 and 292 with two units.
+Two units left the pair 0.07 V above VDSAT at the fast corner (satmargin bench, least
+margin at the pair, 0.068 V), below the 0.1 V of the row sat_margin, and 1.5 units (three
+tail units against two diode units) left 0.051 V, because the mismatch of current density
+between the load and the common-source stage raised d1. The amplifier keeps its first
+tail unit, its 4 um by 16 um common-source units and its 40 um by 40 um cap, and the pair
+keeps 0.129 V or more at every corner. noise_10k is then 350.8 nV/rtHz at typical,
+316.6 at the slow corner and 397.8 at the fast corner (noise bench, ``signoff sim``,
+2026-12-25), where the buffer's share fell from 128 to 64 nV/rtHz. The aims of 250 and
+300 nV/rtHz stay open in signoff/pending. A larger pair, redrawn, is the way to lower it
+without losing headroom.
