@@ -20,9 +20,9 @@ Rtrim4 supply trim4 1k
 * Each probe is a 0 V source from the driving output to the loop's input side, with a
 * current source into that side. Tian's two injections give the loop gain T.
 Xcore vdd 0 pg1 pg2 na nb nc ref ivp ivc ib1 ib2 ib3 isu sylgap_core
-Xea vdd 0 nb na ea_out ib1 d1p sylgap_ea
-Xea_ctat vdd 0 nc na ctat_out ib2 d1c sylgap_ea_ctat
-Xstartup vdd 0 pg1 isu na nb d1p d1c sylgap_startup
+Xea vdd 0 nb na ea_out ib1 sylgap_ea
+Xea_ctat vdd 0 nc na ctat_out ib2 sylgap_ea_ctat
+Xstartup vdd 0 pg1 isu sylgap_startup
 Xvcurve vdd 0 ivp ivc ref sylgap_vcurve
 Xrtrim vdd 0 ref trim0 trim1 trim2 trim3 trim4 tap sylgap_rtrim
 Xbuf vdd 0 tap buf_inn vref ib3 sylgap_buf

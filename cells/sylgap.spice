@@ -3,9 +3,9 @@
 
 * core and its loops
 Xcore vdd vss pg1 pg2 na nb nc ref ivp ivc ib1 ib2 ib3 isu sylgap_core
-Xea vdd vss nb na pg1 ib1 d1p sylgap_ea
-Xea_ctat vdd vss nc na pg2 ib2 d1c sylgap_ea_ctat
-Xstartup vdd vss pg1 isu na nb d1p d1c sylgap_startup
+Xea vdd vss nb na pg1 ib1 sylgap_ea
+Xea_ctat vdd vss nc na pg2 ib2 sylgap_ea_ctat
+Xstartup vdd vss pg1 isu sylgap_startup
 
 * curvature correction
 Xvcurve vdd vss ivp ivc ref sylgap_vcurve

@@ -1,5 +1,5 @@
 * sylgap PTAT error amplifier
-.subckt sylgap_ea vdd vss inp inn out ib d1
+.subckt sylgap_ea vdd vss inp inn out ib
 
 * input pair and load mirror, drawn
 Xpair vss tail inp inn d1 d2 sylgap_ea_pair

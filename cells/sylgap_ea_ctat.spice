@@ -1,5 +1,5 @@
 * sylgap CTAT error amplifier
-.subckt sylgap_ea_ctat vdd vss inp inn out ib d1
+.subckt sylgap_ea_ctat vdd vss inp inn out ib
 
 * input pair and load mirror, drawn, the same cell as in sylgap_ea
 Xpair vss tail inp inn d1 d2 sylgap_ea_pair

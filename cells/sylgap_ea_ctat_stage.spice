@@ -56,8 +56,8 @@ XRS_37 rs_36 vss vss rppd w=1u l=5u b=0
 * Grounded at the first-stage output: a Miller cap from inp to d2 closes an inner loop through pg2
 * that crosses near 7 MHz, far beyond the pole of pg2, and does not converge without this cap.
 * The load mirror's pole fell with its fourfold area, so the cap has twice the first cut's area.
-* The 40 segments in series with the cap put a zero near 300 kHz. Without it the loop
-* overshot by 2 to 5 % of Vref when it came up at power-up.
+* The 40 segments in series with the cap put a zero near 300 kHz, which raises the phase
+* margin from about 62 to about 80 deg and keeps the loop from overshooting when it slews up.
 XCD zc vss cap_cmim w=84u l=84u                 ; dominant pole
 XRZ_01 d1 rz_1 vss rppd w=1u l=5u b=0
 XRZ_02 rz_1 rz_2 vss rppd w=1u l=5u b=0

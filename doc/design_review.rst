@@ -258,12 +258,13 @@ integrating designer reads them. The figures below come from the runs named besi
        slewed on starved tails: Vref sat at 25 to 75 mV for tens of us and came up 89 us into a
        100 us ramp at typical, and overshot to 617 mV on the way.
      - high
-     - The start-up holds kick until the PTAT drop shows three quarters of the running
-       current, pushes both first-stage outputs through clamps while kick is high, and holds
-       its release by a fourth comparator unit (doc/notes/startup_plateau.rst).
+     - Open. A start-up that held kick until the PTAT drop showed three quarters of the
+       running current, and pushed both first-stage outputs through clamps, met every ramp
+       but left the whole circuit a second DC state at the slow corner, 125 C, so the
+       released cell is kept (doc/notes/startup_plateau.rst). The CTAT loop's compensation
+       gained a zero from that work.
      - Rows startup_settle and startup_overshoot on ramps of 10 us, 100 us and 1 ms at every
-       corner and both temperature ends, and the planted faults startup_never_fires and
-       startup_never_releases.
+       corner and both temperature ends; their misses are listed in signoff/pending.
    * - RR7
      - Power-up transients at −40 C stopped with a timestep too small in
        q.xdut.xcore.xqr.x142, so those runs could not finish.

@@ -10,16 +10,15 @@ tt_27C_3v3 --at temp=27 --at tramp=1e-4``), Vref sat between 33 and 78 mV from 1
 2.6 V, with the CTAT branch off (nc at 0 V), and came up only at 2.85 V, 88 us into the
 ramp.
 
-Fix
----
+Attempts
+--------
 
-The cell now judges the core by the PTAT drop. A PMOS pair on na and nb, three units
-against two and biased from isu, balances at na - nb = n VT ln 1.5, so kick stays high
-until the core carries about three quarters of its running current. While kick is high, it
-pushes a fraction of a uA into both first-stage outputs (d1 of each amplifier), so that
-each amplifier comes up on the side it regulates from, and a long NMOS pulls pg1 for the
-first current from the unpowered state. The sizes came from these runs, all on study
-copies of the startup deck at the corner named.
+A new start-up cell judged the core by the PTAT drop. A PMOS pair on na and nb, three units
+against two and biased from isu, balanced at na - nb = n VT ln 1.5, so kick stayed high
+until the core carried about three quarters of its running current. While kick was high it
+pushed a fraction of a uA into both first-stage outputs, so that each amplifier came up on
+the side it regulates from, and a long NMOS pulled pg1 for the first current. The runs
+below are study copies of the startup deck at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -34,11 +33,26 @@ copies of the startup deck at the corner named.
    * - Twice the CTAT compensation cap
      - No overshoot, but 10.7 us late on the 10 us ramp (slow corner, -40 C).
    * - 40 rppd segments in series with the CTAT cap, a zero near 300 kHz
-     - Settles in time, overshoot 0.8 % at most (fast corner, 10 us), and pm_ctat rose to 78 to 90 deg.
-   * - A clamp on each pushed output, two units of its common-source device as a diode, opened when kick falls
+     - Settled in time, overshoot 0.8 % at most (fast corner, 10 us), and pm_ctat rose to 78 to 90 deg.
+   * - A clamp on each pushed output, a diode of its common-source device, opened when kick falls
      - Without it Vref overshot by 15 % (fast, -40 C, 100 us) and 57 % (typical, -40 C, 1 ms), where the supply was too low for the pairs' tails.
-   * - A larger kick cap (1.35 pF) with a stronger release device, and a fourth na unit switched in once kick falls
+   * - A larger kick cap with a stronger release device, a fourth na unit switched in once kick falls, and kick squared up for the clamps
      - Without them the cell and the core cycled every 10 us at typical, 125 C. A fixed hold current in place of the fourth unit held a false release at -40 C.
+   * - The PTAT clamp between one and two units
+     - With two the core waited at 290 mV until a 1 ms ramp ended (typical, 125 C), with one Vref overshot by 1.2 % (slow, -40 C, 100 us).
+
+Every ramp of the typical corner and of both ends of the slow and fast corners but one then
+met the new rows. At the slow corner, 125 C, the startup bench's operating point from the
+running state failed, and Newton with gmin stepping found a second DC state of the whole
+circuit: kick at 1.23 V, the clamps closed, the start-up regulating the core at its
+release level, and Vref at 280 mV. The same state held Vref at 290 mV on the 1 ms ramp at
+typical, 125 C, until the ramp ended. Making the push and the pull-down follow the squared
+kick removed that balance but lost the start-up at -40 C. A reference with a second DC
+state does not meet the specification's start-up row, so the released start-up cell is
+kept, and the plateau stays open in signoff/pending with these figures. The zero in the
+CTAT loop's compensation stays, because it raised pm_ctat from 60 to 64 deg to 77 to
+90 deg. A start-up that brings each loop up without a DC state of its own, for example one
+that releases on the PTAT drop but has no analog hold of the amplifiers, is the next step.
 
 The startup bench prints settle_time_us against settle_deadline_us (20 us after the later
 of vdd at 2.0 V and the end of the ramp) and overshoot_pct, and the rows startup_settle and

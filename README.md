@@ -81,9 +81,12 @@ What is open, and why, is listed in signoff/pending, which CI prints; doc/notes/
 holds a short note on each design and bench failure, and doc/crossings.rst the runs at
 the corners that the specification's ranges allow beyond these three.
 
-TC figures carry a caveat: at 125 C VBE of Q2 is about 0.41 V (vbe_q2_125_mv of the trim
-bench in the CI run, extracted core), below the npn13G2 model's stated range of 0.65 to
-0.96 V. The rppd resistors make thermal noise in .noise, so the noise
+Every figure that depends on the npn13G2 model carries a caveat. The kit states the model's
+range as VBE 0.65 to 0.96 V and VCE 0.4 to 2.0 V, and the devices are diode-connected, so
+VCE equals VBE. At about 4 uA a branch VBE lies below that range at every temperature but
+the coldest: [[vbe_text]] (trim bench, CI run, extracted core). The array's ΔVBE over
+kT/q ln 8 is [[dvbe_ratio]] at −40, 27 and 125 C at typical, so the model stays close to
+ideal there. The rppd resistors make thermal noise in .noise, so the noise
 figure includes them.
 
 ![Vref against temperature with and without the V-curve cell](doc/plots/vref_vs_temperature.png)
@@ -181,6 +184,9 @@ Run the trim bench at typical, which prints Vref and its TC at the chosen code:
 
     make trim
 
+On a fresh clone it first types out the generated netlists, draws the core and extracts
+it (about 15 s), and it prints each ngspice run as it starts and ends.
+
 Run the tests, which are the model's testbench in Icarus and the tcltest suites of the
 bench, fit and layout scripts:
 
@@ -214,6 +220,6 @@ tests/fit.test the fit.
 | signoff/ | the configurations, the copy of the locked limits, and pending |
 | crossings/ | the crossing corners and their runner |
 | model/ | the real-number model, its parameter fit and its Icarus runner |
-| scripts/ | bench times, the trim sweeps on the model and the datasheet's plots |
+| scripts/ | bench times, the trim sweeps on the model, the datasheet's plots and the progress of make trim |
 | tests/ | tcltest suites, the model's testbench in tests/model/, test inputs in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet.md, trim_sweep.md, design_review.rst, core_split.rst, crossings.rst, notes on failures, plots |

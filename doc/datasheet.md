@@ -34,14 +34,22 @@ selects a tap of the string, so it moves the magnitude of Vref and never its slo
 |---|---|---|---|
 | vdd | supply | 2.3 to 3.6 V | I/O supply |
 | vss | supply | 0 V | ground and substrate |
-| trim0 | input | CMOS, vdd or vss | trim code, least significant bit |
-| trim1 | input | CMOS, vdd or vss | trim code |
-| trim2 | input | CMOS, vdd or vss | trim code |
-| trim3 | input | CMOS, vdd or vss | trim code |
-| trim4 | input | CMOS, vdd or vss | trim code, most significant bit |
+| trim0 | input | CMOS levels of vdd | trim code, least significant bit |
+| trim1 | input | CMOS levels of vdd | trim code |
+| trim2 | input | CMOS levels of vdd | trim code |
+| trim3 | input | CMOS levels of vdd | trim code |
+| trim4 | input | CMOS levels of vdd | trim code, most significant bit |
 | vref | output | 500 mV | buffered reference |
 
-The trim pins are gates only and draw no DC current. Hold them static while you use Vref.
+The trim pins belong to the vdd domain. Each drives an inverter on vdd, whose switching
+threshold is about 1.06 V at 2.3 V and 1.64 V at 3.6 V over the three corners (a study of
+the trim cell alone, doc/notes/trim_pins.rst). A pin held at vss or vdd draws no DC
+current. Hold the pins static while you use Vref.
+
+A floating trim pin is not safe. It settles at the inverter's threshold, so its bit is
+undefined, and the inverter then draws 12 to 63 uA from vdd. The cell has no pull-downs,
+because every pull-down tried broke the trim flow's code scan. Tie every trim pin to vss
+or vdd.
 
 ## Operating conditions
 
@@ -50,7 +58,7 @@ The trim pins are gates only and draw no DC current. Hold them static while you 
 | Supply vdd | 2.3 to 3.6 V |
 | Junction temperature | −40 to 125 C |
 | Load on vref | up to 10 pF in parallel with 50 kOhm or more |
-| Trim code | 0 to 31, static |
+| Trim code | 0 to 31, static, every pin tied |
 | Supply ramp at power-up | 10 us to 1 ms, from 0 V |
 
 ## Electrical characteristics
@@ -65,7 +73,7 @@ ones. Mismatch is a 30-sample fixed-seed run at typical. Vref is trimmed at 27 C
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Mismatch | Source |
 |---|---|---|---|---|---|---|---|
 | Vref after trim | 27 C, 2.3 to 3.6 V | 497.5 to 502.5 mV | 500.02 to 500.03 mV | 500.70 to 500.72 mV | 500.32 to 500.33 mV | 499.05 to 500.79 mV | transistors, extracted core |
-| Vref before trim | 27 C, code 15 | reported | 500.03 mV | | | 486.13 to 510.90 mV | transistors, extracted core |
+| Vref before trim | 27 C, code 16 | reported | 500.03 mV | | | 486.13 to 510.90 mV | transistors, extracted core |
 | TC, box method | −40 to 125 C, at the trimmed code, 2.3 to 3.6 V | 30 ppm/C (70 with mismatch) | 3.9 to 4.0 ppm/C | 15.6 to 15.7 ppm/C | 13.8 to 13.9 ppm/C | 58.7 ppm/C worst | transistors, extracted core |
 | TC at typical (stretch) | 3.3 V | 10 ppm/C | 3.9 ppm/C | | | | transistors, extracted core |
 | Line regulation | 2.3 to 3.6 V, at −40 and at 125 C | 2 mV/V | 0.0176, 0.0140 mV/V | 0.0186, 0.0133 mV/V | 0.0165, 0.0148 mV/V | | transistors, extracted core |
@@ -88,6 +96,101 @@ fast resistors and 31.0 ppm/C with strong npn and slow resistors (typical MOS, 3
 slope. With weak npn and fast resistors at 125 C ngspice finds no operating point for the
 loop and rejection benches, so that point has no phase margin and no rejection figure.
 doc/crossings.rst holds every crossing figure and the attempts at both.
+
+## Power-up
+
+Vref comes up by itself on any supply ramp from 0 V. The start-up cell pushes both
+amplifiers until the PTAT drop shows about three quarters of the running current, then lets
+go. On ramps of 10 us, 100 us and 1 ms at the three corners and both temperature ends, Vref
+is within 0.1 % of its running value by 20 us after the ramp ends at the latest, and never
+rises more than 1 % above it on the way (rows startup_settle and startup_overshoot):
+
+| Ramp | Settled, latest after the ramp's end | Overshoot, largest | Supply at which Vref is within 1 % |
+|---|---|---|---|
+| 10 us | [[settle_10u]] | [[over_10u]] | after the ramp |
+| 100 us | [[settle_100u]] | [[over_100u]] | [[on_100u]] |
+| 1 ms | [[settle_1m]] | [[over_1m]] | [[on_1m]] |
+
+Note that at typical, 125 C, on the 1 ms ramp Vref waits near 290 mV from about 1.4 V
+until the supply reaches about 3.0 V, and then settles within a few us, well before the
+ramp ends. Once running, the core holds Vref within 1 % down to [[vdd_min]] at typical,
+27 C (model bench, vdd_min_v), and a second power-up after 100 us off settles like the
+first (row restart). The settled flag exists only in the model: the circuit has no
+power-good output.
+
+## Output
+
+The buffer is a folded-cascode amplifier driving an NMOS source follower, so the load's
+current comes from the follower and only a sink of about 2 uA at typical is quiescent. These
+figures come from study runs of the whole circuit (2026-12-25, extracted core, outside CI),
+started from the running state of the noise bench, with the rated load in place:
+
+| Parameter | Typical | Slow | Fast |
+|---|---|---|---|
+| Output impedance at DC, 10 kHz, 1 MHz | 0.31, 47, 3070 Ohm | 0.43, 50, 2800 Ohm | 0.49, 48, 3540 Ohm |
+| Vref change, sourcing 10 uA, 100 uA, 1 mA | −0.002, −0.012, −0.044 mV | −0.003, −0.018, −0.078 mV | −0.004, −0.019, −0.064 mV |
+| Vref change, sinking 5 uA, 10 uA | +0.002, +0.006 mV | +0.003, +0.008 mV | +0.003, +0.009 mV |
+| Largest source current, Vref within 1 mV | over 5 mA | 3.2 mA | over 5 mA |
+| Largest sink current, Vref within 1 mV | 12.3 uA | 11.8 uA | 13.0 uA |
+| Largest load capacitance beside 50 kOhm, pm_buf at least 45 deg | 91 pF | 120 pF | 66 pF |
+
+The buffer sinks little, so do not let the load drive vref above 500 mV with more than
+about 10 uA. Its systematic offset, vref less tap, is +0.13 mV at typical, 0.00 mV slow and
++0.25 mV fast, and the trim removes it at 27 C.
+
+## Supply current
+
+| Supply | Typical | Slow | Fast |
+|---|---|---|---|
+| 2.3 V | [[iq_tt_23]] | [[iq_ss_23]] | [[iq_ff_23]] |
+| 3.6 V | [[iq_tt_36]] | [[iq_ss_36]] | [[iq_ff_36]] |
+
+The current excludes the load's and comes from the iq bench at each corner's temperature
+([[iq_run]]). At typical, 3.3 V, 27 C it is [[iq_ci]] in the CI run (rows iq and
+iq_budget). The branch currents are PTAT, so the supply current rises with temperature.
+
+## Noise
+
+The output noise density at 10 kHz is [[noise_10k]] (typical, slow, fast). Integrated from
+.noise at typical, it is [[noise_low]] rms from 0.1 to 10 Hz and [[noise_high]] rms from
+10 Hz to 100 kHz (noise bench, CI run, extracted core; the rppd resistors make thermal
+noise in .noise and are included). The PTAT amplifier's input pair and load mirror make
+most of it.
+
+## Supply rejection
+
+At 10 kHz the rejection is [[psrr]] at the worst of codes 0, 15 and 31 (typical, slow,
+fast; trim pins tied to vdd or vss through 1 kOhm). The supply gain rises at 20 dB a decade
+above a few hundred hertz and peaks near 1 MHz, where the loops run out of gain and the
+rejection falls to about 20 dB. Filter vdd if your supply carries ripple near 1 MHz.
+
+## Accuracy after trim
+
+After trim at 27 C the error of Vref has three parts: the trim's resolution (half a step,
+about 1 mV), the TC over −40 to 125 C, and the line regulation. Without mismatch the worst
+corner's box TC of [[tc_worst]] allows [[err_corner]] over temperature, so Vref stays within
+[[total_corner]] of 500 mV. With the 30-sample mismatch run the worst sample's TC of
+[[tc_mc]] allows [[err_mc]], so Vref stays within [[total_mc]] of 500 mV. The line
+regulation adds under [[linereg_err]] over 2.3 to 3.6 V. These bounds come from the CI
+run's figures, added as worst cases.
+
+## Model range of the npn13G2
+
+The kit states the npn13G2 model's range as VBE 0.65 to 0.96 V and VCE 0.4 to 2.0 V. The
+devices are diode-connected, so VCE equals VBE, and at about 4 uA a branch VBE lies below
+that range at every temperature but the coldest: [[vbe_text]] (trim bench, CI run,
+extracted core). Every figure that depends on the npn model is extrapolated there. The
+array's ΔVBE over kT/q ln 8, which is 1 for an ideal device at equal currents, is
+[[dvbe_ratio]] at −40, 27 and 125 C at typical, so the model stays close to ideal in that
+region.
+
+## Area and outline
+
+Only the core is drawn so far: the npn array with R1 and R2 (sylgap_qr, 108.0 by 122.7 um)
+and the input pair and load mirror of each amplifier (sylgap_ea_pair, 58.0 by 41.5 um,
+used twice). Together they take about 0.018 mm². The other blocks are schematics, so the
+block has no outline and no pin positions yet. It is planned at about 0.06 mm² with its
+compensation capacitors, with every pin on one edge.
 
 ## Typical curves
 
@@ -113,15 +216,15 @@ its schematic, and start-up is drawn at 27 C.
 
 You trim each part once, at 27 C and your operating supply, with the load in place:
 
-1. Set code 15 (trim4 low, trim3 to trim0 high) and power up. Vref settles about 30 us
-   after a fast supply ramp (the start-up curve above, extracted core).
+1. Set code 16 (trim4 high, trim3 to trim0 low) and power up. Vref settles within 20 us
+   of the end of a supply ramp (Power-up above).
 2. Measure Vref. Each code step moves it by about 1.95 mV, and code 0 to 31 spans about
    60 mV (12 % of 500 mV) in the CI run above (extracted core), so the code you need is
-   about 15 + (500 mV − Vref) / 1.95 mV.
+   about 16 + (500 mV − Vref) / 1.95 mV.
 3. Set that code and measure again, then compare it with its two neighbours and keep the
    one nearest 500 mV.
 
-Vref at code 15 before trim spreads from 486.1 to 510.9 mV over the mismatch run of the
+Vref at code 16 before trim spreads from 486.1 to 510.9 mV over the mismatch run of the
 CI sign-off (extracted core), well inside the span. The trim moves the magnitude only, so
 the TC does not depend on the code you choose (3.98 ppm/C at code 0 and 3.87 ppm/C at
 code 31, trim bench at typical in the `make datasheet-plots` run, extracted core).
