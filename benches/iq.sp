@@ -18,7 +18,9 @@ Rtrim4 supply trim4 1k
 .include cells/sylgap_ea_ctat.spice
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 
-.option reltol=1e-4 method=gear
+* The npn array stops the power-up with a timestep too small at 2.3 V unless its junction
+* charges get a tolerance of their own (doc/notes/startup_plateau.rst).
+.option reltol=1e-4 method=gear chgtol=1e-16
 .tran 0.1u 200u
 
 .control

@@ -142,11 +142,11 @@ about 10 uA. Its systematic offset, vref less tap, is +0.13 mV at typical, 0.00 
 
 | Supply | Typical | Slow | Fast |
 |---|---|---|---|
-| 2.3 V | [[iq_tt_23]] | [[iq_ss_23]] | [[iq_ff_23]] |
-| 3.6 V | [[iq_tt_36]] | [[iq_ss_36]] | [[iq_ff_36]] |
+| 2.3 V | 46.0 uA | 36.9 uA | 59.2 uA |
+| 3.6 V | 46.4 uA | 37.3 uA | 59.6 uA |
 
 The current excludes the load's and comes from the iq bench at each corner's temperature
-([[iq_run]]). At typical, 3.3 V, 27 C it is [[iq_ci]] in the CI run (rows iq and
+(`signoff sim signoff/sylgap.toml iq --corner CORNER --at vdd=2.3` and `vdd=3.6`, 2026-12-25, extracted core). At typical, 3.3 V, 27 C it is [[iq_ci]] in the CI run (rows iq and
 iq_budget). The branch currents are PTAT, so the supply current rises with temperature.
 
 ## Noise
