@@ -99,24 +99,25 @@ doc/crossings.rst holds every crossing figure and the attempts at both.
 
 ## Power-up
 
-Vref comes up by itself on any supply ramp from 0 V. The start-up cell pushes both
-amplifiers until the PTAT drop shows about three quarters of the running current, then lets
-go. On ramps of 10 us, 100 us and 1 ms at the three corners and both temperature ends, Vref
-is within 0.1 % of its running value by 20 us after the ramp ends at the latest, and never
-rises more than 1 % above it on the way (rows startup_settle and startup_overshoot):
+Vref comes up by itself on any supply ramp from 0 V, and 100 us after a ramp of 10 us or
+1 ms ends it is within 0.1 % of its running value at every corner and both temperature ends
+(row startup). The table gives, over the three corners at −40 and 125 C, when Vref enters
+0.1 % of its running value for good, counted from the end of the ramp, the largest
+overshoot on the way, and the supply from which Vref stays within 1 %:
 
-| Ramp | Settled, latest after the ramp's end | Overshoot, largest | Supply at which Vref is within 1 % |
+| Ramp | Settled after the ramp's end | Overshoot, largest | Supply at which Vref is within 1 % |
 |---|---|---|---|
 | 10 us | [[settle_10u]] | [[over_10u]] | after the ramp |
 | 100 us | [[settle_100u]] | [[over_100u]] | [[on_100u]] |
 | 1 ms | [[settle_1m]] | [[over_1m]] | [[on_1m]] |
 
-Note that at typical, 125 C, on the 1 ms ramp Vref waits near 290 mV from about 1.4 V
-until the supply reaches about 3.0 V, and then settles within a few us, well before the
-ramp ends. Once running, the core holds Vref within 1 % down to [[vdd_min]] at typical,
-27 C (model bench, vdd_min_v), and a second power-up after 100 us off settles like the
-first (row restart). The settled flag exists only in the model: the circuit has no
-power-good output.
+Note that the start-up cell lets go as soon as a small current flows in the core, so on
+ramps of 30 to 300 us Vref can wait at 30 to 80 mV for tens of us before both loops come
+up (at typical, 27 C, on a 100 us ramp, from 1.15 to 2.6 V). Allow 70 us after a 10 us
+ramp at the slow corner before you use Vref. Once running, the core holds Vref within 1 %
+down to [[vdd_min]] at typical, 27 C (model bench, vdd_min_v), and a second power-up after
+100 us off settles like the first (row restart). The settled flag exists only in the
+model: the circuit has no power-good output.
 
 ## Output
 
@@ -216,8 +217,8 @@ its schematic, and start-up is drawn at 27 C.
 
 You trim each part once, at 27 C and your operating supply, with the load in place:
 
-1. Set code 16 (trim4 high, trim3 to trim0 low) and power up. Vref settles within 20 us
-   of the end of a supply ramp (Power-up above).
+1. Set code 16 (trim4 high, trim3 to trim0 low) and power up. Wait until Vref has
+   settled (Power-up above).
 2. Measure Vref. Each code step moves it by about 1.95 mV, and code 0 to 31 spans about
    60 mV (12 % of 500 mV) in the CI run above (extracted core), so the code you need is
    about 16 + (500 mV − Vref) / 1.95 mV.
