@@ -47,8 +47,8 @@ proc staircase_levels {} {
 
 # Start-up ramp and supply staircase in one transient
 #   The supply ramps from 0 V to the nominal supply in 10 us and holds until 200 us, which
-#   is the start-up record. It then steps to 3.6 V and down to 1.0 V in 0.1 V steps of
-#   21 us, and Vref is read 0.5 us before the end of each step.
+#   is the 10 us start-up record. It then steps to 3.6 V and down to 1.0 V in 0.1 V steps
+#   of 21 us, and Vref is read 0.5 us before the end of each step.
 set rampEnd 10e-6
 set holdEnd 200e-6
 set stepLength 21e-6
@@ -65,12 +65,14 @@ proc staircase_pwl {vdd} {
 }
 
 # Run one transient of the supply at 27 C and return its rows of time, supply and Vref
+#   The largest step is a thousandth of the record, and never below 100 ns.
 proc supply_transient {dir name title circuit pwl} {
     global tempNominal
+    set end [lindex $pwl end-1]
     set control [list \
         "option temp=$tempNominal" \
         "alter vsupply pwl = \[ $pwl \]" \
-        "tran 10n [lindex $pwl end-1] 0 100n" \
+        "tran 10n $end 0 [expr {max(100e-9, $end / 1000.0)}]" \
         "wrdata $name.dat v(supply) v(vref)"]
     ::run::write_deck [file join $dir $name.sp] $title $circuit [join $control \n]
     ::run::ngspice $dir $name.sp
@@ -101,10 +103,64 @@ proc sample_at {times values at} {
     return [expr {$v0 + ($v1 - $v0) * ($at - $t0) / ($t1 - $t0)}]
 }
 
+# Run the supply gain from the running state at one supply and temperature
+#   The running state comes from a power-up at the given nodeset, or at this supply where
+#   none is given or Newton does not reach a running core from it. The real part of the
+#   gain at the lowest frequency gives the sign of the line gain. Returns the rows and the
+#   nodeset used.
+proc supply_ac {dir name code supply temp {nodeset ""}} {
+    foreach attempt {given own} {
+        if {$attempt eq "given" && $nodeset eq ""} continue
+        if {$attempt eq "own"} {
+            set state [::run::power_up_state $dir $name [circuit_at_code $code] \
+                v(vref) "v(xdut.nb) - v(xdut.xcore.ne2)" $supply $temp]
+            set nodeset [dict get $state nodeset]
+        }
+        set control [list \
+            "option temp=$temp" \
+            "op" \
+            "let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)" \
+            "echo \"state_running = \$&running\"" \
+            "ac dec 10 1 10meg" \
+            "let gain = vm(vref) / vm(vdd)" \
+            "let gain_real = real(v(vref) / v(vdd))" \
+            "wrdata $name.dat gain gain_real"]
+        set body [string map [list "Vsupply supply 0 dc {vdd}" "Vsupply supply 0 dc $supply"] \
+            [circuit_at_code $code $nodeset]]
+        ::run::write_deck [file join $dir $name.sp] "sylgap supply rejection at $supply V, $temp C" \
+            $body [join $control \n]
+        file delete -force [file join $dir $name.dat]
+        if {[catch {::run::ngspice $dir $name.sp} message]} {
+            if {$attempt eq "own"} {
+                error $message
+            }
+            puts "model: $name from the given state failed ($message); powering up at $supply V"
+            continue
+        }
+        set log [::run::read_file [file join $dir $name.log]]
+        if {[regexp -line {^state_running = 1\s*$} $log]} {
+            break
+        }
+        if {$attempt eq "own"} {
+            error "model: $name: the core is not running at $supply V, $temp C"
+        }
+        puts "model: $name from the given state is not running; powering up at $supply V"
+    }
+    set rows [lmap row [::fit::read_table [file join $dir $name.dat] 4 60] {
+        list [lindex $row 0] [lindex $row 1] [lindex $row 3]
+    }]
+    return [list $rows $nodeset]
+}
+
 set dir [::run::env SIGNOFF_DIR]
 set vdd [::run::env SIGNOFF_VDD]
 set benchTemp [::run::env SIGNOFF_TEMP]
 set tempNominal 27
+
+# The runs at other temperatures compare the static curve alone, which the trim scan and
+# the temperature sweep give. The supply steps, ramps and AC runs of the dynamic fit run
+# at 27 C only, and the model keeps its default dynamic parameters elsewhere.
+set full [expr {$benchTemp == $tempNominal}]
 
 if {[catch {
     ::run::write_spiceinit $dir
@@ -123,54 +179,51 @@ if {[catch {
     }
     write_table [file join $dir sweep.txt] "temperature (C), vref (V) at code $code and $vdd V" $rows
 
-    # ramp the supply up, then step it down, at 27 C and the trimmed code
-    set circuit [join [list [circuit_at_code $code] ".option reltol=1e-5 method=gear"] \n]
-    set wave [supply_transient $dir model_wave "sylgap start-up and supply steps" $circuit \
-        [staircase_pwl $vdd]]
-    set times [lmap row $wave {lindex $row 0}]
-    set vrefs [lmap row $wave {lindex $row 2}]
-    set rows {}
-    foreach row $wave {
-        if {[lindex $row 0] > $holdEnd} {
-            break
+    if {$full} {
+        # ramp the supply up in 10 us, then step it down, at 27 C and the trimmed code
+        set circuit [join [list [circuit_at_code $code] ".option reltol=1e-5 method=gear"] \n]
+        set wave [supply_transient $dir model_wave "sylgap start-up and supply steps" $circuit \
+            [staircase_pwl $vdd]]
+        set times [lmap row $wave {lindex $row 0}]
+        set vrefs [lmap row $wave {lindex $row 2}]
+        set rows {}
+        foreach row $wave {
+            if {[lindex $row 0] > $holdEnd} {
+                break
+            }
+            lappend rows $row
         }
-        lappend rows $row
-    }
-    write_table [file join $dir startup.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in 10 us" $rows
-    set rows {}
-    set start $holdEnd
-    foreach level [staircase_levels] {
-        set start [expr {$start + $stepLength}]
-        lappend rows [list $level [sample_at $times $vrefs [expr {$start - 0.5e-6}]]]
-    }
-    write_table [file join $dir supply.txt] "vdd (V), settled vref (V) at code $code and $tempNominal C" $rows
+        write_table [file join $dir ramp_10us.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in 10 us" $rows
+        set rows {}
+        set start $holdEnd
+        foreach level [staircase_levels] {
+            set start [expr {$start + $stepLength}]
+            lappend rows [list $level [sample_at $times $vrefs [expr {$start - 0.5e-6}]]]
+        }
+        write_table [file join $dir supply.txt] "vdd (V), settled vref (V) at code $code and $tempNominal C" $rows
 
-    # ramp the supply slowly from the unpowered state, to see where the core starts
-    write_table [file join $dir ramp.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in 1 ms" \
-        [supply_transient $dir model_ramp "sylgap slow supply ramp" $circuit \
-            [list 0 0 1e-3 $vdd 1.05e-3 $vdd]]
+        # ramp the supply from the unpowered state, each ramp held 100 us at its end
+        foreach ramp [concat $::fit::fitRamps $::fit::checkRamps] {
+            if {$ramp == 10} continue
+            set end [expr {$ramp * 1e-6}]
+            write_table [file join $dir ramp_${ramp}us.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in $ramp us" \
+                [supply_transient $dir model_ramp_$ramp "sylgap supply ramp of $ramp us" $circuit \
+                    [list 0 0 $end $vdd [expr {$end + 100e-6}] $vdd]]
+        }
 
-    # supply rejection from the running state at 27 C
-    set state [::run::power_up_state $dir model_ac [circuit_at_code $code] \
-        v(vref) "v(xdut.nb) - v(xdut.xcore.ne2)" $vdd $tempNominal]
-    set control [list \
-        "option temp=$tempNominal" \
-        "ac dec 10 1 10meg" \
-        "let gain = vm(vref) / vm(vdd)" \
-        "wrdata model_ac.dat gain"]
-    ::run::write_deck [file join $dir model_ac.sp] "sylgap supply rejection" \
-        [circuit_at_code $code [dict get $state nodeset]] [join $control \n]
-    ::run::ngspice $dir model_ac.sp
-    set rows {}
-    foreach row [::fit::read_table [file join $dir model_ac.dat] 2 60] {
-        lappend rows $row
+        # Run the supply rejection from the running state on the supply grid. Each
+        # temperature powers up once, at its first supply, and its other supplies start
+        # Newton from that state, which saves two power-ups of three.
+        set states {}
+        foreach point [::fit::supply_points] {
+            lassign $point name supply temp
+            set given [expr {[dict exists $states $temp] ? [dict get $states $temp] : ""}]
+            lassign [supply_ac $dir model_ac_$name $code $supply $temp $given] rows nodeset
+            dict set states $temp $nodeset
+            write_table [file join $dir psrr_$name.txt] \
+                "frequency (Hz), |vref/vdd|, re(vref/vdd) at code $code, $supply V and $temp C" $rows
+        }
     }
-    write_table [file join $dir psrr.txt] "frequency (Hz), |vref/vdd| at code $code and $tempNominal C" $rows
-
-    # fit the parameters and check them against every block
-    set params [::fit::fit_blocks $dir $code $vdd $tempNominal]
-    ::fit::check $params $dir $code
-    ::fit::write_params [file join $dir model_params.txt] $params
 
     # run the whole circuit at the bench's temperature and the trimmed code
     set state [::run::power_up_state $dir model_point [circuit_at_code $code] \
@@ -185,14 +238,23 @@ if {[catch {
         error "model: the circuit's operating point printed no Vref"
     }
 
-    # run the model in Icarus at the same point, then over temperature
+    # fit the parameters, then check the model in Icarus against every block
+    if {$full} {
+        set params [::fit::fit_blocks $dir $code $vdd $tempNominal]
+    } else {
+        set params [::fit::fit_static $dir $code $vdd $tempNominal]
+    }
+    ::fit::write_params [file join $dir model_params.txt] $params
+    set summary [::fit::check $params $dir $code $full]
+
+    # run the model in Icarus at the bench's temperature, then over temperature
     set model [::model::run $dir $params $code $vdd $benchTemp]
 } message]} {
     puts stderr "model: $message"
     exit 1
 }
 
-# report the comparison and the model's own figures
+# report the comparison and the model's own figures, all from its Icarus runs
 set modelVref [dict get $model vref]
 figure vref_err_mv [expr {abs($modelVref - $circuitVref) * 1e3}]
 figure model_vref_mv [expr {$modelVref * 1e3}]
@@ -200,9 +262,15 @@ figure circuit_vref_mv [expr {$circuitVref * 1e3}]
 figure trim_code $code %d
 figure tc_ppm [::measure::box_tc [dict get $model temps] [dict get $model sweep] \
     [dict get $model nominal]] %.3f
-figure trim_step_mv [expr {[dict get $params trim_step_v] * 1e3}]
-figure line_sensitivity_uv_per_v [expr {[dict get $params line_sensitivity_v_per_v] * 1e6}] %.3f
-figure supply_pole_khz [expr {[dict get $params supply_pole_hz] * 1e-3}] %.3f
-figure vdd_min_v [dict get $params vdd_min_v] %.3f
-figure vdd_on_v [dict get $params vdd_on_v] %.3f
-figure startup_delay_us [expr {[dict get $params startup_delay_s] * 1e6}] %.3f
+figure trim_step_mv [expr {[dict get $summary figures trim_step_v] * 1e3}]
+if {$full} {
+    set figures [dict get $summary figures]
+    figure line_sensitivity_uv_per_v [expr {[dict get $figures line_sensitivity_v_per_v] * 1e6}] %.3f
+    figure psrr_10k_db [dict get $figures psrr_10k_db] %.2f
+    figure supply_err_db [dict get $figures supply_err_db] %.3f
+    figure vdd_min_v [dict get $figures vdd_min_v] %.3f
+    foreach ramp $::fit::fitRamps {
+        figure settled_${ramp}us [expr {[dict get $figures settled_s $ramp] * 1e6}] %.3f
+    }
+    figure settled_early_us [expr {[dict get $figures settled_early_s] * 1e6}] %.3f
+}

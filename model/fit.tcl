@@ -1,16 +1,17 @@
 # Parameter fit of the sylgap model
 
+source [file join [file dirname [info script]] simulate.tcl]
+
 namespace eval ::fit {
     namespace export read_table trim_line temperature_shape line_sensitivity \
-        supply_minimum supply_rejection startup model_vref fit_blocks check \
-        write_params read_params
+        supply_minimum supply_rejection settle_time startup_fit model_vref fit_static \
+        fit_blocks check write_params read_params
 
     # parameter file keys, in file order
-    variable keys {
+    variable keys $::model::keys
+    variable staticKeys {
         temp_nominal_c vdd_nominal_v vref_code0_v trim_step_v
         tc1_per_c tc2_per_c2 tc3_per_c3 tc4_per_c4 vcurve_per_c vcurve_temp_c
-        line_sensitivity_v_per_v supply_gain_hf_v_per_v supply_pole_hz
-        vdd_min_v vdd_on_v startup_delay_s
     }
     variable title "# sylgap model parameters, fitted by model/fit.tcl"
 
@@ -21,11 +22,40 @@ namespace eval ::fit {
     variable dropoutTolerance 0.01
     variable settleTolerance 0.001
 
+    # supply ramps of the start-up fit and of its held-out comparison, in us
+    variable fitRamps {10 30 300 1000}
+    variable checkRamps {50 100}
+
+    # The model's settled output must follow the circuit's entry into its band by this
+    # share of the circuit's time plus a fixed margin on every ramp of the fit, so that
+    # a ramp between two of them is not early either.
+    variable settleMargin 0.05
+    variable settleMarginS 2e-6
+
+    # points of the supply grid: name, supply (V), temperature (C)
+    #   A supply of 3.3 V sits between the ends, because the line gain dips there.
+    variable supplyGrid {
+        cold_low 2.3 -40 cold_mid 3.3 -40 cold_high 3.6 -40
+        room_low 2.3 27 room_mid 3.3 27 room_high 3.6 27
+        hot_low 2.3 125 hot_mid 3.3 125 hot_high 3.6 125
+    }
+
+    # range and tolerance of the supply gain check
+    variable rejectionFrom 100
+    variable rejectionTo 1e5
+    variable rejectionTolerance 1.5
+
     # least rows of each block file
-    variable minimumRows {scan 32 sweep 8 supply 8 psrr 8 startup 20 ramp 20}
+    variable minimumRows {scan 32 sweep 8 supply 8 psrr 8 ramp 20}
 
     # set to 0 to keep the fit and the check quiet
     variable verbose 1
+}
+
+# Return the points of the supply grid as lists of name, supply and temperature
+proc ::fit::supply_points {} {
+    variable supplyGrid
+    return [lmap {name supply temp} $supplyGrid {list $name $supply $temp}]
 }
 
 # Print one progress line
@@ -339,53 +369,6 @@ proc ::fit::supply_gain {a0 gainHf pole frequency} {
     return [expr {sqrt(($a0 * $a0 * $p2 + $gainHf * $gainHf * $f2) / ($f2 + $p2))}]
 }
 
-# Keep the points of the rising supply gain
-#   Returns the frequencies and gains from where the gain passes three times its value at
-#   the lowest frequency up to its largest value, that largest gain, and the points of
-#   that range whose gain is at most a tenth of the largest. Above the zero the gain of
-#   the model is Ahf f / fp whatever A0, so this range sets the pole; below it the DC line
-#   sensitivity rules, which the supply steps give over 2.3 to 3.6 V and which can differ
-#   from the small-signal gain at one supply. The loop's peaking lies above a tenth of the
-#   largest gain, where one pole cannot follow it.
-proc ::fit::rejection_range {freqs gains} {
-    require_pairs $freqs $gains 3 "the supply rejection"
-    set pairs [lsort -real -index 0 [lmap f $freqs g $gains {list $f $g}]]
-    set top 0
-    for {set i 1} {$i < [llength $pairs]} {incr i} {
-        if {[lindex $pairs $i 1] > [lindex $pairs $top 1]} {
-            set top $i
-        }
-    }
-    set kept [lrange $pairs 0 $top]
-    if {[llength $kept] < 3} {
-        error "fit: the supply gain peaks at [lindex $pairs $top 0] Hz, fewer than three points in range"
-    }
-    foreach pair $kept {
-        lassign $pair f g
-        if {$f <= 0 || $g <= 0} {
-            error "fit: supply gain $g at $f Hz, expected positive values"
-        }
-    }
-    set largest [lindex $pairs $top 1]
-    set floor [expr {3.0 * [lindex $kept 0 1]}]
-    set rising {}
-    set checked {}
-    foreach pair $kept {
-        if {[lindex $pair 1] < $floor} {
-            continue
-        }
-        lappend rising $pair
-        if {[lindex $pair 1] <= 0.1 * $largest} {
-            lappend checked $pair
-        }
-    }
-    if {[llength $checked] < 3} {
-        error "fit: fewer than three points of the supply gain lie between three times its\
-            lowest-frequency value and a tenth of its largest"
-    }
-    return [list {*}[columns $rising] $largest {*}[columns $checked]]
-}
-
 # Worst and summed squared error in dB of the supply gain over the points given
 proc ::fit::rejection_error {freqs gains a0 gainHf pole} {
     set worst 0.0
@@ -400,15 +383,42 @@ proc ::fit::rejection_error {freqs gains a0 gainHf pole} {
     return [list $worst $sum]
 }
 
-# Supply rejection: Ahf is the largest gain, and the pole is fitted to log|H| as it rises to it
-#   Taking Ahf at the peak makes the model bound the ripple above the pole, where the
-#   circuit's loop peaks and then falls. A log grid of the pole is searched, then refined
-#   twice about its best point. The magnitude cannot tell the sign of Ahf, so it is taken
-#   positive, as capacitive coupling from vdd gives.
-proc ::fit::supply_rejection {freqs gains a0} {
-    lassign [rejection_range $freqs $gains] freqs gains gainHf
+# Keep the points of a supply gain that lie in the checked range
+proc ::fit::rejection_range {freqs gains} {
+    variable rejectionFrom
+    variable rejectionTo
+    set kept {}
+    foreach f $freqs g $gains {
+        if {$f >= $rejectionFrom * (1 - 1e-9) && $f <= $rejectionTo * (1 + 1e-9)} {
+            if {$g <= 0} {
+                error "fit: supply gain $g at $f Hz, expected positive values"
+            }
+            lappend kept [list $f $g]
+        }
+    }
+    if {[llength $kept] < 3} {
+        error "fit: fewer than three points of the supply gain lie from $rejectionFrom to $rejectionTo Hz"
+    }
+    return [columns $kept]
+}
+
+# Supply rejection at one point of the grid
+#   The line gain is the gain at the lowest frequency, with the sign of its real part.
+#   Ahf is the largest gain of the run, so that the model bounds the ripple above its
+#   pole, where the circuit's loop peaks and then falls. The pole is fitted to log|H|
+#   over the checked range on a log grid, refined twice about its best point.
+proc ::fit::supply_rejection {freqs gains reals} {
+    require_pairs $freqs $gains 3 "the supply rejection"
+    set rows [lsort -real -index 0 [lmap f $freqs g $gains r $reals {list $f $g $r}]]
+    lassign [lindex $rows 0] - lowest real
+    if {$lowest <= 0} {
+        error "fit: supply gain $lowest at the lowest frequency, expected a positive value"
+    }
+    set a0 [expr {$real < 0 ? -$lowest : $lowest}]
+    set gainHf [tcl::mathfunc::max {*}$gains]
+    lassign [rejection_range $freqs $gains] freqs gains
     set poleFrom [expr {log10([lindex $freqs 0]) - 1}]
-    set poleTo [expr {log10([lindex $freqs end]) + 2}]
+    set poleTo [expr {log10([tcl::mathfunc::max {*}[lmap row $rows {lindex $row 0}]]) + 2}]
     set points 81
     foreach pass {coarse fine finest} {
         set poleStep [expr {($poleTo - $poleFrom) / ($points - 1)}]
@@ -429,59 +439,14 @@ proc ::fit::supply_rejection {freqs gains a0} {
 
     set pole [expr {10.0 ** $logPole}]
     lassign [rejection_error $freqs $gains $a0 $gainHf $pole] worst
-    return [dict create supply_gain_hf_v_per_v $gainHf supply_pole_hz $pole \
-        worst_error_db $worst top_hz [lindex $freqs end]]
+    return [dict create line_gain $a0 supply_gain_hf $gainHf supply_pole $pole worst_error_db $worst]
 }
 
-# Supply on a slow ramp from which Vref stays within tolerance of its final value
-#   Vref can pass through the band on its way to an overshoot, so the band is entered for
-#   good after the last sample outside it.
-proc ::fit::supply_on {times vdds vrefs tolerance} {
-    require_pairs $times $vdds 2 "the slow ramp"
-    require_pairs $times $vrefs 2 "the slow ramp"
-    set final [lindex $vrefs end]
-    if {abs($final) < 0.1} {
-        error "fit: Vref ends at $final V on the slow ramp, the reference did not start"
-    }
-    set entry {}
-    foreach vdd $vdds vref $vrefs {
-        if {abs($vref - $final) > $tolerance * abs($final)} {
-            set entry {}
-        } elseif {$entry eq ""} {
-            set entry $vdd
-        }
-    }
-    return $entry
-}
-
-# Time at which a column first reaches a level, interpolated between samples
-proc ::fit::first_crossing {times values level} {
-    set previous {}
-    foreach t $times v $values {
-        if {$v >= $level} {
-            if {$previous eq ""} {
-                return $t
-            }
-            lassign $previous t0 v0
-            return [expr {$t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
-        }
-        set previous [list $t $v]
-    }
-    return {}
-}
-
-# Start-up: from vdd reaching vddMin to Vref staying within tolerance of its final value
-#   The settled stretch must cover the last tenth of the record at least, so that the last
-#   sample can stand for the final value.
-proc ::fit::startup {times vdds vrefs vddMin tolerance} {
-    require_pairs $times $vdds 2 "the start-up"
+# Time at which Vref enters the band about its final value for good
+#   The final value is the last sample, and the settled stretch must cover the last tenth
+#   of the record at least, so that the last sample can stand for it.
+proc ::fit::settle_time {times vrefs tolerance} {
     require_pairs $times $vrefs 2 "the start-up"
-
-    set start [first_crossing $times $vdds $vddMin]
-    if {$start eq ""} {
-        error "fit: the supply never reaches $vddMin V in the start-up"
-    }
-
     set final [lindex $vrefs end]
     set band [expr {$tolerance * abs($final)}]
     if {abs($final) < 0.1} {
@@ -512,14 +477,55 @@ proc ::fit::startup {times vdds vrefs vddMin tolerance} {
         error [format "fit: Vref settles at %.3g s, too late in a record of %.3g s to know its final value" \
             $settled $record]
     }
-    if {$settled < $start} {
-        error [format "fit: Vref settles at %.3g s, before the supply reaches %s V at %.3g s" \
-            $settled $vddMin $start]
-    }
-    return [expr {$settled - $start}]
+    return $settled
 }
 
-# DC equation of the model
+# Start-up on supply ramps from 0 V
+#   ramps is a list of ramp time and settling time pairs, the supply reaching vddFinal at
+#   the end of each ramp. The model flags settled at the later of a delay after the supply
+#   reaches vdd_on_v and the supply reaching vdd_settle_v. Both supplies are searched in
+#   10 mV steps from vddMin up; for each pair the delay is the least that keeps settled
+#   a margin behind the circuit on every ramp, and the pair with the least summed
+#   lateness, relative to the circuit's times, wins.
+proc ::fit::startup_fit {ramps vddMin vddFinal} {
+    variable settleMargin
+    variable settleMarginS
+    if {[llength $ramps] < 2} {
+        error "fit: the start-up needs two ramps at least"
+    }
+    set targets [lmap ramp $ramps {
+        lassign $ramp duration settled
+        expr {$settled * (1.0 + $settleMargin) + $settleMarginS}
+    }]
+    set steps [expr {int(floor(($vddFinal - $vddMin) / 0.01 + 1e-9))}]
+    set best {}
+    for {set i 0} {$i <= $steps} {incr i} {
+        set on [expr {$vddMin + 0.01 * $i}]
+        for {set j 0} {$j <= $steps} {incr j} {
+            set settle [expr {$vddMin + 0.01 * $j}]
+            set delay 0.0
+            foreach ramp $ramps target $targets {
+                set duration [lindex $ramp 0]
+                if {$duration * $settle / $vddFinal < $target} {
+                    set delay [expr {max($delay, $target - $duration * $on / $vddFinal)}]
+                }
+            }
+            set cost 0.0
+            foreach ramp $ramps {
+                lassign $ramp duration settled
+                set model [expr {max($duration * $on / $vddFinal + $delay, $duration * $settle / $vddFinal)}]
+                set cost [expr {$cost + ($model - $settled) / $settled}]
+            }
+            if {$best eq "" || $cost < [lindex $best 0] - 1e-12} {
+                set best [list $cost $on $settle $delay]
+            }
+        }
+    }
+    lassign $best - on settle delay
+    return [dict create vdd_on_v $on vdd_settle_v $settle startup_delay_s $delay]
+}
+
+# Static equation of the model, used to write test blocks
 proc ::fit::model_vref {params temp vdd code} {
     dict with params {}
     if {$vdd < $vdd_min_v} {
@@ -529,17 +535,29 @@ proc ::fit::model_vref {params temp vdd code} {
     set shape [expr {1.0 + $tc1_per_c * $dT + $tc2_per_c2 * $dT ** 2
         + $tc3_per_c3 * $dT ** 3 + $tc4_per_c4 * $dT ** 4
         + $vcurve_per_c * (abs($temp - $vcurve_temp_c) - abs($temp_nominal_c - $vcurve_temp_c))}]
-    set static [expr {($vref_code0_v + $trim_step_v * $code) * $shape}]
-    return [expr {$static + $line_sensitivity_v_per_v * ($vdd - $vdd_nominal_v)}]
+    return [expr {($vref_code0_v + $trim_step_v * $code) * $shape}]
 }
 
-# Read the five block files of a run folder
-proc ::fit::read_blocks {dir} {
+# Read the block files of a run folder: the scan and sweep, and with full the supply
+# steps, the supply gains and the ramps
+proc ::fit::read_blocks {dir full} {
     variable codes
     variable minimumRows
+    variable fitRamps
+    variable checkRamps
+    set files {scan scan 2 sweep sweep 2}
+    if {$full} {
+        lappend files supply supply 2
+        foreach point [supply_points] {
+            lappend files psrr_[lindex $point 0] psrr 3
+        }
+        foreach ramp [concat $fitRamps $checkRamps] {
+            lappend files ramp_${ramp}us ramp 3
+        }
+    }
     set blocks {}
-    foreach {block ncols} {scan 2 sweep 2 supply 2 psrr 2 startup 3 ramp 3} {
-        set rows [read_table [file join $dir $block.txt] $ncols [dict get $minimumRows $block]]
+    foreach {block kind ncols} $files {
+        set rows [read_table [file join $dir $block.txt] $ncols [dict get $minimumRows $kind]]
         dict set blocks $block [columns $rows]
     }
 
@@ -570,11 +588,12 @@ proc ::fit::require_code {blocks code vddNominal tempNominal} {
     set halfStep [expr {abs([lindex $vrefs end] - [lindex $vrefs 0]) / ([llength $vrefs] - 1) / 2}]
 
     lassign [dict get $blocks sweep] temps sweepVrefs
-    lassign [dict get $blocks supply] supplies supplyVrefs
-    set meeting [dict create \
-        "the sweep at $tempNominal C" [interpolate $temps $sweepVrefs $tempNominal] \
-        "the supply steps at $vddNominal V" [interpolate $supplies $supplyVrefs $vddNominal] \
-        "the start-up's final value" [lindex [dict get $blocks startup] 2 end]]
+    set meeting [dict create "the sweep at $tempNominal C" [interpolate $temps $sweepVrefs $tempNominal]]
+    if {[dict exists $blocks supply]} {
+        lassign [dict get $blocks supply] supplies supplyVrefs
+        dict set meeting "the supply steps at $vddNominal V" [interpolate $supplies $supplyVrefs $vddNominal]
+        dict set meeting "the 10 us ramp's final value" [lindex [dict get $blocks ramp_10us] 2 end]
+    }
     dict for {what vref} $meeting {
         if {abs($vref - $expected) > $halfStep} {
             error [format "fit: %s gives %.6f V, not the scan's %.6f V at code %s" \
@@ -583,16 +602,15 @@ proc ::fit::require_code {blocks code vddNominal tempNominal} {
     }
 }
 
-# Fit every parameter from the blocks in dir
-proc ::fit::fit_blocks {dir code vddNominal tempNominal} {
-    variable keys
-    variable lineLow
-    variable lineHigh
-    variable dropoutTolerance
-    variable settleTolerance
-    set blocks [read_blocks $dir]
-    require_code $blocks $code $vddNominal $tempNominal
-    set params [dict create temp_nominal_c $tempNominal vdd_nominal_v $vddNominal]
+# Fit the static curve from the scan and sweep in dir, leaving the other parameters at
+# the model's defaults
+proc ::fit::fit_static {dir code vddNominal tempNominal {blocks ""}} {
+    if {$blocks eq ""} {
+        set blocks [read_blocks $dir 0]
+        require_code $blocks $code $vddNominal $tempNominal
+    }
+    set params [dict merge [::model::defaults] \
+        [dict create temp_nominal_c $tempNominal vdd_nominal_v $vddNominal]]
 
     # fit the trim line
     lassign [dict get $blocks scan] codes vrefs
@@ -606,41 +624,72 @@ proc ::fit::fit_blocks {dir code vddNominal tempNominal} {
     note [format "temperature sweep: tc1 %.4g /C, tc2 %.4g /C^2, V-curve %.4g /C from %.1f C" \
         [dict get $params tc1_per_c] [dict get $params tc2_per_c2] \
         [dict get $params vcurve_per_c] [dict get $params vcurve_temp_c]]
+    return [ordered $params]
+}
 
-    # fit the supply's DC effects
-    lassign [dict get $blocks supply] supplies vrefs
-    set a0 [line_sensitivity $supplies $vrefs $lineLow $lineHigh]
-    dict set params line_sensitivity_v_per_v $a0
-    set reference [interpolate $supplies $vrefs $vddNominal]
-    dict set params vdd_min_v [supply_minimum $supplies $vrefs $reference $dropoutTolerance]
-    note [format "supply: line sensitivity %.3g V/V, runs from %.3f V" \
-        $a0 [dict get $params vdd_min_v]]
-
-    # fit the supply rejection
-    lassign [dict get $blocks psrr] freqs gains
-    set rejection [supply_rejection $freqs $gains $a0]
-    foreach key {supply_gain_hf_v_per_v supply_pole_hz} {
-        dict set params $key [dict get $rejection $key]
-    }
-    note [format "supply rejection: Ahf %.4g V/V, pole %.4g Hz, worst %.2f dB up to %.4g Hz" \
-        [dict get $rejection supply_gain_hf_v_per_v] [dict get $rejection supply_pole_hz] \
-        [dict get $rejection worst_error_db] [dict get $rejection top_hz]]
-
-    # fit the start-up on a slow ramp, never below the supply that keeps the core running
-    lassign [dict get $blocks ramp] times vdds vrefs
-    dict set params vdd_on_v [expr {max([supply_on $times $vdds $vrefs $dropoutTolerance],
-                                        [dict get $params vdd_min_v])}]
-
-    # fit the start-up delay
-    lassign [dict get $blocks startup] times vdds vrefs
-    dict set params startup_delay_s \
-        [startup $times $vdds $vrefs [dict get $params vdd_on_v] $settleTolerance]
-    note [format "start-up: runs from %.3f V on a slow ramp, delay %.4g s" \
-        [dict get $params vdd_on_v] [dict get $params startup_delay_s]]
-
+# Return params in the order of the keys, without update_step_s
+proc ::fit::ordered {params} {
+    variable keys
     return [dict create {*}[concat {*}[lmap key $keys {list $key [dict get $params $key]}]]]
 }
 
+# Return the settling time of each ramp block, as pairs of ramp time and settling time
+proc ::fit::ramp_settling {blocks ramps} {
+    variable settleTolerance
+    set result {}
+    foreach ramp $ramps {
+        lassign [dict get $blocks ramp_${ramp}us] times vdds vrefs
+        lappend result [list [expr {$ramp * 1e-6}] [settle_time $times $vrefs $settleTolerance]]
+    }
+    return $result
+}
+
+# Fit every parameter from the blocks in dir
+proc ::fit::fit_blocks {dir code vddNominal tempNominal} {
+    variable lineLow
+    variable lineHigh
+    variable dropoutTolerance
+    variable fitRamps
+    set blocks [read_blocks $dir 1]
+    require_code $blocks $code $vddNominal $tempNominal
+    set params [fit_static $dir $code $vddNominal $tempNominal $blocks]
+
+    # fit the supply path at each point of the grid
+    foreach point [supply_points] {
+        lassign $point name supply temp
+        dict set params supply_[lindex [split $name _] 1]_v $supply
+        switch -- [lindex [split $name _] 0] {
+            cold { dict set params temp_cold_c $temp }
+            hot { dict set params temp_hot_c $temp }
+        }
+    }
+    foreach point [supply_points] {
+        set name [lindex $point 0]
+        lassign [dict get $blocks psrr_$name] freqs gains reals
+        set rejection [supply_rejection $freqs $gains $reals]
+        dict set params line_gain_${name}_v_per_v [dict get $rejection line_gain]
+        dict set params supply_gain_hf_${name}_v_per_v [dict get $rejection supply_gain_hf]
+        dict set params supply_pole_${name}_hz [dict get $rejection supply_pole]
+        note [format "supply gain at %s: line %.4g V/V, Ahf %.4g V/V, pole %.4g Hz, worst %.2f dB" \
+            $name [dict get $rejection line_gain] [dict get $rejection supply_gain_hf] \
+            [dict get $rejection supply_pole] [dict get $rejection worst_error_db]]
+    }
+
+    # fit the supply minimum from the steps
+    lassign [dict get $blocks supply] supplies vrefs
+    set reference [interpolate $supplies $vrefs $vddNominal]
+    dict set params vdd_min_v [supply_minimum $supplies $vrefs $reference $dropoutTolerance]
+    note [format "supply: runs down to %.3f V" [dict get $params vdd_min_v]]
+
+    # fit the start-up on the ramps of the fit
+    set settling [ramp_settling $blocks $fitRamps]
+    set params [dict merge $params [startup_fit $settling [dict get $params vdd_min_v] $vddNominal]]
+    note [format "start-up: on at %.3f V, delay %.4g s, settled from %.3f V, on ramps %s settling at %s us" \
+        [dict get $params vdd_on_v] [dict get $params startup_delay_s] [dict get $params vdd_settle_v] \
+        $fitRamps [join [lmap pair $settling {format %.2f [expr {[lindex $pair 1] * 1e6}]}] { }]]
+
+    return [ordered $params]
+}
 # Fail unless params holds every key and only numbers
 proc ::fit::require_params {params} {
     variable keys
@@ -670,109 +719,184 @@ proc ::fit::centred {values} {
     return [lmap value $values {expr {$value - $mean}}]
 }
 
-# Compare the model with each block's data and fail on a residual beyond its tolerance
-proc ::fit::check {params dir code} {
+# Run the model in Icarus against every block in dir and fail on a residual beyond its
+# tolerance
+#   With full, the supply steps, supply gains and ramps are compared too. Returns a dict
+#   with the worst residual and tolerance of each group (groups) and the model's own
+#   figures from those runs (figures).
+proc ::fit::check {params dir code {full 1}} {
     variable lineLow
     variable lineHigh
     variable dropoutTolerance
     variable settleTolerance
+    variable fitRamps
+    variable checkRamps
+    variable rejectionTolerance
     require_params $params
-    set blocks [read_blocks $dir]
+    set blocks [read_blocks $dir $full]
     set tempNominal [dict get $params temp_nominal_c]
     set vddNominal [dict get $params vdd_nominal_v]
     require_code $blocks $code $vddNominal $tempNominal
     set results {}
+    set figures {}
+
+    # run the scan, the sweep and the supply steps in Icarus
+    lassign [dict get $blocks scan] codes scanVrefs
+    lassign [dict get $blocks sweep] temps sweepVrefs
+    set points {}
+    foreach c $codes {
+        lappend points [list [expr {int($c)}] $vddNominal $tempNominal]
+    }
+    foreach t $temps {
+        lappend points [list $code $vddNominal $t]
+    }
+    if {$full} {
+        lassign [dict get $blocks supply] supplies supplyVrefs
+        foreach vdd $supplies {
+            lappend points [list $code $vdd $tempNominal]
+        }
+    }
+    set readings [::model::run_points $dir check_points $params $points 0 20]
+    set values [lmap reading $readings {dict get $reading vref}]
+    set unsettled {}
+    foreach reading [lrange $readings 0 [expr {[llength $codes] + [llength $temps] - 1}]] {
+        if {[dict get $reading settled] != 1} {
+            set unsettled [format "the model is not settled at code %d, %s V, %s C" \
+                [dict get $reading code] [dict get $reading vdd] [dict get $reading temp]]
+            break
+        }
+    }
+    set scanModel [lrange $values 0 [llength $codes]-1]
+    set sweepModel [lrange $values [llength $codes] [expr {[llength $codes] + [llength $temps] - 1}]]
+    set supplyModel [lrange $values [expr {[llength $codes] + [llength $temps]}] end]
 
     # Trim scan: within a tenth of the data's mean step. The string is linear to a few uV,
     # and a step off by 2 misses by up to 31 steps.
-    lassign [dict get $blocks scan] codes vrefs
-    set errors [lmap c $codes v $vrefs {
-        expr {[model_vref $params $tempNominal $vddNominal $c] - $v}
-    }]
-    set step [expr {abs([lindex $vrefs end] - [lindex $vrefs 0]) / ([llength $vrefs] - 1)}]
+    set errors [lmap m $scanModel v $scanVrefs {expr {$m - $v}}]
+    set step [expr {abs([lindex $scanVrefs end] - [lindex $scanVrefs 0]) / ([llength $scanVrefs] - 1)}]
     lappend results "trim scan (vref_code0_v, trim_step_v)" \
-        [largest $errors] [expr {0.1 * $step}] V {}
+        [expr {$unsettled eq "" ? [largest $errors] : Inf}] [expr {0.1 * $step}] V $unsettled
+    dict set figures trim_step_v [dict get [trim_line $codes $scanModel] trim_step_v]
 
     # Temperature sweep: worst residual within a tenth of the data's spread of that of the
     # least-squares fit of the same law. The quartic with its vertex still misses the
     # circuit's sweeps by some 20 uV, so the best fit's residual sets the floor. The mean
     # residual is the scan's share and is taken out, as it can be as large as the bow.
-    lassign [dict get $blocks sweep] temps vrefs
-    set best [dict merge $params [temperature_shape $temps $vrefs $tempNominal]]
-    foreach candidate {params best} {
-        set sweepWorst($candidate) [largest [centred [lmap t $temps v $vrefs {
-            expr {[model_vref [set $candidate] $t $vddNominal $code] - $v}
-        }]]]
-    }
-    set spread [expr {[tcl::mathfunc::max {*}$vrefs] - [tcl::mathfunc::min {*}$vrefs]}]
+    set best [dict merge $params [temperature_shape $temps $sweepVrefs $tempNominal]]
+    set bestWorst [largest [centred [lmap t $temps v $sweepVrefs {
+        expr {[model_vref $best $t $vddNominal $code] - $v}
+    }]]]
+    set modelWorst [largest [centred [lmap m $sweepModel v $sweepVrefs {expr {$m - $v}}]]]
+    set spread [expr {[tcl::mathfunc::max {*}$sweepVrefs] - [tcl::mathfunc::min {*}$sweepVrefs]}]
     lappend results "temperature sweep (tc1_per_c .. tc4_per_c4, vcurve_per_c, vcurve_temp_c)" \
-        $sweepWorst(params) [expr {$sweepWorst(best) + 0.1 * $spread}] V {}
+        $modelWorst [expr {$bestWorst + 0.1 * $spread}] V {}
 
-    # Line sensitivity: slope of the residual within a quarter of the data's own slope, and
-    # never below 1e-6 V/V, about 1 uV over the range. Half the slope is off by 50 %.
-    lassign [dict get $blocks supply] supplies vrefs
-    set slope [line_sensitivity $supplies $vrefs $lineLow $lineHigh]
-    set errors [lmap vdd $supplies v $vrefs {
-        expr {[model_vref $params $tempNominal $vdd $code] - $v}
-    }]
-    set residual [line_sensitivity $supplies $errors $lineLow $lineHigh]
-    lappend results "line sensitivity (line_sensitivity_v_per_v)" \
-        [expr {abs($residual)}] [expr {max(0.25 * abs($slope), 1e-6)}] V/V {}
+    if {$full} {
+        # Line sensitivity: slope of the residual within a quarter of the data's own slope,
+        # and never below 1e-6 V/V, about 1 uV over the range. Half the slope is off by 50 %.
+        set slope [line_sensitivity $supplies $supplyVrefs $lineLow $lineHigh]
+        set errors [lmap m $supplyModel v $supplyVrefs {expr {$m - $v}}]
+        set residual [line_sensitivity $supplies $errors $lineLow $lineHigh]
+        lappend results "line sensitivity (line_gain_room_low_v_per_v .. line_gain_room_high_v_per_v)" \
+            [expr {abs($residual)}] [expr {max(0.25 * abs($slope), 1e-6)}] V/V {}
+        dict set figures line_sensitivity_v_per_v \
+            [line_sensitivity $supplies $supplyModel $lineLow $lineHigh]
 
-    # Supply minimum: within one supply step of the data's, since the dropout lies
-    # somewhere in the step below the last supply that holds Vref.
-    set reference [interpolate $supplies $vrefs $vddNominal]
-    set measured [supply_minimum $supplies $vrefs $reference $dropoutTolerance]
-    set below [lmap vdd $supplies {if {$vdd < $measured} {set vdd} continue}]
-    if {[llength $below] > 0} {
-        set allowed [expr {$measured - [tcl::mathfunc::max {*}$below]}]
-    } else {
-        set above [lmap vdd $supplies {if {$vdd > $measured} {set vdd} continue}]
-        set allowed [expr {[tcl::mathfunc::min {*}$above] - $measured}]
-    }
-    lappend results "supply minimum (vdd_min_v)" \
-        [expr {abs([dict get $params vdd_min_v] - $measured)}] $allowed V {}
+        # Supply minimum: within one supply step of the data's, since the dropout lies
+        # somewhere in the step below the last supply that holds Vref.
+        set reference [interpolate $supplies $supplyVrefs $vddNominal]
+        set measured [supply_minimum $supplies $supplyVrefs $reference $dropoutTolerance]
+        set below [lmap vdd $supplies {if {$vdd < $measured} {set vdd} continue}]
+        if {[llength $below] > 0} {
+            set allowed [expr {$measured - [tcl::mathfunc::max {*}$below]}]
+        } else {
+            set above [lmap vdd $supplies {if {$vdd > $measured} {set vdd} continue}]
+            set allowed [expr {[tcl::mathfunc::min {*}$above] - $measured}]
+        }
+        set group "supply minimum (vdd_min_v)"
+        set modelReference [interpolate $supplies $supplyModel $vddNominal]
+        if {[catch {supply_minimum $supplies $supplyModel $modelReference $dropoutTolerance} modelMinimum]} {
+            lappend results $group Inf $allowed V $modelMinimum
+        } else {
+            lappend results $group [expr {abs($modelMinimum - $measured)}] $allowed V {}
+            dict set figures vdd_min_v $modelMinimum
+        }
 
-    # Supply rejection: within 3 dB from three times the lowest-frequency gain up to a
-    # tenth of the largest, half the 6 dB that Ahf or the pole off by 2 gives there. Ahf
-    # and the pole must be positive, because the magnitude shows neither sign and the fit
-    # takes both positive.
-    lassign [dict get $blocks psrr] freqs gains
-    lassign [rejection_range $freqs $gains] - - - freqs gains
-    set gainHf [dict get $params supply_gain_hf_v_per_v]
-    set pole [dict get $params supply_pole_hz]
-    set group "supply rejection (supply_gain_hf_v_per_v, supply_pole_hz)"
-    if {$gainHf > 0 && $pole > 0} {
-        lassign [rejection_error $freqs $gains [dict get $params line_sensitivity_v_per_v] \
-            $gainHf $pole] worst
-        lappend results $group [expr {abs($worst)}] 3.0 dB {}
-    } else {
-        lappend results $group Inf 3.0 dB "Ahf and the pole must be positive"
-    }
+        # Supply rejection: within the tolerance over the checked range at every point of the
+        # grid and at the nominal point, where Ahf or the pole off by 2 gives 6 dB.
+        set gainPoints {}
+        foreach point [supply_points] {
+            lassign $point name supply temp
+            lappend gainPoints [list $name $supply $temp psrr_$name]
+        }
+        set frequencies {}
+        foreach f [lindex [dict get $blocks psrr_room_mid] 0] {
+            if {$f >= $::fit::rejectionFrom * (1 - 1e-9) && $f <= $::fit::rejectionTo * (1 + 1e-9)} {
+                lappend frequencies $f
+            }
+        }
+        if {[lsearch -real $frequencies 1e4] < 0} {
+            lappend frequencies 1e4
+        }
+        set gains [::model::supply_gain $dir check_supply $params $code \
+            [lmap point $gainPoints {lrange $point 1 2}] $frequencies]
+        set cornerWorst 0.0
+        foreach point $gainPoints modelGains $gains {
+            lassign $point name supply temp block
+            lassign [dict get $blocks $block] freqs circuitGains
+            set worst 0.0
+            foreach pair $modelGains {
+                lassign $pair f modelGain
+                if {$f < $::fit::rejectionFrom || $f > $::fit::rejectionTo} continue
+                set error [expr {20.0 * log10($modelGain / [interpolate $freqs $circuitGains $f])}]
+                if {abs($error) > abs($worst)} {
+                    set worst $error
+                }
+            }
+            if {$name eq "room_mid"} {
+                foreach pair $modelGains {
+                    if {abs([lindex $pair 0] - 1e4) < 1e-6} {
+                        dict set figures psrr_10k_db [expr {-20.0 * log10([lindex $pair 1])}]
+                    }
+                }
+            } elseif {$temp != $tempNominal && ![string match *_mid $name]} {
+                set cornerWorst [expr {max($cornerWorst, abs($worst))}]
+            }
+            lappend results "supply rejection at $supply V, $temp C (line_gain, supply_gain_hf, supply_pole)" \
+                [expr {abs($worst)}] $rejectionTolerance dB {}
+        }
+        dict set figures supply_err_db $cornerWorst
 
-    # Supply on: within 2 % of the supply at which the slow ramp brings Vref within 1 % of
-    # its end, or of vdd_min_v where that lies higher. The ramp moves some 3 mV a sample.
-    lassign [dict get $blocks ramp] times vdds vrefs
-    set group "supply on (vdd_on_v)"
-    if {[catch {supply_on $times $vdds $vrefs $dropoutTolerance} measured]} {
-        lappend results $group Inf 0.0 V $measured
-    } else {
-        set measured [expr {max($measured, [dict get $params vdd_min_v])}]
-        lappend results $group [expr {abs([dict get $params vdd_on_v] - $measured)}] \
-            [expr {0.02 * $measured}] V {}
-    }
-
-    # Start-up delay: within 10 % of the delay measured from the data at vdd_on_v, by the
-    # same rule as the model's settled output. Only the sampling of the record separates
-    # a good fit from the data, and a delay off by 2 is 50 % or 100 % away.
-    lassign [dict get $blocks startup] times vdds vrefs
-    set group "start-up delay (startup_delay_s)"
-    if {[catch {startup $times $vdds $vrefs [dict get $params vdd_on_v] $settleTolerance} \
-            measured]} {
-        lappend results $group Inf 0.0 s $measured
-    } else {
-        lappend results $group [expr {abs([dict get $params startup_delay_s] - $measured)}] \
-            [expr {0.1 * $measured}] s {}
+        # Start-up: on every ramp of the fit, settled rises no earlier than Vref enters its
+        # band and no later than twice the circuit's time. The circuit settles sooner on the
+        # 30 us ramp than on the 10 us one, which no delay after a supply threshold follows,
+        # so the model runs late on one of them. On every ramp, Vref stays in the band while
+        # settled is high.
+        set ramps [concat $fitRamps $checkRamps]
+        set modelRamps [::model::ramps $dir check_ramps $params $code $vddNominal $tempNominal $ramps]
+        set settling [ramp_settling $blocks $ramps]
+        set early -Inf
+        foreach ramp $ramps reading $modelRamps pair $settling {
+            set circuit [lindex $pair 1]
+            set model [dict get $reading settled_s]
+            dict set figures settled_s $ramp $model
+            dict set figures circuit_settled_s $ramp $circuit
+            if {$ramp in $fitRamps} {
+                set group "start-up on the $ramp us ramp (vdd_on_v, vdd_settle_v, startup_delay_s)"
+                if {$model < $circuit} {
+                    lappend results $group [expr {$circuit - $model}] 0.0 s "settled rises early"
+                } else {
+                    lappend results $group [expr {$model - $circuit}] $circuit s {}
+                }
+            } elseif {$model == Inf} {
+                lappend results "start-up on the $ramp us ramp, held out" Inf 0.0 s "settled never rises"
+            } else {
+                set early [expr {max($early, $circuit - $model)}]
+            }
+            lappend results "band while settled on the $ramp us ramp" [dict get $reading error_v] \
+                [expr {$settleTolerance * abs([dict get $reading final])}] V {}
+        }
+        dict set figures settled_early_s $early
     }
 
     # report each group and fail on any beyond its tolerance
@@ -794,7 +918,7 @@ proc ::fit::check {params dir code} {
     if {[llength $failed] > 0} {
         error "fit: check failed: [join $failed {; }]"
     }
-    return $summary
+    return [dict create groups $summary figures $figures]
 }
 
 # Write the parameter file

@@ -7,17 +7,51 @@ namespace eval ::model {
     variable keys {
         temp_nominal_c vdd_nominal_v vref_code0_v trim_step_v
         tc1_per_c tc2_per_c2 tc3_per_c3 tc4_per_c4 vcurve_per_c vcurve_temp_c
-        line_sensitivity_v_per_v supply_gain_hf_v_per_v supply_pole_hz
-        vdd_min_v vdd_on_v startup_delay_s
+        supply_low_v supply_mid_v supply_high_v temp_cold_c temp_hot_c
+        line_gain_cold_low_v_per_v line_gain_cold_mid_v_per_v line_gain_cold_high_v_per_v
+        line_gain_room_low_v_per_v line_gain_room_mid_v_per_v line_gain_room_high_v_per_v
+        line_gain_hot_low_v_per_v line_gain_hot_mid_v_per_v line_gain_hot_high_v_per_v
+        supply_gain_hf_cold_low_v_per_v supply_gain_hf_cold_mid_v_per_v supply_gain_hf_cold_high_v_per_v
+        supply_gain_hf_room_low_v_per_v supply_gain_hf_room_mid_v_per_v supply_gain_hf_room_high_v_per_v
+        supply_gain_hf_hot_low_v_per_v supply_gain_hf_hot_mid_v_per_v supply_gain_hf_hot_high_v_per_v
+        supply_pole_cold_low_hz supply_pole_cold_mid_hz supply_pole_cold_high_hz
+        supply_pole_room_low_hz supply_pole_room_mid_hz supply_pole_room_high_hz
+        supply_pole_hot_low_hz supply_pole_hot_mid_hz supply_pole_hot_high_hz
+        vdd_min_v vdd_on_v vdd_settle_v startup_delay_s
     }
 
     # time to power up and settle before the first reading, and after a supply change
     variable powerUpUs 400
     variable supplySettleUs 200
+
+    # supply step of the supply gain runs
+    variable supplyStep 1e-4
+}
+
+# Return the default parameters written in the model, update_step_s among them
+proc ::model::defaults {} {
+    variable root
+    variable keys
+    set handle [open [file join $root model sylgap.sv] r]
+    set text [read $handle]
+    close $handle
+    set params {}
+    foreach {- key value} [regexp -all -inline -line {^\s*parameter real (\w+) = ([^,\s]+),?\s*$} $text] {
+        if {![string is double -strict $value]} {
+            error "model: default of $key is not a number: $value"
+        }
+        dict set params $key $value
+    }
+    foreach key [concat $keys update_step_s] {
+        if {![dict exists $params $key]} {
+            error "model: no default for $key in model/sylgap.sv"
+        }
+    }
+    return $params
 }
 
 # Return the instance of the model with its parameters
-proc ::model::instance {params} {
+proc ::model::instance {params {name dut} {suffix ""}} {
     variable keys
     set overrides {}
     foreach key $keys {
@@ -26,16 +60,25 @@ proc ::model::instance {params} {
         }
         lappend overrides "        .$key\([format %.12g [dict get $params $key]]\)"
     }
-    return "    sylgap #(\n[join $overrides ,\n]\n    ) dut (\n        .vdd(vdd), .temp(temp),\n        .trim0(trim\[0\]), .trim1(trim\[1\]), .trim2(trim\[2\]), .trim3(trim\[3\]), .trim4(trim\[4\]),\n        .vref(vref), .settled(settled)\n    );"
+    set trim "trim$suffix"
+    set ports [list ".vdd(vdd$suffix)" ".temp(temp$suffix)"]
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend ports ".trim$bit\($trim\[$bit\]\)"
+    }
+    lappend ports ".vref(vref$suffix)" ".settled(settled$suffix)"
+    return "    sylgap #(\n[join $overrides ,\n]\n    ) $name (\n        [join $ports {, }]\n    );"
 }
 
 # Return a top module that reads Vref at each point of a list
 #   Each point is a code, a supply and a temperature. The model powers up at the first
 #   point, and settles again after each change of supply. Each reading is printed as
 #   "point CODE VDD TEMP VREF SETTLED".
-proc ::model::top_text {params points} {
+proc ::model::top_text {params points {settleUs ""}} {
     variable powerUpUs
     variable supplySettleUs
+    if {$settleUs eq ""} {
+        set settleUs $supplySettleUs
+    }
     if {[llength $points] == 0} {
         error "model: no points to run"
     }
@@ -53,7 +96,7 @@ proc ::model::top_text {params points} {
         [::model::instance $params] \
         "" \
         "    initial begin" \
-        "        #1000 vdd = $vdd;" \
+        "        #1005 vdd = $vdd;" \
         "        #[expr {$powerUpUs * 1000}];"]
     set last $vdd
     foreach point $points {
@@ -63,18 +106,18 @@ proc ::model::top_text {params points} {
         }
         lappend lines "        trim = 5'd$code; temp = $temp;"
         if {$vdd != $last} {
-            lappend lines "        vdd = $vdd; #[expr {$supplySettleUs * 1000}];"
+            lappend lines "        vdd = $vdd; #[expr {$settleUs * 1000}];"
             set last $vdd
         }
         lappend lines "        #50;" \
-            "        \$display(\"point %0d %.3f %.3f %.9f %b\", trim, vdd, temp, vref, settled);"
+            "        \$display(\"point %0d %.3f %.3f %.12f %b\", trim, vdd, temp, vref, settled);"
     }
     lappend lines "        \$finish;" "    end" "endmodule"
     return [join $lines \n]
 }
 
-# Compile and run the model over a list of points, returning one dict a point
-proc ::model::run_points {dir name params points} {
+# Compile and run one top module, returning the simulator's output
+proc ::model::simulate {dir name text} {
     variable root
     foreach tool {iverilog vvp} {
         # look again each time, because auto_execok keeps what it found before
@@ -85,7 +128,7 @@ proc ::model::run_points {dir name params points} {
     }
     set top [file join $dir $name.sv]
     set handle [open $top w]
-    puts $handle [::model::top_text $params $points]
+    puts $handle $text
     close $handle
     set binary [file join $dir $name.vvp]
     puts "model: iverilog $name"
@@ -98,8 +141,33 @@ proc ::model::run_points {dir name params points} {
     set handle [open [file join $dir $name.log] w]
     puts $handle $output
     close $handle
+    return $output
+}
 
-    # read one line a point, in order
+# Return the fields of every output line that starts with a tag, each a finite number
+proc ::model::tagged {output tag count} {
+    set rows {}
+    foreach line [split $output \n] {
+        if {[lindex $line 0] ne $tag} continue
+        set fields [lrange $line 1 end]
+        if {[llength $fields] != $count} {
+            error "model: expected $count values in: $line"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]
+                    || [string tolower [string trimleft $field +-]] in {nan inf infinity}} {
+                error "model: unreadable value in: $line"
+            }
+        }
+        lappend rows $fields
+    }
+    return $rows
+}
+
+# Compile and run the model over a list of points, returning one dict a point
+#   With requireSettled, a reading whose settled output is low fails the run.
+proc ::model::run_points {dir name params points {requireSettled 1} {settleUs ""}} {
+    set output [::model::simulate $dir $name [::model::top_text $params $points $settleUs]]
     set readings {}
     foreach line [split $output \n] {
         if {[string match "point *" $line]} {
@@ -108,10 +176,13 @@ proc ::model::run_points {dir name params points} {
                     || [string tolower [string trimleft $vref +-]] in {nan inf infinity}} {
                 error "model: unreadable Vref in: $line"
             }
-            if {$settled ne "1"} {
+            if {$settled ni {0 1}} {
+                error "model: settled is $settled at: $line"
+            }
+            if {$requireSettled && $settled ne "1"} {
                 error "model: not settled at: $line"
             }
-            lappend readings [dict create code $code vdd $vdd temp $temp vref $vref]
+            lappend readings [dict create code $code vdd $vdd temp $temp vref $vref settled $settled]
         }
     }
     if {[llength $readings] != [llength $points]} {
@@ -136,4 +207,171 @@ proc ::model::run {dir params code vdd temp} {
     }
     return [dict create vref [dict get [lindex $readings 0] vref] \
         nominal [dict get [lindex $readings 1] vref] temps $temps sweep $sweep]
+}
+
+# Step the supply of one copy of the model at each point and return its supply gain
+#   Each point is a supply and a temperature. The model is linear in a small supply
+#   step, so the increments of Vref after a step of supplyStep are its impulse response,
+#   taken against a twin copy without the step, so that the tail of the start-up drops out;
+#   and their sum weighted by exp(-j w n T) is its gain at w, exactly as Icarus samples
+#   it. The record runs 30 time constants of the slowest supply pole, at least 2000
+#   updates. Returns, for each point, a list of frequency and |vref/vdd| pairs.
+proc ::model::supply_gain {dir name params code points frequencies} {
+    variable supplyStep
+    set stepNs [expr {[dict get [::model::defaults] update_step_s] * 1e9}]
+    set slowest [tcl::mathfunc::min {*}[lmap key [dict keys $params supply_pole_*] {
+        dict get $params $key
+    }]]
+    set samples [expr {max(2000, int(ceil(30.0 / (6.283185307179586 * $slowest) / ($stepNs * 1e-9))))}]
+    set count [llength $points]
+    set lines [list \
+        "// generated by model/simulate.tcl" \
+        "`timescale 1ns/1ps" \
+        "module model_supply;"]
+    set index 0
+    foreach point $points {
+        lassign $point supply temp
+        lappend lines \
+            "    real vdd$index = 0.0;" \
+            "    real temp$index = $temp;" \
+            "    logic \[4:0\] trim$index = 5'd$code;" \
+            "    real vref$index;" \
+            "    logic settled$index;" \
+            [::model::instance $params dut$index $index] \
+            "    real vdd${index}_twin = 0.0;" \
+            "    real temp${index}_twin = $temp;" \
+            "    logic \[4:0\] trim${index}_twin = 5'd$code;" \
+            "    real vref${index}_twin;" \
+            "    logic settled${index}_twin;" \
+            [::model::instance $params dut${index}_twin ${index}_twin]
+        incr index
+    }
+    lappend lines "" "    initial begin" "        #[expr {$stepNs / 2.0}];"
+    set index 0
+    foreach point $points {
+        lappend lines "        vdd$index = [lindex $point 0];" "        vdd${index}_twin = [lindex $point 0];"
+        incr index
+    }
+    lappend lines "        #([format %.6g [dict get $params startup_delay_s]] * 2e9 + 20000);"
+    set index 0
+    foreach point $points {
+        lappend lines \
+            "        if (vref$index == 0.0) \$fatal(1, \"model: copy $index not running before the step\");" \
+            "        vdd$index = [lindex $point 0] + $supplyStep;"
+        incr index
+    }
+    lappend lines "        for (int sample = 0; sample < $samples; sample++) begin" "            #$stepNs;"
+    set index 0
+    foreach point $points {
+        lappend lines "            \$display(\"step $index %.12e\", (vref$index - vref${index}_twin) / $supplyStep);"
+        incr index
+    }
+    lappend lines "        end" "        \$finish;" "    end" "endmodule"
+    set output [::model::simulate $dir $name [join $lines \n]]
+    set rows [::model::tagged $output step 2]
+    if {[llength $rows] != $count * $samples} {
+        error "model: [llength $rows] step readings, expected [expr {$count * $samples}]"
+    }
+
+    # turn each step response into its gain at every frequency
+    set responses [lrepeat $count {}]
+    foreach row $rows {
+        lassign $row point value
+        set point [expr {int($point)}]
+        lset responses $point [concat [lindex $responses $point] $value]
+    }
+    set period [expr {$stepNs * 1e-9}]
+    set result {}
+    foreach response $responses {
+        set impulse {}
+        set previous 0.0
+        foreach value $response {
+            lappend impulse [expr {$value - $previous}]
+            set previous $value
+        }
+        set gains {}
+        foreach frequency $frequencies {
+            set angle [expr {-6.283185307179586 * $frequency * $period}]
+            set real 0.0
+            set imaginary 0.0
+            set n 0
+            foreach h $impulse {
+                set real [expr {$real + $h * cos($angle * $n)}]
+                set imaginary [expr {$imaginary + $h * sin($angle * $n)}]
+                incr n
+            }
+            lappend gains [list $frequency [expr {hypot($real, $imaginary)}]]
+        }
+        lappend result $gains
+    }
+    return $result
+}
+
+# Ramp the supply of the model from 0 V to vdd, once for each ramp time in us, and time
+# its settled output
+#   Each ramp holds 100 us at its end, then the supply falls to 0 V for 20 us. Returns,
+#   for each ramp, a dict with the rise of settled from the start of the ramp (Inf where
+#   it never rose), the final Vref and the largest error from it while settled was high.
+proc ::model::ramps {dir name params code vdd temp ramps} {
+    set stepNs [expr {[dict get [::model::defaults] update_step_s] * 1e9}]
+    set lines [list \
+        "// generated by model/simulate.tcl" \
+        "`timescale 1ns/1ps" \
+        "module model_ramps;" \
+        "    real vdd = 0.0;" \
+        "    real temp = $temp;" \
+        "    logic \[4:0\] trim = 5'd$code;" \
+        "    real vref;" \
+        "    logic settled;" \
+        "" \
+        [::model::instance $params] \
+        "" \
+        "    real start_ns;" \
+        "    real rise_ns;" \
+        "    real high_v;" \
+        "    real low_v;" \
+        "    bit seen;" \
+        "" \
+        "    task automatic ramp(input real duration_ns);" \
+        "        longint steps;" \
+        "        steps = \$rtoi(duration_ns / $stepNs);" \
+        "        start_ns = \$realtime;" \
+        "        rise_ns = -1.0;" \
+        "        seen = 1'b0;" \
+        "        for (longint step = 1; step <= steps + \$rtoi(100e3 / $stepNs); step++) begin" \
+        "            vdd = step < steps ? $vdd * step / steps : $vdd;" \
+        "            #$stepNs;" \
+        "            if (settled === 1'b1) begin" \
+        "                if (rise_ns < 0.0)" \
+        "                    rise_ns = \$realtime - start_ns;" \
+        "                high_v = seen && high_v > vref ? high_v : vref;" \
+        "                low_v = seen && low_v < vref ? low_v : vref;" \
+        "                seen = 1'b1;" \
+        "            end" \
+        "        end" \
+        "        \$display(\"ramp %.6g %.6g %.12f %.12f %.12f\", duration_ns, rise_ns, vref," \
+        "                 seen ? high_v : vref, seen ? low_v : vref);" \
+        "        vdd = 0.0;" \
+        "        #20000;" \
+        "    endtask" \
+        "" \
+        "    initial begin" \
+        "        #[expr {$stepNs / 2.0}];"]
+    foreach ramp $ramps {
+        lappend lines "        ramp([expr {$ramp * 1000.0}]);"
+    }
+    lappend lines "        \$finish;" "    end" "endmodule"
+    set output [::model::simulate $dir $name [join $lines \n]]
+    set rows [::model::tagged $output ramp 5]
+    if {[llength $rows] != [llength $ramps]} {
+        error "model: [llength $rows] ramp readings for [llength $ramps] ramps"
+    }
+    set result {}
+    foreach row $rows ramp $ramps {
+        lassign $row - rise final high low
+        lappend result [dict create ramp_us $ramp \
+            settled_s [expr {$rise < 0 ? Inf : $rise * 1e-9}] final $final \
+            error_v [expr {max(abs($high - $final), abs($low - $final))}]]
+    }
+    return $result
 }

@@ -2,24 +2,58 @@
 `timescale 1ns/1ps
 
 module sylgap #(
-    // The fit of the model bench gives these values for one corner. The defaults are
-    // those of the typical corner, rounded.
+    // The model bench fits these values at one corner. The defaults are those of the
+    // typical corner.
     parameter real vdd_nominal_v = 3.3,
     parameter real temp_nominal_c = 27.0,
-    parameter real vref_code0_v = 0.4708,
-    parameter real trim_step_v = 0.00195,
-    parameter real tc1_per_c = -3.6e-6,
-    parameter real tc2_per_c2 = -2.9e-7,
-    parameter real tc3_per_c3 = 2.4e-10,
-    parameter real tc4_per_c4 = 1.1e-11,
-    parameter real vcurve_per_c = 1.8e-5,
-    parameter real vcurve_temp_c = 28.0,
-    parameter real line_sensitivity_v_per_v = 1.1e-5,
-    parameter real supply_gain_hf_v_per_v = 0.092,
-    parameter real supply_pole_hz = 0.91e6,
-    parameter real vdd_min_v = 1.3,
-    parameter real vdd_on_v = 1.58,
-    parameter real startup_delay_s = 29e-6,
+    parameter real vref_code0_v = 0.471213,
+    parameter real trim_step_v = 0.00195056,
+    parameter real tc1_per_c = 2.24184e-06,
+    parameter real tc2_per_c2 = -3.13281e-07,
+    parameter real tc3_per_c3 = 2.86516e-10,
+    parameter real tc4_per_c4 = 1.13851e-11,
+    parameter real vcurve_per_c = 1.9934e-05,
+    parameter real vcurve_temp_c = 27.0,
+
+    // supply path on a grid of three supplies and three temperatures
+    parameter real supply_low_v = 2.3,
+    parameter real supply_mid_v = 3.3,
+    parameter real supply_high_v = 3.6,
+    parameter real temp_cold_c = -40.0,
+    parameter real temp_hot_c = 125.0,
+    parameter real line_gain_cold_low_v_per_v = 0.000132202,
+    parameter real line_gain_cold_mid_v_per_v = 0.000180395,
+    parameter real line_gain_cold_high_v_per_v = 0.000180395,
+    parameter real line_gain_room_low_v_per_v = 0.000168302,
+    parameter real line_gain_room_mid_v_per_v = 9.91338e-05,
+    parameter real line_gain_room_high_v_per_v = 0.000152852,
+    parameter real line_gain_hot_low_v_per_v = 0.000243869,
+    parameter real line_gain_hot_mid_v_per_v = 0.000135292,
+    parameter real line_gain_hot_high_v_per_v = 0.000135292,
+    parameter real supply_gain_hf_cold_low_v_per_v = 0.0491574,
+    parameter real supply_gain_hf_cold_mid_v_per_v = 0.0463471,
+    parameter real supply_gain_hf_cold_high_v_per_v = 0.0463471,
+    parameter real supply_gain_hf_room_low_v_per_v = 0.0491078,
+    parameter real supply_gain_hf_room_mid_v_per_v = 0.0470321,
+    parameter real supply_gain_hf_room_high_v_per_v = 0.046503,
+    parameter real supply_gain_hf_hot_low_v_per_v = 0.106279,
+    parameter real supply_gain_hf_hot_mid_v_per_v = 0.109314,
+    parameter real supply_gain_hf_hot_high_v_per_v = 0.109314,
+    parameter real supply_pole_cold_low_hz = 676180,
+    parameter real supply_pole_cold_mid_hz = 640656,
+    parameter real supply_pole_cold_high_hz = 640656,
+    parameter real supply_pole_room_low_hz = 686772,
+    parameter real supply_pole_room_mid_hz = 713469,
+    parameter real supply_pole_room_high_hz = 642780,
+    parameter real supply_pole_hot_low_hz = 446619,
+    parameter real supply_pole_hot_mid_hz = 441761,
+    parameter real supply_pole_hot_high_hz = 441761,
+
+    // start-up
+    parameter real vdd_min_v = 1.5,
+    parameter real vdd_on_v = 1.5,
+    parameter real vdd_settle_v = 2.68,
+    parameter real startup_delay_s = 4.91403e-05,
     parameter real update_step_s = 10e-9
 ) (
     input real vdd,
@@ -38,15 +72,56 @@ module sylgap #(
     localparam real update_step_ns = update_step_s / time_unit_s;
     localparam real startup_delay_ns = startup_delay_s / time_unit_s;
 
-    // derive the start-up and supply-path constants
+    // derive the start-up constants
     localparam real pi = 3.14159265358979323846;
-    localparam real startup_tau_s = startup_delay_s / $ln(1000.0);
-    localparam real supply_pole_rad_per_s = 2.0 * pi * supply_pole_hz;
-    localparam real lowpass_weight = 1.0 - $exp(-supply_pole_rad_per_s * update_step_s);
+    localparam real startup_tau_s = startup_delay_s / $ln(2000.0);
+
+    // Settled waits while the supply's fast path moves Vref by more than a quarter of the
+    // 0.1 % band, as it does during a fast supply ramp.
+    localparam real transient_fraction = 0.25e-3;
 
     // The V-curve cell's inverted V leaves a vertex in Vref against temperature.
     function automatic real abs_c(input real value);
         return value < 0.0 ? -value : value;
+    endfunction
+
+    // interpolate a grid value over temperature, held beyond the grid
+    function automatic real over_temp(input real temperature_c, input real cold, input real room,
+                                      input real hot);
+        if (temperature_c <= temp_cold_c)
+            return cold;
+        if (temperature_c <= temp_nominal_c)
+            return cold + (room - cold) * (temperature_c - temp_cold_c) / (temp_nominal_c - temp_cold_c);
+        if (temperature_c <= temp_hot_c)
+            return room + (hot - room) * (temperature_c - temp_nominal_c) / (temp_hot_c - temp_nominal_c);
+        return hot;
+    endfunction
+
+    // interpolate a grid value over supply, held beyond the grid
+    function automatic real over_supply(input real supply_v, input real low, input real mid,
+                                        input real high);
+        if (supply_v <= supply_low_v)
+            return low;
+        if (supply_v <= supply_mid_v)
+            return low + (mid - low) * (supply_v - supply_low_v) / (supply_mid_v - supply_low_v);
+        if (supply_v <= supply_high_v)
+            return mid + (high - mid) * (supply_v - supply_mid_v) / (supply_high_v - supply_mid_v);
+        return high;
+    endfunction
+
+    // Integrate the line gain, which runs linearly between the supplies of the grid, from
+    // supply_low_v to the given supply
+    function automatic real line_integral(input real supply_v, input real low, input real mid,
+                                          input real high);
+        real edge_v;
+        if (supply_v <= supply_low_v)
+            return low * (supply_v - supply_low_v);
+        if (supply_v <= supply_mid_v)
+            return (low + over_supply(supply_v, low, mid, high)) / 2.0 * (supply_v - supply_low_v);
+        edge_v = supply_v < supply_high_v ? supply_v : supply_high_v;
+        return (low + mid) / 2.0 * (supply_mid_v - supply_low_v)
+               + (mid + over_supply(edge_v, low, mid, high)) / 2.0 * (edge_v - supply_mid_v)
+               + high * (supply_v - edge_v);
     endfunction
 
     logic [4:0] code;
@@ -56,9 +131,17 @@ module sylgap #(
     real on_time_ns;
     real elapsed_s;
     real dtemp_c;
+    real line_low;
+    real line_mid;
+    real line_high;
+    real gain_hf;
+    real pole_hz;
+    real lowpass_weight;
     real vdd_lowpass_v;
+    real vdd_lowpass_next_v;
     real vref_static_v;
-    real vref_supply_v;
+    real vref_line_v;
+    real vref_fast_v;
     real vref_target_v;
 
     // Make the first update one step after time 0, so that every input already holds
@@ -85,11 +168,36 @@ module sylgap #(
                            + vcurve_per_c * (abs_c(temp - vcurve_temp_c)
                                              - abs_c(temp_nominal_c - vcurve_temp_c)));
 
-        // add the supply path
-        vref_supply_v = line_sensitivity_v_per_v * (vdd - vdd_nominal_v)
-                        + (supply_gain_hf_v_per_v - line_sensitivity_v_per_v)
-                          * (vdd - vdd_lowpass_v);
-        vref_target_v = vref_static_v + vref_supply_v;
+        // look up the supply path at this supply and temperature
+        line_low = over_temp(temp, line_gain_cold_low_v_per_v, line_gain_room_low_v_per_v,
+                             line_gain_hot_low_v_per_v);
+        line_mid = over_temp(temp, line_gain_cold_mid_v_per_v, line_gain_room_mid_v_per_v,
+                                 line_gain_hot_mid_v_per_v);
+        line_high = over_temp(temp, line_gain_cold_high_v_per_v, line_gain_room_high_v_per_v,
+                              line_gain_hot_high_v_per_v);
+        gain_hf = over_supply(vdd,
+            over_temp(temp, supply_gain_hf_cold_low_v_per_v, supply_gain_hf_room_low_v_per_v,
+                      supply_gain_hf_hot_low_v_per_v),
+            over_temp(temp, supply_gain_hf_cold_mid_v_per_v, supply_gain_hf_room_mid_v_per_v,
+                      supply_gain_hf_hot_mid_v_per_v),
+            over_temp(temp, supply_gain_hf_cold_high_v_per_v, supply_gain_hf_room_high_v_per_v,
+                      supply_gain_hf_hot_high_v_per_v));
+        pole_hz = over_supply(vdd,
+            over_temp(temp, supply_pole_cold_low_hz, supply_pole_room_low_hz, supply_pole_hot_low_hz),
+            over_temp(temp, supply_pole_cold_mid_hz, supply_pole_room_mid_hz,
+                      supply_pole_hot_mid_hz),
+            over_temp(temp, supply_pole_cold_high_hz, supply_pole_room_high_hz, supply_pole_hot_high_hz));
+        lowpass_weight = 1.0 - $exp(-2.0 * pi * pole_hz * update_step_s);
+
+        // Add the supply path. The fast part takes the supply less the mean of the
+        // low-pass before and after this step, which keeps the sampled high-pass within
+        // a small fraction of a dB of its continuous form up to the pole.
+        vdd_lowpass_next_v = vdd_lowpass_v + lowpass_weight * (vdd - vdd_lowpass_v);
+        vref_line_v = line_integral(vdd, line_low, line_mid, line_high)
+                      - line_integral(vdd_nominal_v, line_low, line_mid, line_high);
+        vref_fast_v = (gain_hf - over_supply(vdd, line_low, line_mid, line_high))
+                      * (vdd - 0.5 * (vdd_lowpass_v + vdd_lowpass_next_v));
+        vref_target_v = vref_static_v + vref_line_v + vref_fast_v;
 
         // The core starts once the supply reaches vdd_on_v and runs down to vdd_min_v.
         // An unknown trim code stops it like a low supply, so that settled never stays
@@ -102,19 +210,22 @@ module sylgap #(
             core_on = 1'b0;
         end
 
-        // ramp vref from turn-on and flag it settled after the delay
+        // ramp vref from turn-on and flag it settled after the delay, above vdd_settle_v
+        // and while the supply's fast path is quiet
         if (core_on) begin
             elapsed_s = ($realtime - on_time_ns) * time_unit_s;
             vref = vref_target_v * (1.0 - $exp(-elapsed_s / startup_tau_s));
             // allow half a picosecond, because the delay in ns need not be exact in binary
-            settled = $realtime - on_time_ns >= startup_delay_ns - 0.5e-3;
+            settled = $realtime - on_time_ns >= startup_delay_ns - 0.5e-3
+                      && vdd >= vdd_settle_v
+                      && abs_c(vref_fast_v) <= transient_fraction * abs_c(vref_static_v);
         end else begin
             vref = 0.0;
             settled = 1'b0;
         end
 
         // advance the supply low-pass by one step
-        vdd_lowpass_v = vdd_lowpass_v + lowpass_weight * (vdd - vdd_lowpass_v);
+        vdd_lowpass_v = vdd_lowpass_next_v;
     end
 
 endmodule

@@ -13,13 +13,27 @@ file mkdir $scratch
 configure -tmpdir $scratch
 
 # Known parameters in the magnitudes of the typical corner, each temperature term
-# large enough to move the curve by a fifth of its bow or more
-set truth [dict create \
+# large enough to move the curve by a fifth of its bow or more, and a supply path that
+# differs at every point of the grid, with a line gain of each sign
+set truth [dict merge [::model::defaults] [dict create \
     temp_nominal_c 27 vdd_nominal_v 3.3 vref_code0_v 0.4705 trim_step_v 0.00197 \
     tc1_per_c 1.5e-6 tc2_per_c2 -4e-8 tc3_per_c3 2e-10 tc4_per_c4 -3e-12 \
     vcurve_per_c 0 vcurve_temp_c 27 \
-    line_sensitivity_v_per_v 1.5e-5 supply_gain_hf_v_per_v 0.03 supply_pole_hz 3e5 \
-    vdd_min_v 1.4 vdd_on_v 1.55 startup_delay_s 3e-5]
+    supply_low_v 2.3 supply_mid_v 3.3 supply_high_v 3.6 temp_cold_c -40 temp_hot_c 125 \
+    line_gain_cold_low_v_per_v 2e-5 line_gain_cold_mid_v_per_v 5e-5 line_gain_cold_high_v_per_v 7e-5 \
+    line_gain_room_low_v_per_v 1.4e-4 line_gain_room_mid_v_per_v 1e-4 line_gain_room_high_v_per_v 1.3e-4 \
+    line_gain_hot_low_v_per_v -3e-5 line_gain_hot_mid_v_per_v 1e-5 line_gain_hot_high_v_per_v 2e-5 \
+    supply_gain_hf_cold_low_v_per_v 0.03 supply_gain_hf_cold_mid_v_per_v 0.033 \
+    supply_gain_hf_cold_high_v_per_v 0.035 \
+    supply_gain_hf_room_low_v_per_v 0.04 supply_gain_hf_room_mid_v_per_v 0.043 \
+    supply_gain_hf_room_high_v_per_v 0.045 \
+    supply_gain_hf_hot_low_v_per_v 0.05 supply_gain_hf_hot_mid_v_per_v 0.053 \
+    supply_gain_hf_hot_high_v_per_v 0.055 \
+    supply_pole_cold_low_hz 3e5 supply_pole_cold_mid_hz 3.5e5 supply_pole_cold_high_hz 4e5 \
+    supply_pole_room_low_hz 5e5 supply_pole_room_mid_hz 5.5e5 supply_pole_room_high_hz 6e5 \
+    supply_pole_hot_low_hz 7e5 supply_pole_hot_mid_hz 7.5e5 supply_pole_hot_high_hz 8e5 \
+    vdd_min_v 1.5 vdd_on_v 1.6 vdd_settle_v 2.5 startup_delay_s 4e-5]]
+set truth [::fit::ordered $truth]
 set code 15
 
 # Draw Gaussian noise of unit sigma
@@ -44,7 +58,49 @@ proc realistic_shape {dT} {
     return [expr {-1.0e-6 * $dT - 4.0e-6 * sqrt($dT ** 2 + 4.0) - 1.0e-8 * $dT ** 2}]
 }
 
-# Write the five blocks of a run folder
+# Line gain of the truth at one grid temperature, linear in the supply between the grid's
+# supplies and held beyond them, and its integral from the nominal supply
+proc grid_value {row key unit vdd} {
+    global truth
+    set low [dict get $truth ${key}_${row}_low$unit]
+    set mid [dict get $truth ${key}_${row}_mid$unit]
+    set high [dict get $truth ${key}_${row}_high$unit]
+    if {$vdd <= 2.3} {
+        return $low
+    } elseif {$vdd <= 3.3} {
+        return [expr {$low + ($mid - $low) * ($vdd - 2.3)}]
+    } elseif {$vdd <= 3.6} {
+        return [expr {$mid + ($high - $mid) * ($vdd - 3.3) / 0.3}]
+    }
+    return $high
+}
+proc line_gain {row vdd} {
+    return [grid_value $row line_gain _v_per_v $vdd]
+}
+proc line_shift {row vdd} {
+    set sum 0.0
+    set steps 400
+    set width [expr {($vdd - 3.3) / $steps}]
+    for {set k 0} {$k < $steps} {incr k} {
+        set sum [expr {$sum + $width * [line_gain $row [expr {3.3 + ($k + 0.5) * $width}]]}]
+    }
+    return $sum
+}
+
+# Supply gain of the truth at one grid temperature and supply
+proc grid_gain {row vdd frequency} {
+    return [::fit::supply_gain [line_gain $row $vdd] [grid_value $row supply_gain_hf _v_per_v $vdd] \
+        [grid_value $row supply_pole _hz $vdd] $frequency]
+}
+
+# Settling time of the truth's start-up on a ramp to 3.3 V
+proc truth_settling {duration} {
+    global truth
+    return [expr {max($duration * [dict get $truth vdd_on_v] / 3.3 + [dict get $truth startup_delay_s],
+                      $duration * [dict get $truth vdd_settle_v] / 3.3)}]
+}
+
+# Write the blocks of a run folder
 #   kind is exact (the model's own equations), noisy (the same with noise from a fixed
 #   seed) or realistic (shapes the model only approximates).
 proc make_blocks {dir kind} {
@@ -54,11 +110,6 @@ proc make_blocks {dir kind} {
     set gainSigma [expr {$kind eq "noisy" ? 0.01 : 0.0}]
     set v0 [dict get $truth vref_code0_v]
     set step [dict get $truth trim_step_v]
-    set a0 [dict get $truth line_sensitivity_v_per_v]
-    set gainHf [dict get $truth supply_gain_hf_v_per_v]
-    set pole [dict get $truth supply_pole_hz]
-    set vddOn [dict get $truth vdd_on_v]
-    set delay [dict get $truth startup_delay_s]
 
     # scan the codes
     set rows {}
@@ -88,9 +139,8 @@ proc make_blocks {dir kind} {
     set rows {}
     for {set k 0} {$k <= 52} {incr k} {
         set vdd [format %.2f [expr {3.6 - 0.05 * $k}]]
-        set vref [::fit::model_vref $truth 27 $vdd $code]
+        set vref [expr {[::fit::model_vref $truth 27 $vdd $code] + [line_shift room $vdd]}]
         if {$kind eq "realistic"} {
-            set vref [expr {$vref + 2e-6 * ($vdd - 3.3) ** 2}]
             if {$vdd > 1.2} {
                 set vref [expr {$vref - 0.47 * exp(-($vdd - 1.2) / 0.04)}]
             } else {
@@ -101,59 +151,52 @@ proc make_blocks {dir kind} {
     }
     write_table [file join $dir supply.txt] "vdd (V), vref (V)" $rows
 
-    # sweep the supply gain, with a second pole at 3 MHz in the realistic case
-    set rows {}
-    for {set k 0} {$k <= 70} {incr k} {
-        set f [expr {10.0 ** ($k / 10.0)}]
-        set gain [::fit::supply_gain $a0 $gainHf $pole $f]
-        if {$kind eq "realistic"} {
-            set gain [expr {$gain / sqrt(1.0 + ($f / 3e6) ** 2)}]
+    # sweep the supply gain at the nominal point and on the grid, with a second pole at
+    # 3 MHz in the realistic case
+    foreach {name row vdd} {psrr_cold_low cold 2.3 psrr_cold_mid cold 3.3 psrr_cold_high cold 3.6
+                            psrr_room_low room 2.3 psrr_room_mid room 3.3 psrr_room_high room 3.6
+                            psrr_hot_low hot 2.3 psrr_hot_mid hot 3.3 psrr_hot_high hot 3.6} {
+        set rows {}
+        set sign [expr {[line_gain $row $vdd] < 0 ? -1.0 : 1.0}]
+        for {set k 0} {$k <= 70} {incr k} {
+            set f [expr {10.0 ** ($k / 10.0)}]
+            set gain [grid_gain $row $vdd $f]
+            if {$kind eq "realistic"} {
+                set gain [expr {$gain / sqrt(1.0 + ($f / 3e6) ** 2)}]
+            }
+            set gain [expr {$gain * (1.0 + $gainSigma * [gauss])}]
+            lappend rows [list $f $gain [expr {$sign * $gain}]]
         }
-        lappend rows [list $f [expr {$gain * (1.0 + $gainSigma * [gauss])}]]
+        write_table [file join $dir $name.txt] "frequency (Hz), gain (V/V), real part (V/V)" $rows
     }
-    write_table [file join $dir psrr.txt] "frequency (Hz), gain (V/V)" $rows
 
-    # ramp the supply and start the reference
-    #   The realistic start-up waits 2 us, rings at 125 kHz and is sampled unevenly.
-    set rows {}
-    set tau [expr {$delay / log(1000.0)}]
-    set on [expr {1e-5 * $vddOn / 3.3}]
-    set t 0.0
-    while {$t <= 200e-6 + 1e-12} {
-        set vdd [expr {$t < 1e-5 ? 3.3 * $t / 1e-5 : 3.3}]
-        set vref 0.0
-        if {$kind ne "realistic" && $t >= $on} {
-            set target [::fit::model_vref $truth 27 $vdd $code]
-            set vref [expr {$target * (1.0 - exp(-($t - $on) / $tau))}]
-        } elseif {$kind eq "realistic" && $t >= $on + 2e-6} {
-            set target [::fit::model_vref $truth 27 $vdd $code]
-            set age [expr {$t - $on - 2e-6}]
-            set vref [expr {$target * (1.0 - exp(-$age / $tau) * cos(6.283185307179586 * 125e3 * $age))}]
+    # ramp the supply from 0 V to 3.3 V and hold it 100 us
+    #   Vref enters its band at the truth's settling time and lies 1 % low before it; the
+    #   realistic one rings at 125 kHz on its way in.
+    foreach ramp [concat $::fit::fitRamps $::fit::checkRamps] {
+        set duration [expr {$ramp * 1e-6}]
+        set settled [truth_settling $duration]
+        set end [expr {$duration + 100e-6}]
+        set dt [expr {max(1e-7, $end / 2000.0)}]
+        set rows {}
+        for {set t 0.0} {$t <= $end + 1e-12} {set t [expr {$t + $dt}]} {
+            set vdd [expr {min(3.3 * $t / $duration, 3.3)}]
+            set final [::fit::model_vref $truth 27 3.3 $code]
+            if {$t >= $settled} {
+                set vref [expr {$final + [line_shift room $vdd]}]
+                if {$kind eq "realistic"} {
+                    set vref [expr {$vref + 2e-4 * $final * exp(-($t - $settled) / 2e-6)
+                                    * cos(6.283185307179586 * 125e3 * ($t - $settled))}]
+                }
+            } elseif {$vdd >= [dict get $truth vdd_min_v]} {
+                set vref [expr {0.99 * $final}]
+            } else {
+                set vref 0.0
+            }
+            lappend rows [list $t $vdd [expr {$vref + $sigma * [gauss]}]]
         }
-        lappend rows [list $t $vdd [expr {$vref + $sigma * [gauss]}]]
-        if {$kind eq "realistic"} {
-            set t [expr {$t + ($t < 12e-6 ? 2e-8 : 1.3e-7)}]
-        } else {
-            set t [expr {$t + 5e-8}]
-        }
+        write_table [file join $dir ramp_${ramp}us.txt] "time (s), vdd (V), vref (V)" $rows
     }
-    write_table [file join $dir startup.txt] "time (s), vdd (V), vref (V)" $rows
-
-    # ramp the supply slowly: the core starts at vdd_on_v, and the realistic one creeps
-    # up from 0.3 V before it
-    set rows {}
-    for {set k 0} {$k <= 2100} {incr k} {
-        set t [expr {$k * 5e-7}]
-        set vdd [expr {min(3.3 * $t / 1e-3, 3.3)}]
-        set vref 0.0
-        if {$vdd >= $vddOn} {
-            set vref [::fit::model_vref $truth 27 $vdd $code]
-        } elseif {$kind eq "realistic" && $vdd > 0.3} {
-            set vref [expr {0.02 * ($vdd - 0.3)}]
-        }
-        lappend rows [list $t $vdd [expr {$vref + $sigma * [gauss]}]]
-    }
-    write_table [file join $dir ramp.txt] "time (s), vdd (V), vref (V)" $rows
     return $dir
 }
 
@@ -314,115 +357,170 @@ test supply-minimum-none {Vref outside the band at the highest supply fails} -bo
     ::fit::supply_minimum {3.6 3.0} {0.45 0.5} 0.5 0.01
 } -returnCodes error -match glob -result {*highest supply*}
 
-test rejection-top {points above the largest gain are left out} -body {
+test rejection-fit {a supply gain of known form gives its signed line gain, Ahf and pole} -body {
     set freqs {}
     set gains {}
+    set reals {}
     for {set k 0} {$k <= 70} {incr k} {
         set f [expr {10.0 ** ($k / 10.0)}]
+        set gain [::fit::supply_gain -3e-5 0.04 5e5 $f]
         lappend freqs $f
-        set gain [::fit::supply_gain 1.5e-5 0.03 3e5 $f]
-        # fall steeply above 1 MHz
-        if {$f > 1.001e6} {
-            set gain [expr {$gain * (1e6 / $f) ** 3}]
-        }
         lappend gains $gain
+        lappend reals [expr {-$gain}]
     }
-    # Ahf is the largest gain, below the asymptote here, so the zero is what must match
-    set result [::fit::supply_rejection $freqs $gains 1.5e-5]
-    set zero [expr {[dict get $result supply_pole_hz] * 1.5e-5
-                    / [dict get $result supply_gain_hf_v_per_v]}]
-    list [format %.4g [dict get $result supply_gain_hf_v_per_v]] \
-        [expr {abs($zero / 150.0 - 1) < 0.01}] \
-        [format %.0f [dict get $result top_hz]] \
-        [expr {abs([dict get $result worst_error_db]) < 1.0}]
-} -result {0.02873 1 1000000 1}
+    set result [::fit::supply_rejection $freqs $gains $reals]
+    list [format %.4g [dict get $result line_gain]] \
+        [format %.3g [dict get $result supply_gain_hf]] \
+        [expr {abs([dict get $result supply_pole] / 5e5 - 1) < 0.01}] \
+        [expr {abs([dict get $result worst_error_db]) < 0.05}]
+} -result {-3e-05 0.04 1 1}
 
-test rejection-zero {a gain of zero fails} -body {
-    ::fit::supply_rejection {1 10 100 1000} {1.5e-5 0 1e-4 1e-3} 1.5e-5
+test rejection-zero {a gain of zero in the checked range fails} -body {
+    ::fit::supply_rejection {1 100 1000 10000 100000} {1.5e-5 1.5e-5 0 1e-4 1e-3} {1 1 1 1 1}
 } -returnCodes error -match glob -result {*expected positive values}
 
-test supply-on {the first supply within the band of the final value} -body {
-    ::fit::supply_on {0 1 2 3 4} {0.5 1.0 1.5 2.0 2.5} {0 0.2 0.497 0.5 0.5} 0.01
-} -result 1.5
+test rejection-few {a run with too few points in the checked range fails} -body {
+    ::fit::supply_rejection {1 10 1e6} {1e-5 1e-5 1e-2} {1 1 1}
+} -returnCodes error -match glob -result {*fewer than three points*}
 
-test supply-on-overshoot {a pass through the band before an overshoot does not count} -body {
-    ::fit::supply_on {0 1 2 3 4} {1.2 1.25 1.3 1.35 1.4} {0.3 0.5 0.62 0.502 0.5} 0.01
-} -result 1.35
+test settle-time {the entry into the band for good, interpolated} -body {
+    set times {0 1 2 3 4 5 6 7 8 9 10}
+    set vrefs {0 0.2 0.49 0.502 0.4994 0.5 0.5 0.5 0.5 0.5 0.5}
+    format %.3f [::fit::settle_time $times $vrefs 0.001]
+} -result 4.167
 
-test supply-on-never {a reference that never reaches its band fails} -body {
-    ::fit::supply_on {0 1 2} {1.0 2.0 3.0} {0 0 0.05} 0.01
+test settle-dead {a reference that stays at 0 fails} -body {
+    ::fit::settle_time {0 1 2 3} {0 0 0 0} 0.001
 } -returnCodes error -match glob -result {*did not start*}
 
-test startup-never {a supply that never reaches the minimum fails} -body {
-    ::fit::startup {0 1e-5 2e-5} {0 1.0 1.0} {0 0 0} 1.4 0.001
-} -returnCodes error -match glob -result {*never reaches 1.4 V*}
-
-test startup-dead {a reference that stays at 0 fails} -body {
-    ::fit::startup {0 1e-5 2e-5 3e-5} {0 3.3 3.3 3.3} {0 0 0 0} 1.4 0.001
-} -returnCodes error -match glob -result {*did not start*}
-
-test startup-late {a reference still moving at the end fails} -body {
+test settle-late {a reference still moving at the end fails} -body {
     set times {}
-    set vdds {}
     set vrefs {}
     for {set k 0} {$k <= 100} {incr k} {
         lappend times [expr {$k * 2e-6}]
-        lappend vdds 3.3
         lappend vrefs [expr {0.5 * (1.0 - exp(-$k / 20.0))}]
     }
-    ::fit::startup $times $vdds $vrefs 1.4 0.001
+    ::fit::settle_time $times $vrefs 0.001
 } -returnCodes error -match glob -result {*too late*}
 
-test model-vref {the DC equation at a point, and off below vdd_min_v} -body {
+test startup-fit {the start-up fit is never early on its ramps and follows the law closely} -body {
+    set ramps [lmap ramp {10 30 300 1000} {
+        list [expr {$ramp * 1e-6}] [truth_settling [expr {$ramp * 1e-6}]]
+    }]
+    set fit [::fit::startup_fit $ramps 1.5 3.3]
+    set results {}
+    foreach ramp [concat $ramps [lmap ramp {50 100} {
+        list [expr {$ramp * 1e-6}] [truth_settling [expr {$ramp * 1e-6}]]
+    }]] {
+        lassign $ramp duration settled
+        set model [expr {max($duration * [dict get $fit vdd_on_v] / 3.3 + [dict get $fit startup_delay_s],
+                             $duration * [dict get $fit vdd_settle_v] / 3.3)}]
+        lappend results [expr {$model >= $settled && $model <= 1.1 * $settled + 3e-6}]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test startup-fit-one {one ramp cannot fit the start-up} -body {
+    ::fit::startup_fit {{1e-5 5e-5}} 1.5 3.3
+} -returnCodes error -match glob -result {*two ramps at least*}
+
+test model-vref {the static equation at a point, and off below vdd_min_v} -body {
     set params [dict merge $truth {tc2_per_c2 0 tc3_per_c3 0 tc4_per_c4 0}]
     list [format %.9f [::fit::model_vref $params 37 3.6 15]] \
         [::fit::model_vref $params 27 1.3 15]
-} -result [list [format %.9f [expr {(0.4705 + 0.00197 * 15) * (1 + 1.5e-5) + 1.5e-5 * 0.3}]] 0.0]
+} -result [list [format %.9f [expr {(0.4705 + 0.00197 * 15) * (1 + 1.5e-5)}]] 0.0]
 
 # fit of whole run folders
-test fit-exact {every parameter is recovered from noise-free blocks} -body {
-    misses [fitted exact] $truth {
-        temp_nominal_c {abs 0} vdd_nominal_v {abs 0}
-        vref_code0_v 1e-8 trim_step_v 1e-6
-        tc1_per_c 1e-6 tc2_per_c2 1e-6 tc3_per_c3 1e-6 tc4_per_c4 1e-6
-        line_sensitivity_v_per_v 1e-6 supply_gain_hf_v_per_v 0.005 supply_pole_hz 0.005
-        vdd_min_v {abs 1e-9} vdd_on_v {abs 2e-3} startup_delay_s 1e-3
-    }
+#   Ahf is the largest gain of the run, which lies a little under the asymptote at 10 MHz,
+#   and the line gain is read at 1 Hz, a little above the zero.
+set startupKeys {vdd_on_v vdd_settle_v startup_delay_s}
+test fit-exact {every parameter but the start-up's is recovered from noise-free blocks} -body {
+    misses [fitted exact] $truth [dict merge \
+        [dict map {key value} [dict remove $truth {*}$startupKeys] {expr {1e-6}}] {
+            temp_nominal_c {abs 0} vdd_nominal_v {abs 0} vcurve_per_c {abs 1e-12}
+            vcurve_temp_c {abs 0} vdd_min_v {abs 1e-9}
+            line_gain_cold_low_v_per_v 1e-4 line_gain_cold_mid_v_per_v 1e-4
+            line_gain_cold_high_v_per_v 1e-4 line_gain_room_low_v_per_v 1e-4
+            line_gain_room_mid_v_per_v 1e-4 line_gain_room_high_v_per_v 1e-4
+            line_gain_hot_low_v_per_v 1e-4 line_gain_hot_mid_v_per_v 1e-4
+            line_gain_hot_high_v_per_v 1e-4
+            supply_gain_hf_cold_low_v_per_v 0.005 supply_gain_hf_cold_mid_v_per_v 0.005
+            supply_gain_hf_cold_high_v_per_v 0.005 supply_gain_hf_room_low_v_per_v 0.005
+            supply_gain_hf_room_mid_v_per_v 0.005 supply_gain_hf_room_high_v_per_v 0.005
+            supply_gain_hf_hot_low_v_per_v 0.005 supply_gain_hf_hot_mid_v_per_v 0.005
+            supply_gain_hf_hot_high_v_per_v 0.005
+            supply_pole_cold_low_hz 0.005 supply_pole_cold_mid_hz 0.005 supply_pole_cold_high_hz 0.005
+            supply_pole_room_low_hz 0.005 supply_pole_room_mid_hz 0.005 supply_pole_room_high_hz 0.005
+            supply_pole_hot_low_hz 0.005 supply_pole_hot_mid_hz 0.005 supply_pole_hot_high_hz 0.005
+        }]
 } -result {}
 
 # Ahf is the largest gain, so 1 % noise on the gains moves Ahf and the pole by up to 3 %,
-# and the realistic second pole at 3 MHz puts the peak about 10 % under the asymptote.
+# and the realistic second pole at 3 MHz puts the peak up to a fifth under the asymptote.
 test fit-noisy {every parameter is recovered from blocks with 0.2 uV and 1 % noise} -body {
     misses [fitted noisy] $truth {
-        temp_nominal_c {abs 0} vdd_nominal_v {abs 0}
         vref_code0_v 1e-6 trim_step_v 1e-5
         tc1_per_c 0.02 tc2_per_c2 0.02 tc3_per_c3 0.02 tc4_per_c4 0.02
-        line_sensitivity_v_per_v 0.03 supply_gain_hf_v_per_v 0.03 supply_pole_hz 0.03
-        vdd_min_v {abs 1e-9} vdd_on_v {abs 2e-3} startup_delay_s 0.002
+        line_gain_room_low_v_per_v 0.03 supply_gain_hf_room_high_v_per_v 0.03
+        supply_pole_room_high_hz 0.05 supply_pole_hot_low_hz 0.05
+        vdd_min_v {abs 1e-9}
     }
 } -result {}
+
+test fit-startup {the fitted start-up is never early on the truth's ramps} -body {
+    set params [fitted exact]
+    lmap ramp {10 30 50 100 300 1000} {
+        set duration [expr {$ramp * 1e-6}]
+        set model [expr {max($duration * [dict get $params vdd_on_v] / 3.3 + [dict get $params startup_delay_s],
+                             $duration * [dict get $params vdd_settle_v] / 3.3)}]
+        expr {$model >= [truth_settling $duration]}
+    }
+} -result {1 1 1 1 1 1}
 
 test fit-keys {the fit returns every key in file order} -body {
     expr {[dict keys [fitted exact]] eq [lrange $::fit::keys 0 end]}
 } -result 1
 
-test check-exact {the fit of noise-free blocks passes the check} -body {
-    dict size [::fit::check [fitted exact] $folder(exact) $code]
-} -result 7
+test fit-static {a fit of the scan and sweep alone keeps the model's other defaults} -body {
+    set params [::fit::fit_static $folder(exact) $code 3.3 27]
+    set defaults [::model::defaults]
+    list [expr {abs([dict get $params trim_step_v] - 0.00197) < 1e-9}] \
+        [lmap key {line_gain_room_high_v_per_v supply_pole_hot_low_hz vdd_on_v startup_delay_s} {
+            expr {[dict get $params $key] == [dict get $defaults $key]}
+        }]
+} -result {1 {1 1 1 1}}
+
+test check-exact {the fit of noise-free blocks passes the check in Icarus} -body {
+    dict size [dict get [::fit::check [fitted exact] $folder(exact) $code] groups]
+} -result 23
 
 test check-noisy {the fit of noisy blocks passes the check} -body {
-    dict size [::fit::check [fitted noisy] $folder(noisy) $code]
-} -result 7
+    dict size [dict get [::fit::check [fitted noisy] $folder(noisy) $code] groups]
+} -result 23
 
 test check-realistic {the fit of realistic blocks passes the check} -body {
-    dict size [::fit::check [fitted realistic] $folder(realistic) $code]
-} -result 7
+    dict size [dict get [::fit::check [fitted realistic] $folder(realistic) $code] groups]
+} -result 23
+
+test check-static {a check of the scan and sweep alone compares those two} -body {
+    set params [::fit::fit_static $folder(exact) $code 3.3 27]
+    dict keys [dict get [::fit::check $params $folder(exact) $code 0] groups]
+} -result {{trim scan (vref_code0_v, trim_step_v)} {temperature sweep (tc1_per_c .. tc4_per_c4, vcurve_per_c, vcurve_temp_c)}}
+
+test check-figures {the figures of the check come from the model's Icarus runs} -body {
+    set figures [dict get [::fit::check [fitted exact] $folder(exact) $code] figures]
+    list [expr {abs([dict get $figures trim_step_v] / 0.00197 - 1) < 1e-4}] \
+        [expr {abs([dict get $figures psrr_10k_db] + 20 * log10([grid_gain room 3.3 1e4])) < 0.1}] \
+        [expr {[dict get $figures supply_err_db] < 0.1}] \
+        [expr {[dict get $figures settled_early_s] < 0}] \
+        [dict get $figures vdd_min_v]
+} -result {1 1 1 1 1.5}
 
 test fit-realistic {the realistic blocks give the values they were drawn around} -body {
     misses [fitted realistic] $truth {
-        vref_code0_v 1e-5 trim_step_v 1e-4 vdd_min_v {abs 1e-9}
-        supply_gain_hf_v_per_v 0.1 supply_pole_hz 0.15 startup_delay_s 0.1
-        vdd_on_v {abs 2e-3}
+        vref_code0_v 1e-5 trim_step_v 1e-4
+        supply_gain_hf_room_low_v_per_v 0.25 supply_pole_room_low_hz 0.25
+        supply_gain_hf_hot_high_v_per_v 0.25 supply_pole_hot_high_hz 0.25
     }
 } -result {}
 
@@ -466,7 +564,7 @@ test temperature-smooth {a smooth curve gets no vertex} -body {
 
 # parameters off by 2 or with the sign swapped
 #   A pole frequency has no sign, so it is scaled both ways. The sign of Ahf does not show
-#   in a magnitude, and the check holds it to the fit's positive convention.
+#   in a magnitude, and neither does that of a line gain at one supply.
 foreach {group key factors} {
     {trim scan} vref_code0_v {2 -1}
     {trim scan} trim_step_v {2 -1}
@@ -474,17 +572,21 @@ foreach {group key factors} {
     {temperature sweep} tc2_per_c2 {2 -1}
     {temperature sweep} tc3_per_c3 {2 -1}
     {temperature sweep} tc4_per_c4 {2 -1}
-    {line sensitivity} line_sensitivity_v_per_v {2 0.5 -1}
+    {line sensitivity} line_gain_room_low_v_per_v {2 -1}
+    {line sensitivity} line_gain_room_high_v_per_v {-1}
     {supply minimum} vdd_min_v {2 -1}
-    {supply on} vdd_on_v {2 -1}
-    {supply rejection} supply_gain_hf_v_per_v {2 0.5 -1}
-    {supply rejection} supply_pole_hz {2 0.5}
-    {start-up delay} startup_delay_s {2 0.5 -1}
+    {supply rejection at 2.3 V, -40 C} line_gain_cold_low_v_per_v {2}
+    {supply rejection at 3.6 V, 125 C} supply_gain_hf_hot_high_v_per_v {2 0.5}
+    {supply rejection at 2.3 V, 125 C} supply_pole_hot_low_hz {2 0.5}
+    {supply rejection at 3.6 V, -40 C} supply_pole_cold_high_hz {2 0.5}
+    {start-up on the 10 us ramp} startup_delay_s {2 0.5}
+    {start-up on the 1000 us ramp} vdd_settle_v {0.5}
+    {start-up on the 30 us ramp} vdd_on_v {0.5}
 } {
     foreach factor $factors {
         test check-$key-$factor "$key times $factor fails the $group" -body {
             check_scaled exact $key $factor
-        } -match glob -result "fit: check failed:*$group (*"
+        } -match glob -result "fit: check failed:*$group*"
     }
 }
 
@@ -493,9 +595,10 @@ foreach {block case result} {
     scan missing {fit: no such file: *scan.txt}
     sweep garbled.txt {*sweep.txt line 2: expected 2 columns, got 5}
     supply nan.txt {*supply.txt line 2: not a finite number: nan}
-    psrr short.txt {*psrr.txt holds 3 rows, expected at least 8}
-    startup empty.txt {*startup.txt holds no rows}
-    ramp missing {fit: no such file: *ramp.txt}
+    psrr_room_mid short.txt {*psrr_room_mid.txt line 1: expected 3 columns, got 2}
+    psrr_hot_high missing {fit: no such file: *psrr_hot_high.txt}
+    ramp_30us empty.txt {*ramp_30us.txt holds no rows}
+    ramp_100us missing {fit: no such file: *ramp_100us.txt}
 } {
     test fit-broken-$block "a $block block from $case fails the fit" -body {
         ::fit::fit_blocks [broken_blocks $block $case] $code 3.3 27
@@ -539,8 +642,8 @@ test params-fitted {fitted values survive the file to nine digits} -body {
 test params-check {the parameters read back from their file pass the check} -body {
     set path [file join [makeDirectory params] realistic.params]
     ::fit::write_params $path [fitted realistic]
-    dict size [::fit::check [::fit::read_params $path] $folder(realistic) $code]
-} -result 7
+    dict size [dict get [::fit::check [::fit::read_params $path] $folder(realistic) $code] groups]
+} -result 23
 
 test params-title {the file begins with its title line} -body {
     set path [file join [makeDirectory params] sylgap.params]
@@ -582,8 +685,8 @@ test params-text {a value that is not a number fails} -body {
 } -returnCodes error -match glob -result {*tc2_per_c2 is not a number: -4e-8x}
 
 test params-nan {a NaN value fails} -body {
-    ::fit::read_params [edited_params {^(supply_pole_hz) .*$} "\\1 nan"]
-} -returnCodes error -match glob -result {*supply_pole_hz is not a number: nan}
+    ::fit::read_params [edited_params {^(supply_pole_room_low_hz) .*$} "\\1 nan"]
+} -returnCodes error -match glob -result {*supply_pole_room_low_hz is not a number: nan}
 
 test params-garbled {a line without its value fails} -body {
     ::fit::read_params [edited_params {^(vref_code0_v) .*$} "\\1"]

@@ -10,13 +10,27 @@ set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}
 file mkdir $scratch
 configure -tmpdir $scratch
 
-# Parameters in the magnitudes of the typical corner
-set params [dict create \
+# Parameters in the magnitudes of the typical corner, with one supply path everywhere
+set params [dict merge [::model::defaults] [dict create \
     temp_nominal_c 27 vdd_nominal_v 3.3 vref_code0_v 0.4708 trim_step_v 0.00195 \
     tc1_per_c -3.6e-6 tc2_per_c2 -2.9e-7 tc3_per_c3 2.4e-10 tc4_per_c4 1.1e-11 \
     vcurve_per_c 1.8e-5 vcurve_temp_c 28 \
-    line_sensitivity_v_per_v 1.1e-5 supply_gain_hf_v_per_v 0.059 supply_pole_hz 1.08e6 \
-    vdd_min_v 1.3 vdd_on_v 1.55 startup_delay_s 3e-5]
+    vdd_min_v 1.3 vdd_on_v 1.55 vdd_settle_v 2.0 startup_delay_s 3e-5]]
+foreach key [dict keys $params line_gain_*] {
+    dict set params $key 1.1e-5
+}
+foreach key [dict keys $params supply_gain_hf_*] {
+    dict set params $key 0.059
+}
+foreach key [dict keys $params supply_pole_*] {
+    dict set params $key 1.08e6
+}
+set params [::fit::ordered $params]
+
+test defaults-keys {the model's defaults hold every key and the update step} -body {
+    set defaults [::model::defaults]
+    list [lmap key $::model::keys {dict exists $defaults $key}] [dict get $defaults update_step_s]
+} -result [list [lrepeat [llength $::model::keys] 1] 10e-9]
 
 test instance-keys {the instance sets every parameter} -body {
     set text [::model::instance $params]
@@ -35,15 +49,49 @@ test points-none {an empty list of points fails} -body {
     ::model::top_text $params {}
 } -returnCodes error -result {model: no points to run}
 
-test run-equation {Icarus gives the DC equation at each point} -body {
+test run-equation {Icarus gives the static equation at each point of the nominal supply} -body {
     set dir [makeDirectory equation]
-    set points {{0 3.3 27} {31 3.3 27} {15 3.3 -40} {15 3.3 125} {15 2.3 27} {15 3.6 100}}
+    set points {{0 3.3 27} {31 3.3 27} {15 3.3 -40} {15 3.3 125} {15 3.3 100}}
     set readings [::model::run_points $dir equation $params $points]
     lmap reading $readings point $points {
         lassign $point code vdd temp
         expr {abs([dict get $reading vref] - [::fit::model_vref $params $temp $vdd $code]) < 1e-8}
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1}
+
+test run-line {away from the nominal supply the line gain adds its integral} -body {
+    set dir [makeDirectory line]
+    set points {{15 2.3 27} {15 3.6 27} {15 1.8 27}}
+    set readings [::model::run_points $dir line $params $points 0]
+    lmap reading $readings point $points {
+        lassign $point code vdd temp
+        set expected [expr {[::fit::model_vref $params $temp 3.3 $code] + 1.1e-5 * ($vdd - 3.3)}]
+        expr {abs([dict get $reading vref] - $expected) < 1e-9}
+    }
+} -result {1 1 1}
+
+test supply-gain {the stepped model's gain meets its continuous form within 0.05 dB} -body {
+    set dir [makeDirectory supply]
+    set frequencies {100 1e3 1e4 1e5 1e6}
+    set gains [::model::supply_gain $dir supply $params 15 {{3.3 27} {2.3 -40}} $frequencies]
+    lmap point $gains {
+        lmap pair $point {
+            lassign $pair f gain
+            expr {abs(20 * log10($gain / [::fit::supply_gain 1.1e-5 0.059 1.08e6 $f])) < 0.05}
+        }
+    }
+} -result {{1 1 1 1 1} {1 1 1 1 1}}
+
+# On the 100 us ramp the supply's fast path moves Vref by 0.29 mV, more than a quarter of
+# the band, so settled waits for the end of the ramp and a few time constants of the pole.
+test ramps {settled rises a delay after vdd_on_v, or once a fast ramp has ended} -body {
+    set dir [makeDirectory ramps]
+    set result [::model::ramps $dir ramps $params 15 3.3 27 {10 100}]
+    lassign $result fast slow
+    list [expr {abs([dict get $fast settled_s] - (10e-6 * 1.55 / 3.3 + 3e-5)) < 2e-8}] \
+        [expr {[dict get $slow settled_s] > 100e-6 && [dict get $slow settled_s] < 101e-6}] \
+        [lmap reading $result {expr {[dict get $reading error_v] <= 1e-3 * [dict get $reading final]}}]
+} -result {1 1 {1 1}}
 
 test run-sweep {the sweep runs from -40 to 125 C and reads the nominal point} -body {
     set dir [makeDirectory sweep]

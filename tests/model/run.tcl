@@ -23,8 +23,8 @@ foreach {option value} $argv {
     }
 }
 
-# find the simulator and the sources
-foreach tool {iverilog vvp} {
+# find the simulator, the patch tool and the sources
+foreach tool {iverilog vvp patch} {
     if {[auto_execok $tool] eq ""} {
         puts "model-test: $tool is missing"
         exit 1
@@ -37,52 +37,101 @@ foreach file [list $model $bench] {
     }
 }
 
-# compile the model with its testbench
-file mkdir $out
-set image [file join $out sylgap_tb.vvp]
-file delete $image
-puts "model-test: compiling $model"
-if {[catch {exec iverilog -g2012 -Wall -o $image $model $bench 2>@1} output]} {
-    puts $output
-    puts "model-test: compilation failed"
-    exit 1
-}
-if {$output ne ""} {
-    puts $output
+# Compile and run the testbench on one model, echoing and logging every line
+#   Returns a dict: status (compile, crash, fail or pass) and the names of the failed
+#   checks.
+proc run_bench {model bench out} {
+    file mkdir $out
+    set image [file join $out sylgap_tb.vvp]
+    file delete $image
+    puts "model-test: compiling $model"
+    if {[catch {exec iverilog -g2012 -Wall -o $image $model $bench 2>@1} output]} {
+        puts $output
+        puts "model-test: compilation failed"
+        return [dict create status compile failed {}]
+    }
+    if {$output ne ""} {
+        puts $output
+    }
+
+    puts "model-test: running [file tail $image]"
+    set logName [file join $out sylgap_tb.log]
+    set log [open $logName w]
+    puts $log "# written by tests/model/run.tcl from $model"
+    set pipe [open |[list vvp -N $image 2>@1] r]
+    set passLine 0
+    set failed {}
+    while {[gets $pipe line] >= 0} {
+        puts $line
+        puts $log $line
+        if {[regexp {^sylgap_tb: PASS, all \d+ model checks and \d+ helper checks$} $line]} {
+            set passLine 1
+        }
+        if {[regexp {^sylgap_tb: FAIL  ([^:]+):} $line -> name]} {
+            lappend failed $name
+        }
+    }
+    close $log
+    set crashed [catch {close $pipe} message]
+
+    # judge by the exit status, the failure lines and the pass line
+    if {[llength $failed] > 0} {
+        puts "model-test: [llength $failed] failure lines, log in $logName"
+        return [dict create status fail failed $failed]
+    }
+    if {$crashed} {
+        puts "model-test: vvp failed: [lindex [split $message \n] end]"
+        return [dict create status crash failed {}]
+    }
+    if {!$passLine} {
+        puts "model-test: the testbench did not print its pass line"
+        return [dict create status crash failed {}]
+    }
+    puts "model-test: pass, log in $logName"
+    return [dict create status pass failed {}]
 }
 
-# run it, echoing and logging every line
-puts "model-test: running [file tail $image]"
-set logName [file join $out sylgap_tb.log]
-set log [open $logName w]
-puts $log "# written by tests/model/run.tcl from $model"
-set pipe [open |[list vvp -N $image 2>@1] r]
-set passLine 0
-set failLines 0
-while {[gets $pipe line] >= 0} {
-    puts $line
-    puts $log $line
-    if {[regexp {^sylgap_tb: PASS, all \d+ checks$} $line]} {
-        set passLine 1
-    }
-    if {[string match "sylgap_tb: FAIL*" $line]} {
-        incr failLines
-    }
+# run the model itself, which must pass
+set result [run_bench $model $bench $out]
+if {[dict get $result status] ne "pass"} {
+    exit 1
 }
-close $log
-set failed [catch {close $pipe} message]
 
-# judge by the exit status, the failure lines and the pass line
-if {$failed} {
-    puts "model-test: vvp failed: [lindex [split $message \n] end]"
+# Run each wrong copy of the model, which must compile, run and fail a check of the model
+# itself, never one of the testbench's helpers
+set wrong 0
+set patches [lsort [glob -nocomplain -directory [file join $here bugs] *.patch]]
+if {[llength $patches] < 3} {
+    puts "model-test: [llength $patches] wrong copies in tests/model/bugs, expected 3"
     exit 1
 }
-if {$failLines > 0} {
-    puts "model-test: $failLines failure lines"
+foreach patchFile $patches {
+    set name [file rootname [file tail $patchFile]]
+    set copyDir [file join $out bugs $name]
+    file delete -force $copyDir
+    file mkdir $copyDir
+    set copy [file join $copyDir sylgap.sv]
+    file copy $model $copy
+    puts "model-test: wrong copy $name, from [file tail $patchFile]"
+    if {[catch {exec patch --no-backup-if-mismatch -s $copy < $patchFile 2>@1} message]} {
+        puts "model-test: $name: the patch does not apply: $message"
+        incr wrong
+        continue
+    }
+    set result [run_bench $copy $bench $copyDir]
+    set modelFailures [lmap check [dict get $result failed] {
+        if {[string match "helper *" $check]} continue
+        set check
+    }]
+    if {[dict get $result status] eq "fail" && [llength $modelFailures] > 0} {
+        puts "model-test: wrong copy $name fails as it must: [join $modelFailures {; }]"
+    } else {
+        puts "model-test: wrong copy $name was not caught ([dict get $result status])"
+        incr wrong
+    }
+}
+if {$wrong > 0} {
+    puts "model-test: $wrong wrong copies not caught"
     exit 1
 }
-if {!$passLine} {
-    puts "model-test: the testbench did not print its pass line"
-    exit 1
-}
-puts "model-test: pass, log in $logName"
+puts "model-test: the model passes and every wrong copy fails"

@@ -14,13 +14,26 @@ module sylgap_tb;
     localparam real tc4_per_c4 = -5e-12;
     localparam real vcurve_per_c = 4e-5;
     localparam real vcurve_temp_c = 40.0;
-    localparam real line_sensitivity_v_per_v = 1e-3;
+    localparam real line_gain_v_per_v = 1e-3;
     localparam real supply_gain_hf_v_per_v = 0.05;
     localparam real supply_pole_hz = 200e3;
     localparam real vdd_min_v = 2.0;
     localparam real vdd_on_v = 2.2;
+    localparam real vdd_settle_v = 2.05;
     localparam real startup_delay_s = 20e-6;
     localparam real update_step_s = 10e-9;
+
+    // Circuit figures of the model bench at typical, 27 C and 3.3 V, trimmed to code 15,
+    // on transistors with the extracted core: signoff sim signoff/sylgap.toml model
+    // --corner tt_27C_3v3 --at temp=27 --samples 0 --out build/model_tt
+    localparam real circuit_vref_code15_v = 0.500471;          // scan.txt at code 15
+    localparam real circuit_trim_step_v = 0.001950564;           // scan.txt, least-squares step
+    localparam real circuit_tc_ppm = 3.727;                       // sweep.txt, box method
+    localparam real circuit_cold_shift_v = -7.198e-05;                 // sweep.txt, -40 C less 27 C
+    localparam real circuit_hot_shift_v = 2.358e-04;                  // sweep.txt, 125 C less 27 C
+    localparam real circuit_settle_10us_s = 4.922e-05;            // ramp_10us.txt, into 0.1 %
+    localparam real circuit_settle_1ms_s = 0.0007579;            // ramp_1000us.txt, into 0.1 %
+    localparam real circuit_gain_10khz_v_per_v = 0.0006581;       // psrr.txt at 10 kHz
 
     // convert to the timescale and derive the supply time constant
     localparam real time_unit_s = 1e-9;
@@ -39,14 +52,32 @@ module sylgap_tb;
     localparam real decay_tau_tolerance = 1e-3;
     localparam real supply_dc_tolerance = 0.01;
 
+    // Tolerances of the defaults against the circuit. Each catches a factor of 2 or a
+    // sign in the parameters behind it.
+    localparam real default_vref_tolerance_v = 1e-3;
+    localparam real default_step_tolerance = 0.1;
+    localparam real default_tc_tolerance = 0.4;
+    localparam real default_shift_tolerance = 0.5;
+    localparam real default_shift_floor_v = 20e-6;
+    localparam real default_late_tolerance = 0.5;
+    localparam real default_rejection_tolerance_db = 3.0;
+
     real vdd = 0.0;
     real temp = temp_nominal_c;
     logic [4:0] code = 5'd15;
     real vref;
     logic settled;
 
+    real vdd_default = 0.0;
+    real temp_default = 27.0;
+    logic [4:0] code_default = 5'd15;
+    real vref_default;
+    logic settled_default;
+
     int checks = 0;
     int failures = 0;
+    int self_checks = 0;
+    int self_failures = 0;
     real crossing_ns = -1.0;
     bit core_expected = 1'b0;
     real rise_ns = -1.0;
@@ -65,11 +96,36 @@ module sylgap_tb;
         .tc4_per_c4(tc4_per_c4),
         .vcurve_per_c(vcurve_per_c),
         .vcurve_temp_c(vcurve_temp_c),
-        .line_sensitivity_v_per_v(line_sensitivity_v_per_v),
-        .supply_gain_hf_v_per_v(supply_gain_hf_v_per_v),
-        .supply_pole_hz(supply_pole_hz),
+        .line_gain_cold_low_v_per_v(line_gain_v_per_v),
+        .line_gain_cold_mid_v_per_v(line_gain_v_per_v),
+        .line_gain_cold_high_v_per_v(line_gain_v_per_v),
+        .line_gain_room_low_v_per_v(line_gain_v_per_v),
+        .line_gain_room_mid_v_per_v(line_gain_v_per_v),
+        .line_gain_room_high_v_per_v(line_gain_v_per_v),
+        .line_gain_hot_low_v_per_v(line_gain_v_per_v),
+        .line_gain_hot_mid_v_per_v(line_gain_v_per_v),
+        .line_gain_hot_high_v_per_v(line_gain_v_per_v),
+        .supply_gain_hf_cold_low_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_cold_mid_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_cold_high_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_room_low_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_room_mid_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_room_high_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_hot_low_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_hot_mid_v_per_v(supply_gain_hf_v_per_v),
+        .supply_gain_hf_hot_high_v_per_v(supply_gain_hf_v_per_v),
+        .supply_pole_cold_low_hz(supply_pole_hz),
+        .supply_pole_cold_mid_hz(supply_pole_hz),
+        .supply_pole_cold_high_hz(supply_pole_hz),
+        .supply_pole_room_low_hz(supply_pole_hz),
+        .supply_pole_room_mid_hz(supply_pole_hz),
+        .supply_pole_room_high_hz(supply_pole_hz),
+        .supply_pole_hot_low_hz(supply_pole_hz),
+        .supply_pole_hot_mid_hz(supply_pole_hz),
+        .supply_pole_hot_high_hz(supply_pole_hz),
         .vdd_min_v(vdd_min_v),
         .vdd_on_v(vdd_on_v),
+        .vdd_settle_v(vdd_settle_v),
         .startup_delay_s(startup_delay_s),
         .update_step_s(update_step_s)
     ) dut (
@@ -82,6 +138,19 @@ module sylgap_tb;
         .trim4(code[4]),
         .vref(vref),
         .settled(settled)
+    );
+
+    // the model as users run it, with its default parameters
+    sylgap dut_default (
+        .vdd(vdd_default),
+        .temp(temp_default),
+        .trim0(code_default[0]),
+        .trim1(code_default[1]),
+        .trim2(code_default[2]),
+        .trim3(code_default[3]),
+        .trim4(code_default[4]),
+        .vref(vref_default),
+        .settled(settled_default)
     );
 
     function automatic bit unknown_bit(logic value);
@@ -114,6 +183,17 @@ module sylgap_tb;
         end else begin
             failures++;
             $display("sylgap_tb: FAIL  %s: %s", name, detail);
+        end
+    endtask
+
+    // check one of the testbench's own helpers, counted apart from the model's checks
+    task automatic self_check(input string name, input bit passed, input string detail);
+        self_checks++;
+        if (passed) begin
+            $display("sylgap_tb: pass  helper %s: %s", name, detail);
+        end else begin
+            self_failures++;
+            $display("sylgap_tb: FAIL  helper %s: %s", name, detail);
         end
     endtask
 
@@ -163,6 +243,180 @@ module sylgap_tb;
                         settled, delay_ns, startup_delay_ns, startup_delay_ns + update_step_ns));
     endtask
 
+    // Ramp the default model's supply from 0 V, hold it 100 us, and return the rise of
+    // settled from the start of the ramp (-1 where it never rose), the final Vref and the
+    // largest error of Vref from it while settled was high
+    task automatic ramp_default(input real final_v, input real duration_s, output real rise_s,
+                                output real vref_final_v, output real error_v);
+        int steps;
+        int hold;
+        real start_ns;
+        real high_v;
+        real low_v;
+        bit seen;
+        steps = $rtoi(duration_s / update_step_s);
+        hold = $rtoi(100e-6 / update_step_s);
+        start_ns = $realtime;
+        rise_s = -1.0;
+        seen = 1'b0;
+        for (int step = 1; step <= steps + hold; step++) begin
+            vdd_default = step < steps ? final_v * step / steps : final_v;
+            wait_steps(1);
+            if (settled_default === 1'b1) begin
+                if (rise_s < 0.0)
+                    rise_s = ($realtime - start_ns) * time_unit_s;
+                high_v = seen && high_v > vref_default ? high_v : vref_default;
+                low_v = seen && low_v < vref_default ? low_v : vref_default;
+                seen = 1'b1;
+            end
+        end
+        vref_final_v = vref_default;
+        error_v = seen ? (magnitude(high_v - vref_default) > magnitude(low_v - vref_default)
+                          ? magnitude(high_v - vref_default) : magnitude(low_v - vref_default))
+                       : 0.0;
+        vdd_default = 0.0;
+        wait_steps(2000);
+    endtask
+
+    // Ripple the default model's supply at one frequency and return |vref / vdd| over
+    // whole periods
+    task automatic ripple_default(input real frequency_hz, input int periods, output real gain);
+        int samples;
+        real amplitude_v;
+        real phase;
+        real sum_cos;
+        real sum_sin;
+        real first_v;
+        amplitude_v = 1e-3;
+        samples = $rtoi(periods / frequency_hz / update_step_s + 0.5);
+        sum_cos = 0.0;
+        sum_sin = 0.0;
+        first_v = vref_default;
+        for (int sample = 0; sample < samples; sample++) begin
+            phase = 2.0 * pi * frequency_hz * sample * update_step_s;
+            vdd_default = vdd_nominal_v + amplitude_v * $sin(phase);
+            wait_steps(1);
+            sum_cos += (vref_default - first_v) * $cos(phase);
+            sum_sin += (vref_default - first_v) * $sin(phase);
+        end
+        vdd_default = vdd_nominal_v;
+        gain = 2.0 / samples / amplitude_v * $sqrt(sum_cos ** 2 + sum_sin ** 2);
+    endtask
+
+    // check the default parameters against the circuit's figures
+    task automatic check_defaults();
+        real rise_s;
+        real vref_final_v;
+        real error_v;
+        real vref_by_code[32];
+        real vref_room_v;
+        real vref_cold_v;
+        real vref_hot_v;
+        real highest_v;
+        real lowest_v;
+        real step_v;
+        real tc_ppm;
+        real gain;
+        real expected_db;
+        real model_db;
+        real finals[4];
+        real durations[4];
+
+        // Ramp the supply to 3.3 and 3.6 V. The first two ramps are those of the circuit's
+        // start-up figures, and on every ramp Vref must hold its band while settled is high.
+        finals[0] = 3.3;
+        durations[0] = 10e-6;
+        finals[1] = 3.3;
+        durations[1] = 1e-3;
+        finals[2] = 3.3;
+        durations[2] = 50e-6;
+        finals[3] = 3.6;
+        durations[3] = 30e-6;
+        foreach (finals[index]) begin
+            ramp_default(finals[index], durations[index], rise_s, vref_final_v, error_v);
+            if (index == 0)
+                check("default start-up on a 10 us ramp",
+                      rise_s >= circuit_settle_10us_s
+                      && rise_s <= (1.0 + default_late_tolerance) * circuit_settle_10us_s,
+                      $sformatf("settled at %.2f us, circuit in 0.1 %% at %.2f us, up to %.0f %% later allowed",
+                                rise_s * 1e6, circuit_settle_10us_s * 1e6, default_late_tolerance * 100.0));
+            if (index == 1)
+                check("default start-up on a 1 ms ramp",
+                      rise_s >= circuit_settle_1ms_s
+                      && rise_s <= (1.0 + default_late_tolerance) * circuit_settle_1ms_s,
+                      $sformatf("settled at %.2f us, circuit in 0.1 %% at %.2f us, up to %.0f %% later allowed",
+                                rise_s * 1e6, circuit_settle_1ms_s * 1e6, default_late_tolerance * 100.0));
+            check($sformatf("default band while settled, %.0f us ramp to %.1f V",
+                            durations[index] * 1e6, finals[index]),
+                  rise_s > 0.0 && error_v <= settle_fraction * vref_final_v,
+                  $sformatf("settled at %.2f us, worst %.4f mV from the final %.4f mV, limit 0.1 %%",
+                            rise_s * 1e6, error_v * 1e3, vref_final_v * 1e3));
+        end
+
+        // read every code at 27 C and the nominal supply
+        vdd_default = vdd_nominal_v;
+        wait_steps($rtoi(5.0 * 100e-6 / update_step_s));
+        for (int trim_code = 0; trim_code < 32; trim_code++) begin
+            code_default = trim_code;
+            wait_steps(1);
+            vref_by_code[trim_code] = vref_default;
+        end
+        code_default = 5'd15;
+        wait_steps(1);
+        check("default Vref at code 15 and 27 C",
+              magnitude(vref_by_code[15] - circuit_vref_code15_v) <= default_vref_tolerance_v,
+              $sformatf("%.4f mV, circuit %.4f mV, limit %.1f mV", vref_by_code[15] * 1e3,
+                        circuit_vref_code15_v * 1e3, default_vref_tolerance_v * 1e3));
+        step_v = (vref_by_code[31] - vref_by_code[0]) / 31.0;
+        check("default trim step",
+              magnitude(step_v / circuit_trim_step_v - 1.0) <= default_step_tolerance,
+              $sformatf("%.4f mV, circuit %.4f mV, limit %.0f %%", step_v * 1e3,
+                        circuit_trim_step_v * 1e3, default_step_tolerance * 100.0));
+
+        // sweep the temperature at code 15
+        temp_default = 27.0;
+        wait_steps(1);
+        vref_room_v = vref_default;
+        highest_v = vref_room_v;
+        lowest_v = vref_room_v;
+        for (int temperature = -40; temperature <= 125; temperature += 5) begin
+            temp_default = temperature;
+            wait_steps(1);
+            highest_v = vref_default > highest_v ? vref_default : highest_v;
+            lowest_v = vref_default < lowest_v ? vref_default : lowest_v;
+            if (temperature == -40)
+                vref_cold_v = vref_default;
+            if (temperature == 125)
+                vref_hot_v = vref_default;
+        end
+        temp_default = 27.0;
+        wait_steps(1);
+        tc_ppm = (highest_v - lowest_v) / vref_room_v / 165.0 * 1e6;
+        check("default TC",
+              magnitude(tc_ppm / circuit_tc_ppm - 1.0) <= default_tc_tolerance,
+              $sformatf("%.3f ppm/C by the box method, circuit %.3f ppm/C, limit %.0f %%",
+                        tc_ppm, circuit_tc_ppm, default_tc_tolerance * 100.0));
+        check("default Vref at -40 C less 27 C",
+              magnitude(vref_cold_v - vref_room_v - circuit_cold_shift_v)
+              <= default_shift_tolerance * magnitude(circuit_cold_shift_v) + default_shift_floor_v,
+              $sformatf("%.1f uV, circuit %.1f uV", (vref_cold_v - vref_room_v) * 1e6,
+                        circuit_cold_shift_v * 1e6));
+        check("default Vref at 125 C less 27 C",
+              magnitude(vref_hot_v - vref_room_v - circuit_hot_shift_v)
+              <= default_shift_tolerance * magnitude(circuit_hot_shift_v) + default_shift_floor_v,
+              $sformatf("%.1f uV, circuit %.1f uV", (vref_hot_v - vref_room_v) * 1e6,
+                        circuit_hot_shift_v * 1e6));
+
+        // ripple the supply at 10 kHz
+        ripple_default(10e3, 10, gain);
+        model_db = -20.0 * $log10(gain);
+        expected_db = -20.0 * $log10(circuit_gain_10khz_v_per_v);
+        check("default supply rejection at 10 kHz",
+              magnitude(model_db - expected_db) <= default_rejection_tolerance_db,
+              $sformatf("%.2f dB, circuit %.2f dB, limit %.1f dB", model_db, expected_db,
+                        default_rejection_tolerance_db));
+    endtask
+
     always @(posedge settled)
         rise_ns = $realtime;
 
@@ -206,11 +460,11 @@ module sylgap_tb;
 
         // prove the x/z and NaN detectors on known values
         nan_value = $bitstoreal(64'h7ff8_0000_0000_0000);
-        check("x/z detector", unknown_bit(1'bx) && unknown_bit(1'bz)
-                              && !unknown_bit(1'b0) && !unknown_bit(1'b1),
-              "flags x and z, passes 0 and 1");
-        check("NaN detector", not_a_number(nan_value) && !not_a_number(0.5),
-              "flags NaN, passes 0.5");
+        self_check("x/z detector", unknown_bit(1'bx) && unknown_bit(1'bz)
+                                   && !unknown_bit(1'b0) && !unknown_bit(1'b1),
+                   "flags x and z, passes 0 and 1");
+        self_check("NaN detector", not_a_number(nan_value) && !not_a_number(0.5),
+                   "flags NaN, passes 0.5");
 
         // hold the supply off, then below vdd_min_v
         #(0.5 * update_step_ns);
@@ -287,16 +541,16 @@ module sylgap_tb;
         vref_high_v = vref;
         slope = (vref_high_v - vref_low_v) / (3.6 - 2.5);
         check("line sensitivity",
-              magnitude(slope / line_sensitivity_v_per_v - 1.0) <= line_tolerance,
+              magnitude(slope / line_gain_v_per_v - 1.0) <= line_tolerance,
               $sformatf("%.6f mV/V from 2.5 to 3.6 V, expected %.6f mV/V",
-                        slope * 1e3, line_sensitivity_v_per_v * 1e3));
+                        slope * 1e3, line_gain_v_per_v * 1e3));
 
         // step the supply by 50 mV from nominal
         set_vdd(vdd_nominal_v);
         wait_steps(50 * supply_tau_steps);
         vref_before_v = vref;
         step_v = 0.05;
-        hf_part_v = (supply_gain_hf_v_per_v - line_sensitivity_v_per_v) * step_v;
+        hf_part_v = (supply_gain_hf_v_per_v - line_gain_v_per_v) * step_v;
         set_vdd(vdd_nominal_v + step_v);
         wait_steps(1);
         first_v = vref - vref_before_v;
@@ -309,14 +563,14 @@ module sylgap_tb;
         // of the decaying part, while the ratio of two points gives the time constant
         // to 0.1 %.
         wait_steps(supply_tau_steps - 1);
-        decay_early_v = vref - vref_before_v - line_sensitivity_v_per_v * step_v;
+        decay_early_v = vref - vref_before_v - line_gain_v_per_v * step_v;
         expected_v = hf_part_v * $exp(-supply_tau_steps * update_step_s / supply_tau_s);
         check("supply decay at 1 tau", magnitude(decay_early_v / expected_v - 1.0)
                                        <= decay_point_tolerance,
               $sformatf("%.6f mV above the DC value, expected %.6f mV within 2 %%",
                         decay_early_v * 1e3, expected_v * 1e3));
         wait_steps(2 * supply_tau_steps);
-        decay_late_v = vref - vref_before_v - line_sensitivity_v_per_v * step_v;
+        decay_late_v = vref - vref_before_v - line_gain_v_per_v * step_v;
         expected_v = hf_part_v * $exp(-3 * supply_tau_steps * update_step_s / supply_tau_s);
         check("supply decay at 3 tau", magnitude(decay_late_v / expected_v - 1.0)
                                        <= decay_point_tolerance,
@@ -328,7 +582,7 @@ module sylgap_tb;
               $sformatf("%.4f us, expected %.4f us within 0.1 %%",
                         tau_s * 1e6, supply_tau_s * 1e6));
         wait_steps(17 * supply_tau_steps);
-        expected_v = line_sensitivity_v_per_v * step_v;
+        expected_v = line_gain_v_per_v * step_v;
         check("supply DC after 20 tau",
               magnitude((vref - vref_before_v) / expected_v - 1.0) <= supply_dc_tolerance,
               $sformatf("%.6f mV, expected %.6f mV within 1 %%",
@@ -336,11 +590,19 @@ module sylgap_tb;
 
         // dip the supply between the thresholds, where the running core must hold
         set_vdd(0.5 * (vdd_min_v + vdd_on_v));
-        wait_steps(200);
+        wait_steps(20 * supply_tau_steps);
         check("between thresholds falling", settled === 1'b1 && vref > 0.0,
               $sformatf("vdd %.3f V: settled %b, vref %g V", vdd, settled, vref));
+
+        // dip it below vdd_settle_v, where the core runs but settled falls
+        set_vdd(0.5 * (vdd_min_v + vdd_settle_v));
+        wait_steps(20 * supply_tau_steps);
+        check("below vdd_settle_v", settled === 1'b0 && vref > 0.0,
+              $sformatf("vdd %.3f V: settled %b, vref %g V", vdd, settled, vref));
         set_vdd(vdd_nominal_v);
-        wait_steps($rtoi(20.0 * supply_tau_s / update_step_s));
+        wait_steps(20 * supply_tau_steps);
+        check("above vdd_settle_v again", settled === 1'b1,
+              $sformatf("vdd %.3f V: settled %b", vdd, settled));
 
         // dip the supply below vdd_min_v and restart
         set_vdd(0.5 * vdd_min_v);
@@ -367,9 +629,14 @@ module sylgap_tb;
               $sformatf("%0d updates from power-up on, %0d with settled x/z or vref NaN",
                         guard_samples, guard_faults));
 
+        // run the model with its defaults against the circuit
+        check_defaults();
+
+        if (self_failures > 0)
+            $fatal(1, "sylgap_tb: %0d of %0d helper checks failed", self_failures, self_checks);
         if (failures > 0)
-            $fatal(1, "sylgap_tb: %0d of %0d checks failed", failures, checks);
-        $display("sylgap_tb: PASS, all %0d checks", checks);
+            $fatal(1, "sylgap_tb: %0d of %0d model checks failed", failures, checks);
+        $display("sylgap_tb: PASS, all %0d model checks and %0d helper checks", checks, self_checks);
         $finish;
     end
 
