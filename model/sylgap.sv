@@ -131,9 +131,20 @@ module sylgap #(
     real on_time_ns;
     real elapsed_s;
     real dtemp_c;
+    logic looked_up = 1'b0;
+    real temp_seen_c;
+    logic [4:0] code_seen;
     real line_low;
     real line_mid;
     real line_high;
+    real line_nominal_v;
+    real hf_low;
+    real hf_mid;
+    real hf_high;
+    real pole_low;
+    real pole_mid;
+    real pole_high;
+    real pole_seen_hz = -1.0;
     real gain_hf;
     real pole_hz;
     real lowpass_weight;
@@ -160,41 +171,52 @@ module sylgap #(
             vdd_lowpass_v = vdd;
         lowpass_started = 1'b1;
 
-        // evaluate the trimmed reference at temperature
-        dtemp_c = temp - temp_nominal_c;
-        vref_static_v = (vref_code0_v + trim_step_v * code)
-                        * (1.0 + tc1_per_c * dtemp_c + tc2_per_c2 * dtemp_c**2
-                           + tc3_per_c3 * dtemp_c**3 + tc4_per_c4 * dtemp_c**4
-                           + vcurve_per_c * (abs_c(temp - vcurve_temp_c)
-                                             - abs_c(temp_nominal_c - vcurve_temp_c)));
-
-        // look up the supply path at this supply and temperature
-        line_low = over_temp(temp, line_gain_cold_low_v_per_v, line_gain_room_low_v_per_v,
-                             line_gain_hot_low_v_per_v);
-        line_mid = over_temp(temp, line_gain_cold_mid_v_per_v, line_gain_room_mid_v_per_v,
+        // Evaluate the trimmed reference and look up the supply grid at this temperature
+        // only when the temperature or the code moves, because the grid costs more than
+        // the rest of an update.
+        if (!looked_up || temp != temp_seen_c || code !== code_seen) begin
+            dtemp_c = temp - temp_nominal_c;
+            vref_static_v = (vref_code0_v + trim_step_v * code)
+                            * (1.0 + tc1_per_c * dtemp_c + tc2_per_c2 * dtemp_c**2
+                               + tc3_per_c3 * dtemp_c**3 + tc4_per_c4 * dtemp_c**4
+                               + vcurve_per_c * (abs_c(temp - vcurve_temp_c)
+                                                 - abs_c(temp_nominal_c - vcurve_temp_c)));
+            line_low = over_temp(temp, line_gain_cold_low_v_per_v, line_gain_room_low_v_per_v,
+                                 line_gain_hot_low_v_per_v);
+            line_mid = over_temp(temp, line_gain_cold_mid_v_per_v, line_gain_room_mid_v_per_v,
                                  line_gain_hot_mid_v_per_v);
-        line_high = over_temp(temp, line_gain_cold_high_v_per_v, line_gain_room_high_v_per_v,
-                              line_gain_hot_high_v_per_v);
-        gain_hf = over_supply(vdd,
-            over_temp(temp, supply_gain_hf_cold_low_v_per_v, supply_gain_hf_room_low_v_per_v,
-                      supply_gain_hf_hot_low_v_per_v),
-            over_temp(temp, supply_gain_hf_cold_mid_v_per_v, supply_gain_hf_room_mid_v_per_v,
-                      supply_gain_hf_hot_mid_v_per_v),
-            over_temp(temp, supply_gain_hf_cold_high_v_per_v, supply_gain_hf_room_high_v_per_v,
-                      supply_gain_hf_hot_high_v_per_v));
-        pole_hz = over_supply(vdd,
-            over_temp(temp, supply_pole_cold_low_hz, supply_pole_room_low_hz, supply_pole_hot_low_hz),
-            over_temp(temp, supply_pole_cold_mid_hz, supply_pole_room_mid_hz,
-                      supply_pole_hot_mid_hz),
-            over_temp(temp, supply_pole_cold_high_hz, supply_pole_room_high_hz, supply_pole_hot_high_hz));
-        lowpass_weight = 1.0 - $exp(-2.0 * pi * pole_hz * update_step_s);
+            line_high = over_temp(temp, line_gain_cold_high_v_per_v, line_gain_room_high_v_per_v,
+                                  line_gain_hot_high_v_per_v);
+            hf_low = over_temp(temp, supply_gain_hf_cold_low_v_per_v, supply_gain_hf_room_low_v_per_v,
+                               supply_gain_hf_hot_low_v_per_v);
+            hf_mid = over_temp(temp, supply_gain_hf_cold_mid_v_per_v, supply_gain_hf_room_mid_v_per_v,
+                               supply_gain_hf_hot_mid_v_per_v);
+            hf_high = over_temp(temp, supply_gain_hf_cold_high_v_per_v, supply_gain_hf_room_high_v_per_v,
+                                supply_gain_hf_hot_high_v_per_v);
+            pole_low = over_temp(temp, supply_pole_cold_low_hz, supply_pole_room_low_hz,
+                                 supply_pole_hot_low_hz);
+            pole_mid = over_temp(temp, supply_pole_cold_mid_hz, supply_pole_room_mid_hz,
+                                 supply_pole_hot_mid_hz);
+            pole_high = over_temp(temp, supply_pole_cold_high_hz, supply_pole_room_high_hz,
+                                  supply_pole_hot_high_hz);
+            line_nominal_v = line_integral(vdd_nominal_v, line_low, line_mid, line_high);
+            temp_seen_c = temp;
+            code_seen = code;
+            looked_up = 1'b1;
+        end
+
+        // interpolate the supply path at this supply
+        gain_hf = over_supply(vdd, hf_low, hf_mid, hf_high);
+        pole_hz = over_supply(vdd, pole_low, pole_mid, pole_high);
+        if (pole_hz != pole_seen_hz)
+            lowpass_weight = 1.0 - $exp(-2.0 * pi * pole_hz * update_step_s);
+        pole_seen_hz = pole_hz;
 
         // Add the supply path. The fast part takes the supply less the mean of the
         // low-pass before and after this step, which keeps the sampled high-pass within
         // a small fraction of a dB of its continuous form up to the pole.
         vdd_lowpass_next_v = vdd_lowpass_v + lowpass_weight * (vdd - vdd_lowpass_v);
-        vref_line_v = line_integral(vdd, line_low, line_mid, line_high)
-                      - line_integral(vdd_nominal_v, line_low, line_mid, line_high);
+        vref_line_v = line_integral(vdd, line_low, line_mid, line_high) - line_nominal_v;
         vref_fast_v = (gain_hf - over_supply(vdd, line_low, line_mid, line_high))
                       * (vdd - 0.5 * (vdd_lowpass_v + vdd_lowpass_next_v));
         vref_target_v = vref_static_v + vref_line_v + vref_fast_v;

@@ -59,11 +59,17 @@ dict for {corner values} $params {
         }
     }
     puts "trim-sweep: $corner, [llength $points] points"
-    if {[catch {::model::run_points [file join $out $corner] trim_sweep $values $points} readings]} {
+    # The model flags settled only from vdd_settle_v up, which can lie above 2.3 V, so
+    # the sweep takes every reading of a running core.
+    if {[catch {::model::run_points [file join $out $corner] trim_sweep $values $points 0} readings]} {
         lappend failures "$corner: $readings"
         continue
     }
     foreach reading $readings {
+        if {[dict get $reading vref] == 0.0} {
+            lappend failures "$corner: the model's core is off at [dict get $reading vdd] V"
+            break
+        }
         dict set vref $corner [dict get $reading vdd] [dict get $reading code] \
             [format %g [dict get $reading temp]] [dict get $reading vref]
     }

@@ -573,7 +573,7 @@ foreach {group key factors} {
     {temperature sweep} tc3_per_c3 {2 -1}
     {temperature sweep} tc4_per_c4 {2 -1}
     {line sensitivity} line_gain_room_low_v_per_v {2 -1}
-    {line sensitivity} line_gain_room_high_v_per_v {-1}
+    {line sensitivity} line_gain_room_mid_v_per_v {-1}
     {supply minimum} vdd_min_v {2 -1}
     {supply rejection at 2.3 V, -40 C} line_gain_cold_low_v_per_v {2}
     {supply rejection at 3.6 V, 125 C} supply_gain_hf_hot_high_v_per_v {2 0.5}
