@@ -9,10 +9,6 @@ namespace eval ::fit {
 
     # parameter file keys, in file order
     variable keys $::model::keys
-    variable staticKeys {
-        temp_nominal_c vdd_nominal_v vref_code0_v trim_step_v
-        tc1_per_c tc2_per_c2 tc3_per_c3 tc4_per_c4 vcurve_per_c vcurve_temp_c
-    }
     variable title "# sylgap model parameters, fitted by model/fit.tcl"
 
     # conditions of the blocks
