@@ -26,15 +26,15 @@ module sylgap_tb;
     // Circuit figures of the model bench at typical, 27 C and 3.3 V, trimmed to code 15,
     // on transistors with the extracted core: signoff sim signoff/sylgap.toml model
     // --corner tt_27C_3v3 --at temp=27 --samples 0 --out build/model_tt, run of
-    // 2026-12-25 12:20 UTC, whose fitted parameters are the model's defaults
-    localparam real circuit_vref_code15_v = 0.500548;          // scan.txt at code 15
-    localparam real circuit_trim_step_v = 0.001950884;           // scan.txt, least-squares step
-    localparam real circuit_tc_ppm = 3.760;                       // sweep.txt, box method
-    localparam real circuit_cold_shift_v = -1.035e-04;                 // sweep.txt, -40 C less 27 C
-    localparam real circuit_hot_shift_v = 2.071e-04;                  // sweep.txt, 125 C less 27 C
-    localparam real circuit_settle_10us_s = 1.938e-05;            // ramp_10us.txt, into 0.1 %
-    localparam real circuit_settle_1ms_s = 0.0005752;            // ramp_1000us.txt, into 0.1 %
-    localparam real circuit_gain_10khz_v_per_v = 0.00078;       // psrr.txt at 10 kHz
+    // 2026-12-25 12:35 UTC, whose fitted parameters are the model's defaults
+    localparam real circuit_vref_code15_v = 0.500542;          // scan.txt at code 15
+    localparam real circuit_trim_step_v = 0.001950861;           // scan.txt, least-squares step
+    localparam real circuit_tc_ppm = 3.768;                       // sweep.txt, box method
+    localparam real circuit_cold_shift_v = -1.031e-04;                 // sweep.txt, -40 C less 27 C
+    localparam real circuit_hot_shift_v = 2.081e-04;                  // sweep.txt, 125 C less 27 C
+    localparam real circuit_settle_10us_s = 3.598e-05;            // ramp_10us.txt, into 0.1 %
+    localparam real circuit_settle_1ms_s = 0.0004835;            // ramp_1000us.txt, into 0.1 %
+    localparam real circuit_gain_10khz_v_per_v = 0.0007619;       // psrr.txt at 10 kHz
 
     // convert to the timescale and derive the supply time constant
     localparam real time_unit_s = 1e-9;
