@@ -100,9 +100,9 @@ if {[dict get $result status] ne "pass"} {
 # Run each wrong copy of the model, which must compile, run and fail a check of the model
 # itself, never one of the testbench's helpers
 set wrong 0
-set patches [lsort [glob -nocomplain -directory [file join $here bugs] *.patch]]
+set patches [lsort [glob -nocomplain -directory [file join $root tests cases model bugs] *.patch]]
 if {[llength $patches] < 3} {
-    puts "model-test: [llength $patches] wrong copies in tests/model/bugs, expected 3"
+    puts "model-test: [llength $patches] wrong copies in tests/cases/model/bugs, expected 3"
     exit 1
 }
 foreach patchFile $patches {

@@ -100,14 +100,18 @@ other curves.
 
 The specification names the error amplifier a two-stage Miller amplifier. Both amplifiers
 have the two stages, but each is compensated by a cap_cmim from its first-stage output to
-vss (40 um by 40 um in sylgap_ea, 84 um by 84 um in sylgap_ea_ctat), not by a Miller
-capacitor. The second stage drives pg1 or pg2, which must follow vdd for the mirror array
-to reject supply ripple, and a Miller capacitor from pg1 or pg2 to the first-stage output
-would inject that ripple into the loop (item SR1 of doc/design_review.rst). With the
-grounded capacitor, the phase margins are 69.4, 71.5 and 67.4 deg (PTAT loop) and 62.1,
-64.5 and 60.0 deg (CTAT loop) at typical, slow and fast, psrr_10k is 60.5, 59.0 and
-58.8 dB, and the gate lines reject vdd ripple by 71.4 dB or more (the CI run above,
-extracted core).
+vss (40 um by 40 um in sylgap_ea, 84 um by 84 um in series with 40 rppd segments in
+sylgap_ea_ctat), not by a Miller capacitor. The second stage drives pg1 or pg2, which must
+follow vdd for the mirror array to reject supply ripple, and a Miller capacitor from pg1 or
+pg2 to the first-stage output would inject that ripple into the loop (item SR1 of
+doc/design_review.rst). With the grounded capacitor, the phase margins are [[pm_core]] deg
+(PTAT loop) and [[pm_ctat]] deg (CTAT loop) at typical, slow and fast, psrr_10k is
+[[psrr]] at the worst of codes 0, 15 and 31, and the gate lines reject vdd ripple by
+[[pg_rej]] or more (the CI run above, extracted core).
+
+The buffer is a folded-cascode amplifier that drives vref through an NMOS source follower,
+so only the sink under the follower, about 2 uA at typical, is quiescent in its output
+stage. Its phase margin is [[pm_buf]] deg into 10 pF and 50 kOhm (same run).
 
 ## Layout
 
