@@ -1,9 +1,9 @@
 Core split for layout
 =====================
 
-The core of sylgap is drawn and extracted, and the rest stays schematic. The plan's
-sylgap_core and sylgap_ea would have to be drawn whole, mirror array and output stages
-included, so the leaves are split so that the drawn cells hold the matched devices of the
+The core of sylgap is drawn and extracted, and the rest stays schematic. Drawn as first
+intended, sylgap_core and sylgap_ea would have to be drawn whole, mirror array and output
+stages included, so the leaves are split so that the drawn cells hold the matched devices of the
 core and little else. The circuit is unchanged apart from finger splits and dummies.
 
 Leaves and levels

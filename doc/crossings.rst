@@ -139,8 +139,8 @@ Misses
 ------
 
 * TC at the two crossings of npn against resistors, 32.2 ppm/C (npn wcs, resistors bcs)
-  and 31.0 ppm/C (npn bcs, resistors wcs), against the limit of 30. The plan's review
-  (DR6) estimated +33 and −27 ppm/C. Three attempts are recorded below, and the row
+  and 31.0 ppm/C (npn bcs, resistors wcs), against the limit of 30. The design review
+  (DR6 of doc/design_review.rst) estimated +33 and −27 ppm/C. Three attempts are recorded below, and the row
   stands in signoff/pending as crossing_tc_npn_resistors.
 * At npn wcs with resistors bcs, 125 C, the stab and psrr benches find no DC operating
   point, from the power-up's state or from the settled power-up's. The start-up bench,

@@ -284,25 +284,36 @@ integrating designer reads them. The figures below come from the runs named besi
      - The model's start-up was a supply threshold and a fixed delay, so its settled flag
        rose while the circuit read 45 mV on a 100 us ramp.
      - high
-     - See the model's entries in doc/notes/model_fit.rst.
-     - Row settled_early of the model bench.
+     - settled rises at the later of a delay after vdd_on_v and the supply reaching
+       vdd_settle_v, fitted on the 10, 30, 300 and 1000 us ramps, and waits while the supply
+       still moves Vref (doc/notes/model_startup_supply.rst).
+     - Row model_settled_early: the model's lead over the circuit on the 50 and 100 us
+       ramps, which the fit does not use, at most 0. The testbench checks that Vref is within
+       0.1 % whenever settled is high, on four ramps.
    * - RR10
      - The model had one supply-rejection curve for every supply and temperature.
      - medium
-     - See doc/notes/model_fit.rst.
-     - The model bench's supply-path check at 2.3 and 3.6 V, −40 and 125 C.
+     - Line gain, high-frequency gain and pole on a grid of 2.3, 3.3 and 3.6 V by −40, 27
+       and 125 C from AC runs of the circuit, interpolated between.
+     - Row model_supply: the model's supply gain in Icarus within 1.5 dB of the circuit's
+       from 100 Hz to 100 kHz at 2.3 and 3.6 V, −40 and 125 C.
    * - RR11
      - The fit was checked on its own Tcl formula, never on the SystemVerilog model.
      - medium
-     - The fit's checks run the model in Icarus.
-     - tests/fit.test and the model bench.
+     - Every check of the fit runs model/sylgap.sv in Icarus, and the bench's figures come
+       from those runs.
+     - The model bench (rows model_vref, model_tc, model_supply) and tests/fit.test.
    * - RR12
      - The model's testbench checked the model against a copy of its own equation, so a
        model with wrong defaults passed every check.
      - high
-     - The testbench checks the defaults against figures of the circuit, typed in with the
-       run that made them.
-     - Three wrong copies of the model in the suite, each of which must fail.
+     - tests/model/sylgap_tb.sv checks the defaults against figures of the circuit (Vref at
+       code 15, the step, the TC, the start-up on two ramps, the rejection at 10 kHz), typed
+       in with the run that made them, and counts its helpers' checks apart. The trim flow's
+       case that checked a format string only now checks a known Iptat and the probe
+       columns (tests/trimflow.test, columns-known).
+     - tests/model/run.tcl runs three wrong copies of the model (tests/cases/model/bugs),
+       each of which must fail a check of the model.
    * - RR13
      - make trim failed on a fresh clone until make layout pex had run, and was silent for
        two minutes.

@@ -51,9 +51,14 @@ proc collect {channel} {
         return
     }
     fconfigure $channel -blocking 1
+    # A run that ends with a missed row still wrote its data, because signoff sim judges the
+    # rows only after every run; only a run that never got that far counts as failed.
     set status done
     if {[catch {close $channel}]} {
         set status failed
+        if {[string match "*Not a sign-off.*" [dict get $running $channel text]]} {
+            set status "done, with a row missed"
+        }
     }
     set run [dict get $running $channel]
     dict unset running $channel

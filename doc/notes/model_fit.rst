@@ -1,6 +1,10 @@
 Fit of the real-number model
 ============================
 
+This note keeps the faults of the model's first form. Its start-up and supply path were
+later refitted, with every check run in Icarus (doc/notes/model_startup_supply.rst), so the
+supply-path and start-up figures below describe that first form.
+
 The first fits of the model to the typical corner's block runs (``signoff sim
 signoff/sylgap.toml model --corner tt_27C_3v3``) met three faults of the model's form and
 one of the planted fault.

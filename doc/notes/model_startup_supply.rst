@@ -3,8 +3,7 @@ Start-up and supply path of the real-number model
 
 The model bench fits the model's start-up and supply path to block runs of the whole
 circuit at 27 C and then checks the fitted model against every block in Icarus. Three
-faults of the model's earlier form showed up on the circuit whose start-up holds its
-pull-down until the PTAT loop carries about three quarters of its running current. Unless
+faults of the model's earlier form showed up in these runs. Unless
 named otherwise, the figures below come from the run ``signoff sim signoff/sylgap.toml
 model --corner tt_27C_3v3 --at temp=27 --samples 0 --out build/model_tt``, transistors
 with the extracted core against the model in Icarus.

@@ -2,7 +2,7 @@ TC over mismatch
 ================
 
 The row tc_mc holds the worst box TC of the 30-sample mismatch run at typical to 70
-ppm/C. The plan's split of its spread was 24 ppm/C sigma, 20 of it from the npn pair,
+ppm/C. The design's budget for its spread was 24 ppm/C sigma, 20 of it from the npn pair,
 with the error amplifier's offset at a sigma of 0.5 mV.
 
 Run 1: the first drawn pair
@@ -18,7 +18,7 @@ Each sample's PTAT current is (ΔVBE + Vos) / R1, where Vos is the PTAT amplifie
 offset. ΔVBE (VBE of Q1 less that of Q2) and the PTAT current are both printed, so Vos
 follows from each sample. In the six worst samples (42 to 81 ppm/C) the ΔVBE error is
 0.7 to 1.7 mV and the derived Vos is 1.8 to 2.9 mV, in the same direction where both are
-large; its sigma over the 30 samples is about 1.3 mV, not the 0.5 mV of the plan. An
+large; its sigma over the 30 samples is about 1.3 mV, not the 0.5 mV of the budget. An
 error e in the PTAT share tilts Vref by about 1170·e ppm/C, so 1.3 mV of 54.7 mV gives
 about 28 ppm/C of sigma, more than the npn pair's 20. The offset comes from the input
 pair (four 4 um by 4 um PMOS a side) and from the load mirror (two 1 um by 8 um NMOS a

@@ -234,12 +234,11 @@ code 31, trim bench at typical in the `make datasheet-plots` run, extracted core
 
 model/sylgap.sv is a real-number SystemVerilog model for your top-level simulations. It
 takes the supply and the temperature as reals and the trim pins as logic, and gives Vref
-as a real and a settled flag:
+as a real and a settled flag. The flag exists only in the model, to tell your testbench
+when Vref may be used; the circuit has no such output.
 
 ```systemverilog
-sylgap #(
-    .vref_code0_v(0.470785748), .trim_step_v(0.00194947409)  // typical fit, doc/trim_sweep.md
-) u_reference (
+sylgap u_reference (
     .vdd(vdd_v), .temp(temp_c),
     .trim0(trim[0]), .trim1(trim[1]), .trim2(trim[2]), .trim3(trim[3]), .trim4(trim[4]),
     .vref(vref_v), .settled(vref_ok)
@@ -253,71 +252,46 @@ The model computes, on a 10 ns update step,
            + supply path
 
 with dT = T − 27 C, where the last temperature term is the V-curve cell's inverted V with
-its vertex at Tv. The supply path has the DC line sensitivity and one pole: its gain is
-A0 at DC, rises from a zero at fp·A0/Ahf, and stays at Ahf, the circuit's largest supply
-gain, above the pole fp. The core starts when the supply reaches vdd_on_v and then runs
-down to vdd_min_v, below which the model gives 0 V with settled low. From the start, Vref
-rises with a time constant of startup_delay_s / ln(1000), and settled goes high
-startup_delay_s later, when Vref is within 0.1 % of its value. An x or z on a trim pin
-holds Vref at 0 and settled low, with a warning.
+its vertex at Tv. The supply path has a low-frequency line gain, a zero and one pole, and
+stays at the circuit's largest supply gain above the pole. Its line gain, high-frequency
+gain and pole are given on a grid of 2.3, 3.3 and 3.6 V by −40, 27 and 125 C and
+interpolated between, because the circuit's supply gain depends on both. The core starts
+when the supply reaches vdd_on_v and runs down to vdd_min_v, below which the model gives
+0 V with settled low. settled rises at the later of startup_delay_s after the start and
+the supply reaching vdd_settle_v, and only while the supply moves Vref by less than a
+quarter of 0.1 %, so that Vref is within 0.1 % of its value whenever settled is high. An x
+or z on a trim pin holds Vref at 0 and settled low, with a warning.
 
-The default parameters are those of the typical corner, rounded. For a corner, take the
-parameters that the model bench fits (`signoff sim signoff/sylgap.toml model --corner
-CORNER --at temp=27`, file model_params.txt in its run folder), or those listed in the
-trim sweep record.
+The default parameters are those of the typical corner from the model bench's fit. For a
+corner, take the parameters that the model bench fits (`signoff sim signoff/sylgap.toml
+model --corner CORNER --at temp=27`, file model_params.txt in its run folder).
 
 ### Accuracy
 
-In the CI run above the model bench holds the model to the transistors at typical, on the
-whole circuit with the extracted core, at the trimmed code and 3.3 V:
+Every figure of this section comes from the model bench in the CI run above, at typical,
+the trimmed code and 3.3 V, with the model run in Icarus against the whole circuit with the
+extracted core.
 
 | Temperature | Model | Transistors | Difference |
 |---|---|---|---|
-| −40 C | 500.1673 mV | 500.1427 mV | 0.0246 mV |
-| 27 C | 500.0279 mV | 500.0276 mV | 0.0003 mV |
-| 125 C | 499.9321 mV | 499.9379 mV | 0.0058 mV |
+| −40 C | [[m_m40]] | [[c_m40]] | [[d_m40]] |
+| 27 C | [[m_27]] | [[c_27]] | [[d_27]] |
+| 125 C | [[m_125]] | [[c_125]] | [[d_125]] |
 
-The model's TC at typical is 3.70 ppm/C against the circuit's 3.9 ppm/C on the extracted
-core (same CI run).
-
-The figures of this paragraph come from the fits of the trim sweep run recorded in
-doc/trim_sweep.md, each against its own corner's whole circuit with the extracted core.
-Over temperature the model lies within 32 uV of the circuit's sweep at every corner, with
-the V-curve's vertex at 27.5 to 29 C. The supply path follows the circuit within 0.6 dB
-from its zero (a few hundred hertz) up to where the gain reaches a tenth of its largest
-value, near 100 kHz, and reads 59.9 dB of rejection at 10 kHz at typical against the
-circuit's 60.5 dB. Near 1 MHz the circuit's loops peak, and the model reads up to about
-3.5 dB low there. Above the peak the model keeps the peak's gain while the circuit falls,
-so it overstates ripple at the highest frequencies. Below its zero the model's supply
-gain is its DC line sensitivity over 2.3 to 3.6 V, 11 uV/V at every corner, while the
-circuit's small-signal gain at 3.6 V and the fast corner is 27 uV/V.
-
-The model starts at vdd_on_v, the supply at which a 1 ms ramp brings the circuit's Vref
-within 1 % of its final value, and stops below vdd_min_v, the lowest supply at which a
-running circuit still holds Vref within 1 % on supply steps downward. startup_delay_s is
-fitted on the 10 us ramp, from the crossing of vdd_on_v to Vref within 0.1 %. On slow
-ramps the circuit settles sooner after that crossing, so there the model's settled flag
-rises late, never early: on the 1 ms ramp at typical the circuit starts at 1.58 V and is
-within 0.1 % at once, and the model's flag follows 29 us later (model bench at typical,
-27 C, in the CI run above, extracted core).
+The model's TC is [[model_tc]] against the circuit's [[tc_tt]] at typical. Its supply gain
+lies within [[supply_err]] of the circuit's from 100 Hz to 100 kHz at 2.3 and 3.6 V and
+−40 and 125 C (row model_supply). Its settled flag rises after the circuit's Vref is within
+0.1 % on the 50 us and 100 us ramps, which the fit does not use, by [[settled_margin]] at
+the least (row model_settled_early). On slow ramps the flag is late: it waits for the end
+of a 300 us or 1 ms ramp, about 100 us after the circuit has settled.
 
 ### Trim sweeps
 
 `make trim-sweep` fits the model at the three corners and runs it over all 32 codes,
-−40 to 125 C in 5 C steps and at 27 C, and 2.3, 3.3 and 3.6 V. doc/trim_sweep.md records
-its last run (2026-12-25 07:28 UTC) with every parameter set and table. The code that trims each
-corner is the same at all three supplies:
-
-| Corner | Code | Vref at 27 C | TC at that code (model) |
-|---|---|---|---|
-| tt_27C_3v3, 3.3 V | 15 | 500.03 mV | 3.70 ppm/C |
-| ss_m40C_2v3, 2.3 V | 14 | 500.70 mV | 15.28 ppm/C |
-| ff_125C_3v6, 3.6 V | 16 | 500.33 mV | 14.26 ppm/C |
-
-The model's TC is the same at every code, because it scales its whole temperature curve
-with the code as the trim string does. The circuit's own TC at typical moves from
-code 0 to code 31 by about 0.1 ppm/C (trim bench at typical, `make datasheet-plots` run,
-extracted core, 3.98 and 3.87 ppm/C).
+−40 to 125 C in 5 C steps and at 27 C, and 2.3, 3.3 and 3.6 V, and records the run in
+doc/trim_sweep.md. Its last record (2026-12-25 07:28 UTC) was made on the design and model
+before the release's repairs, and it has not been run again since, so its figures do not
+describe this release.
 
 ## Layout
 
