@@ -69,7 +69,10 @@ configuration are named as in signoff/sylgap.toml.
      - medium
      - The trim bench prints span, least and largest step and the order of the codes.
      - Rows trim_span, trim_step_least, trim_step_largest and trim_order, and the planted
-       fault trim_bus_reversed, which must fail trim_order.
+       fault trim_bits_crossed (the two lowest bits crossed), which must fail trim_order.
+       The earlier fault that reversed the whole bus could no longer be judged, because its
+       code scan lost the operating point at the slow corner with the least-size switches
+       (doc/notes/trim_gate_ripple.rst).
    * - DR8
      - A dead V-curve cell, or a selector that passes the maximum, stays inside the tc and
        tc_mc limits.
@@ -230,7 +233,9 @@ integrating designer reads them. The figures below come from the runs named besi
        high at every code coupled supply ripple into the string: psrr_10k 60.5 dB with the
        inverters against 66.3 dB with quiet pins, at typical.
      - medium
-     - The switches are of the kit's least size, 0.3 um by 0.45 um. A filtered rail of rppd
+     - The switches are of the kit's least size, 0.3 um by 0.45 um, which gave 63.9, 61.9 and
+       61.2 dB at code 31 (typical, slow, fast) before the other repairs, and 62.0, 60.2
+       and 58.1 dB in the CI run. A filtered rail of rppd
        and cap_cmim could not reach a low enough pole in a sane area, and a diode rail
        broke the trim flow's code scan (doc/notes/trim_gate_ripple.rst). The 64 dB aimed at
        is not reached at every corner and code, and signoff/pending says so.

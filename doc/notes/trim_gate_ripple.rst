@@ -71,3 +71,15 @@ gave 63.0 dB at code 15. The study row is the bound for any change inside sylgap
 At the slow and fast corners the ripple that the core itself puts on ref keeps code 31
 below 64 dB, and code 31 is always the lowest because its tap sits at ref. The least-size
 switches still hold 31 gates on the string, so they stay below the bound at every corner.
+
+Planted fault of the trim bus
+-----------------------------
+
+In the whole sign-off in CI (commit f5dcef1) the planted fault that reversed the whole trim
+bus could not be judged with the least-size switches. With the bus reversed the code scan
+at the slow corner, 2.3 V, lost the operating point in steps of 0.05 and of 0.01 code, so
+the run gave no value, and a fault whose row gives no value is not caught. The fault now
+crosses the two lowest bits, a slip of the same kind. Its scan runs at all three corners
+and gives codes_in_order 0, with steps from −1.95 to 3.90 mV (``signoff sim
+signoff/sylgap.toml trim --corner CORNER`` on a patched copy of that commit, 2026-12-25).
+

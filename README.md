@@ -37,56 +37,66 @@ user's guide, with the figures, curves, trim procedure and real-number model.
 
 ## Results
 
-Figures from the whole sign-off in CI (`.ci/run` on a clean clone of commit 2840eed,
-2026-12-25, SIGNOFF PASS for all three configurations), unless a row says otherwise. Every figure of the whole circuit comes from the extracted core:
-sylgap_qr and sylgap_ea_pair from their layouts, the other blocks from their schematics
-(the run's netlist names each). Typical is tt, 3.3 V, 27 C; slow is ss, 2.3 V, −40 C with
-slow passives and npn; fast is ff, 3.6 V, 125 C with fast ones. The sign-off table calls
-every row of signoff/sylgap.toml "schematic", because that configuration is of kind
-models; the drawn cells' own configurations judge their layouts.
+Figures from the whole sign-off in CI (`.ci/run` on a clean clone of commit f5dcef1,
+2026-12-25), unless a row says otherwise. The configuration sylgap ends SIGNOFF OPEN, with
+only the rows of signoff/pending open, and sylgap_qr and sylgap_ea_pair end SIGNOFF PASS.
+Every figure of the whole circuit comes from the extracted core: sylgap_qr and
+sylgap_ea_pair from their layouts, the other blocks from their schematics (the run's
+netlist names each). Typical is tt, 3.3 V, 27 C; slow is ss, 2.3 V, −40 C with slow
+passives and npn; fast is ff, 3.6 V, 125 C with fast ones. The sign-off table calls every
+row of signoff/sylgap.toml "schematic", because that configuration is of kind models; the
+drawn cells' own configurations judge their layouts.
 
 | Row | Limit | Figure | Corners | Run | Netlist |
 |---|---|---|---|---|---|
-| vref_tt | 499 to 501 mV | 500.03 mV (code 15) | typical | trim, CI | extracted core |
-| vref_trim | 497.5 to 502.5 mV | 500.02 to 500.72 mV | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
-| tc | 30 ppm/C | 3.9 to 4.0 typical, 15.6 to 15.7 slow, 13.8 to 13.9 fast | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
-| vref_trim_mc | 497.5 to 502.5 mV | 499.05 to 500.79 mV | typical, 30 samples | trim, CI | extracted core |
-| vref_untrim_mc (stretch) | reported | 486.13 to 510.90 mV | typical, 30 samples | trim, CI | extracted core |
-| tc_mc | 70 ppm/C | 58.7 ppm/C worst (sample 13) | typical, 30 samples | trim, CI | extracted core |
-| line_reg | 2 mV/V | 0.0133 to 0.0186 mV/V | all three, −40 and 125 C | linereg, CI | extracted core |
-| psrr_10k | 40 dB | 60.5 typical, 59.0 slow, 58.8 fast dB | all three | psrr, CI | extracted core |
-| startup | 0.1 % | 6.6e-7 to 9.6e-6 %, the two ramps equal in every case | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
-| iq | 150 uA | 59.2 uA | typical | iq, CI | extracted core |
-| pm_core | 45 deg | 69.4 typical, 71.5 slow, 67.4 fast | all three | stab, CI | extracted core |
-| pm_ctat | 45 deg | 62.1 typical, 64.5 slow, 60.0 fast | all three | stab, CI | extracted core |
-| pm_buf | 45 deg | 67.5 typical, 66.4 slow, 67.3 fast | all three | stab, CI | extracted core |
-| model_vref | 0.3 mV | 0.0246 at −40 C, 0.0003 at 27 C, 0.0058 at 125 C | typical | model, CI | model against extracted core |
-| tc_tt (stretch) | 10 ppm/C | 3.9 ppm/C | typical | trim, CI | extracted core |
-| noise_10k (stretch) | 500 nV/rtHz | 364.7 typical, 329.5 slow, 418.6 fast | all three | noise, CI | extracted core |
-| vcurve_gain (own) | 4 ppm/C | 8.0 without, 3.9 with, gain 4.08 | typical | vcurve, CI | extracted core |
+| vref_tt | 499 to 501 mV | 500.55 mV (code 15) | typical | trim, CI | extracted core |
+| vref_trim | 497.5 to 502.5 mV | 499.16 to 500.87 mV | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| tc | 30 ppm/C | 3.0 to 3.8 typical, 21.2 to 21.9 slow, 7.9 to 8.6 fast | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| vref_trim_mc | 497.5 to 502.5 mV | 499.0 to 501.0 mV | typical, 30 samples | trim, CI | extracted core |
+| vref_untrim_mc (stretch) | reported | 491.78 to 509.05 mV | typical, 30 samples | trim, CI | extracted core |
+| tc_mc | 70 ppm/C | 55.0 ppm/C worst | typical, 30 samples | trim, CI | extracted core |
+| line_reg | 2 mV/V | 0.098 to 0.142 mV/V | all three, −40 and 125 C | linereg, CI | extracted core |
+| psrr_10k | 40 dB | 62.0 typical, 60.2 slow, 58.1 fast dB, worst of codes 0, 15, 31 | all three | psrr, CI | extracted core |
+| startup | 0.1 % | 3.5e-7 to 1.4e-5 % | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
+| iq | 150 uA | 46.3 uA | typical | iq, CI | extracted core |
+| pm_core | 45 deg | 69.3 typical, 71.5 slow, 67.4 fast | all three | stab, CI | extracted core |
+| pm_ctat | 45 deg | 79.3 typical, 77.5 slow, 90.1 fast | all three | stab, CI | extracted core |
+| pm_buf | 45 deg | 75.1 typical, 77.3 slow, 72.2 fast | all three | stab, CI | extracted core |
+| model_vref | 0.3 mV | 0.0088 at −40 C, 0.0003 at 27 C, 0.0174 at 125 C | typical | model, CI | model against extracted core |
+| tc_tt (stretch) | 10 ppm/C | 3.77 ppm/C | typical | trim, CI | extracted core |
+| noise_10k (stretch) | 500 nV/rtHz | 350.9 typical, 316.6 slow, 397.9 fast | all three | noise, CI | extracted core |
+| vcurve_gain (own) | 4 ppm/C | 8.49 without, 3.77 with, gain 4.72 | typical | vcurve, CI | extracted core |
 | trim_span (own) | 12 % | 12.06 % | all three | trim, CI | extracted core |
-| trim steps (own) | 1.5 to 2.3 mV | 1.943 to 1.960 mV | all three | trim, CI | extracted core |
+| trim steps (own) | 1.5 to 2.3 mV | 1.944 to 1.961 mV | all three | trim, CI | extracted core |
 | trim_order (own) | in order | in order | all three | trim, CI | extracted core |
 | trim_mid (own) | code 12 to 19 | 15 | typical | trim, CI | extracted core |
-| dvbe_sigma (own) | 1.0 mV | 0.86 mV | typical, 30 samples | trim, CI | extracted core |
-| pg1_rejection, pg2_rejection (own) | 40 dB | 71.4 to 73.0 and 75.1 to 79.0 dB | all three | psrr, CI | extracted core |
-| restart (own) | 0.1 % | 1.4e-6 typical, 9.6e-6 slow, 1.0e-6 fast % | all three | restart, CI | extracted core |
-| startup_27c (own) | 0.1 % | 1.4e-6 %, both ramps | typical, 27 C | startup, CI | extracted core |
-| model_tc (own) | 30 ppm/C | 3.70 ppm/C | typical | model, CI | model |
+| trim_slope (own) | 2 ppm/C | 0.196 ppm/C (3.869 at code 0, 3.673 at code 31) | typical | trim, CI | extracted core |
+| dvbe_sigma (own) | 1.0 mV | 0.844 mV | typical, 30 samples | trim, CI | extracted core |
+| pg1_rejection, pg2_rejection (own) | 40 dB | 71.4 to 73.0 and 75.0 to 79.0 dB | all three | psrr, CI | extracted core |
+| sat_margin (own) | 0.1 V | 0.179 typical, 0.129 slow, 0.129 fast V | all three | satmargin, CI | extracted core |
+| iq_budget (own) | 48 uA | 46.3 uA | typical | iq, CI | extracted core |
+| restart (own) | 0.1 % | 8.6e-6 typical, 3.5e-7 slow, 6.7e-6 fast % | all three | restart, CI | extracted core |
+| startup_27c (own) | 0.1 % | 8.6e-6 %, both ramps | typical, 27 C | startup, CI | extracted core |
+| startup_settle (own) | 0 us or more | −33.0 to 596.3 us, 5 of 18 cases late (open) | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
+| startup_overshoot (own) | 1 % | 0.134 % at most | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
+| model_tc (own) | 30 ppm/C | 3.45 ppm/C | typical | model, CI | model |
+| model_settled_early (own) | 0 us | −2.35 us | typical, 27 C | model, CI | model against extracted core |
+| model_supply (own) | 1.5 dB | 0.26 dB | typical, 27 C | model, CI | model against extracted core |
 | dvbe_ratio (sylgap_qr) | 0.998 to 1.002 | 0.99993 to 0.99997 | all three | qr, CI | layout |
 | r2_over_r1 (sylgap_qr) | 11.264 to 11.310 | 11.287 | all three | qr, CI | layout |
 | gain_inn_d1 (sylgap_ea_pair) | 100 V/V | 864 fast to 1342 slow | all three | pair, CI | layout |
 
 What is open, and why, is listed in signoff/pending, which CI prints; doc/notes/
 holds a short note on each design and bench failure, and doc/crossings.rst the runs at
-the corners that the specification's ranges allow beyond these three.
+the corners that the specification's ranges allow beyond these three. Those crossing runs
+were made on the design before the release's repairs and have not been run again.
 
 Every figure that depends on the npn13G2 model carries a caveat. The kit states the model's
 range as VBE 0.65 to 0.96 V and VCE 0.4 to 2.0 V, and the devices are diode-connected, so
 VCE equals VBE. At about 4 uA a branch VBE lies below that range at every temperature but
-the coldest: [[vbe_text]] (trim bench, CI run, extracted core). The array's ΔVBE over
-kT/q ln 8 is [[dvbe_ratio]] at −40, 27 and 125 C at typical, so the model stays close to
-ideal there. The rppd resistors make thermal noise in .noise, so the noise
+the coldest: Q1 at 723.6, 628.8 and 483.0 mV and Q2 at 681.3, 573.8 and 408.7 mV at −40, 27 and 125 C at typical, and Q2 at 404.1 mV at 125 C at the fast corner (trim bench, CI run, extracted core). The array's ΔVBE over
+kT/q ln 8 is 1.012, 1.024 and 1.041 at −40, 27 and 125 C at typical, so the device departs from ideal by
+1 to 4 %, most at 125 C, where it runs farthest outside its range. The rppd resistors make thermal noise in .noise, so the noise
 figure includes them.
 
 ![Vref against temperature with and without the V-curve cell](doc/plots/vref_vs_temperature.png)
@@ -104,14 +114,14 @@ vss (40 um by 40 um in sylgap_ea, 84 um by 84 um in series with 40 rppd segments
 sylgap_ea_ctat), not by a Miller capacitor. The second stage drives pg1 or pg2, which must
 follow vdd for the mirror array to reject supply ripple, and a Miller capacitor from pg1 or
 pg2 to the first-stage output would inject that ripple into the loop (item SR1 of
-doc/design_review.rst). With the grounded capacitor, the phase margins are [[pm_core]] deg
-(PTAT loop) and [[pm_ctat]] deg (CTAT loop) at typical, slow and fast, psrr_10k is
-[[psrr]] at the worst of codes 0, 15 and 31, and the gate lines reject vdd ripple by
-[[pg_rej]] or more (the CI run above, extracted core).
+doc/design_review.rst). With the grounded capacitor, the phase margins are 69.3, 71.5 and 67.4 deg
+(PTAT loop) and 79.3, 77.5 and 90.1 deg (CTAT loop) at typical, slow and fast, psrr_10k is
+62.0, 60.2 and 58.1 dB at the worst of codes 0, 15 and 31, and the gate lines reject vdd ripple by
+71.4 dB or more (the CI run above, extracted core).
 
 The buffer is a folded-cascode amplifier that drives vref through an NMOS source follower,
 so only the sink under the follower, about 2 uA at typical, is quiescent in its output
-stage. Its phase margin is [[pm_buf]] deg into 10 pF and 50 kOhm (same run).
+stage. Its phase margin is 75.1, 77.3 and 72.2 deg into 10 pF and 50 kOhm (same run).
 
 ## Layout
 
@@ -139,38 +149,45 @@ npn13G2 (layout/pex.tcl), because ngspice fails Newton on an npn13G2 in cutoff
 ## Planted faults
 
 Each fault is a patch in tests/faults/ that signoff applies to a copy of the project. The
-status is that of the CI run above.
+status is that of the CI run above, except for trim_bits_crossed.
 
 | Fault | Configuration | Row it must fail | Status |
 |---|---|---|---|
 | vcurve_passes_maximum | sylgap | vcurve_gain | caught |
 | startup_never_fires | sylgap | startup | caught |
 | startup_never_releases | sylgap | startup | caught |
-| trim_bus_reversed | sylgap | trim_order | caught |
+| trim_bits_crossed | sylgap | trim_order | caught in `signoff sim` runs of the trim bench at the three corners on a patched copy; not yet in a whole CI run |
 | ptat_unit_short_channel | sylgap | model_tc | caught |
 | r2_unit_shorted (layout) | sylgap_qr | r2_over_r1 | caught |
 
+In the CI run above, the fault that then stood in place of trim_bits_crossed reversed the
+whole trim bus, and its code scan lost the operating point at the slow corner, so that run
+gave no value and signoff counted the fault as not caught (SIGNOFF FAIL). The fault now
+crosses the two lowest bits (doc/notes/trim_gate_ripple.rst).
+
 ## CPU time of a whole run
 
-A whole run of .ci/run on a clean clone (commit 2840eed) took 23.9 minutes in wall time on
-this machine (8 cores): 978 s for the benches of the spec check of sylgap, 397 s for its
-five planted faults, and under a minute for the two drawn cells. The table gives each
-bench's time in that run, summed over its runs, as scripts/bench_times.tcl reads it from
-the run folders. One run is one ngspice thread, so the sums are CPU seconds, 7289 in all,
-about 121 CPU-minutes.
+The CI run above took 48 minutes in wall time on this machine (8 cores): 924 s for the
+benches of the spec check of sylgap, 1608 s for its five planted faults, which signoff runs
+one at a time, and under a minute for the two drawn cells. The table gives each bench's
+time in that run, summed over its runs, as scripts/bench_times.tcl reads it from the run
+folders. One run is one ngspice thread, so the sums are CPU seconds, 6661 in all, about
+111 CPU-minutes for the spec check alone and about 138 with the faults. That is over the
+100 CPU-minutes aimed at, and signoff/pending says so.
 
 | Bench | Runs | Total s | Longest s |
 |---|---|---|---|
-| trim | 42 | 3922 | 229 |
-| startup | 14 | 1540 | 235 |
-| model | 3 | 953 | 319 |
-| restart | 3 | 242 | 102 |
-| linereg | 6 | 218 | 43 |
-| stab | 3 | 131 | 46 |
-| vcurve | 1 | 126 | 126 |
-| noise | 3 | 76 | 26 |
-| psrr | 3 | 57 | 20 |
-| iq | 1 | 24 | 24 |
+| trim | 42 | 3374 | 180 |
+| startup | 20 | 1618 | 185 |
+| psrr | 3 | 508 | 260 |
+| model | 3 | 400 | 292 |
+| restart | 3 | 232 | 79 |
+| linereg | 6 | 189 | 34 |
+| stab | 3 | 114 | 42 |
+| noise | 3 | 80 | 30 |
+| vcurve | 1 | 77 | 77 |
+| satmargin | 3 | 41 | 14 |
+| iq | 1 | 28 | 28 |
 
 CI prints the same table after each whole run.
 
@@ -208,11 +225,15 @@ pictures, and `make check-cells` checks the generated netlists against their scr
 
 model/sylgap.sv is the real-number model of sylgap for top-level simulations, and
 doc/datasheet.md tells you how to use it. The model bench (benches/model.tcl) runs the
-whole circuit at 27 C (trim scan, temperature sweep at the trimmed code, supply ramps and
-steps, the supply rejection), fits the model's parameters with model/fit.tcl, runs the
-model in Icarus and the circuit at the bench's temperature, and prints their difference
-as vref_err_mv. tests/model/sylgap_tb.sv checks the model against known answers, and
-tests/fit.test the fit.
+whole circuit at 27 C (trim scan, temperature sweep at the trimmed code, supply ramps of
+10 us to 1 ms, supply steps, and AC runs of the supply rejection on a grid of 2.3, 3.3 and
+3.6 V by −40, 27 and 125 C), fits the model's parameters with model/fit.tcl, checks every
+fit on Icarus runs of the model, and prints the difference between the model and the
+circuit at the bench's temperature as vref_err_mv. At −40 and 125 C it runs only the trim
+scan and the temperature sweep that the comparison needs. tests/model/sylgap_tb.sv checks
+the model's default parameters against figures of the circuit, typed in with the run that
+made them, and tests/model/run.tcl shows that three wrong copies of the model
+(tests/cases/model/bugs) each fail it. tests/fit.test tests the fit.
 
 ## Files
 

@@ -64,38 +64,39 @@ or vdd.
 ## Electrical characteristics
 
 Every figure below comes from the whole sign-off in CI (`.ci/run` on a clean clone of
-commit 2840eed, 2026-12-25), where every row passed. The transistor figures are from the
-whole circuit with its core extracted from the layout (the npn array with R1 and R2, and
-the amplifiers' input pair), the other blocks from their schematics. Typical is tt, 3.3 V;
-slow is ss, 2.3 V, −40 C with slow passives and npn; fast is ff, 3.6 V, 125 C with fast
-ones. Mismatch is a 30-sample fixed-seed run at typical. Vref is trimmed at 27 C.
+commit f5dcef1, 2026-12-25, SIGNOFF OPEN with only the rows of signoff/pending open). The
+transistor figures are from the whole circuit with its core extracted from the layout (the
+npn array with R1 and R2, and the amplifiers' input pair), the other blocks from their
+schematics. Typical is tt, 3.3 V; slow is ss, 2.3 V, −40 C with slow passives and npn; fast
+is ff, 3.6 V, 125 C with fast ones. Mismatch is a 30-sample fixed-seed run at typical. Vref
+is trimmed at 27 C.
 
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Mismatch | Source |
 |---|---|---|---|---|---|---|---|
-| Vref after trim | 27 C, 2.3 to 3.6 V | 497.5 to 502.5 mV | 500.02 to 500.03 mV | 500.70 to 500.72 mV | 500.32 to 500.33 mV | 499.05 to 500.79 mV | transistors, extracted core |
-| Vref before trim | 27 C, code 16 | reported | 500.03 mV | | | 486.13 to 510.90 mV | transistors, extracted core |
-| TC, box method | −40 to 125 C, at the trimmed code, 2.3 to 3.6 V | 30 ppm/C (70 with mismatch) | 3.9 to 4.0 ppm/C | 15.6 to 15.7 ppm/C | 13.8 to 13.9 ppm/C | 58.7 ppm/C worst | transistors, extracted core |
-| TC at typical (stretch) | 3.3 V | 10 ppm/C | 3.9 ppm/C | | | | transistors, extracted core |
-| Line regulation | 2.3 to 3.6 V, at −40 and at 125 C | 2 mV/V | 0.0176, 0.0140 mV/V | 0.0186, 0.0133 mV/V | 0.0165, 0.0148 mV/V | | transistors, extracted core |
-| Supply rejection | 10 kHz, 10 pF and 50 kOhm load | 40 dB | 60.5 dB | 59.0 dB | 58.8 dB | | transistors, extracted core |
-| Start-up error | 100 us after a 10 us or 1 ms ramp ends, at −40 and at 125 C | 0.1 % | 2.6e-6, 6.6e-6 % | 9.6e-6, 6.6e-7 % | 8.4e-6, 1.0e-6 % | | transistors, extracted core |
-| Start-up error at 27 C | as above | 0.1 % | 1.4e-6 % | | | | transistors, extracted core |
-| Supply current | 3.3 V, 27 C, load current excluded | 150 uA | 59.2 uA | | | | transistors, extracted core |
-| Output noise (stretch) | 10 kHz | 500 nV/rtHz | 364.7 nV/rtHz | 329.5 nV/rtHz | 418.6 nV/rtHz | | transistors, extracted core |
+| Vref after trim | 27 C, 2.3 to 3.6 V | 497.5 to 502.5 mV | 500.4 to 500.6 mV | 499.2 to 499.3 mV | 500.7 to 500.9 mV | 499.0 to 501.0 mV | transistors, extracted core |
+| Vref before trim | 27 C, code 16 | reported | 502.5 mV | | | 491.8 to 509.1 mV | transistors, extracted core |
+| TC, box method | −40 to 125 C, at the trimmed code, 2.3 to 3.6 V | 30 ppm/C (70 with mismatch) | 3.0 to 3.8 ppm/C | 21.2 to 21.9 ppm/C | 7.9 to 8.6 ppm/C | 55.0 ppm/C worst | transistors, extracted core |
+| TC at typical (stretch) | 3.3 V | 10 ppm/C | 3.77 ppm/C | | | | transistors, extracted core |
+| Line regulation | 2.3 to 3.6 V, at −40 and at 125 C | 2 mV/V | 0.098, 0.142 mV/V | 0.098, 0.142 mV/V | 0.098, 0.142 mV/V | | transistors, extracted core |
+| Supply rejection | 10 kHz, worst of codes 0, 15 and 31, 10 pF and 50 kOhm load | 40 dB | 62.0 dB | 60.2 dB | 58.1 dB | | transistors, extracted core |
+| Start-up error | 100 us after a 10 us or 1 ms ramp ends, at −40 and at 125 C | 0.1 % | 1.4e-5 % at most | 1.3e-5 % at most | 1.3e-5 % at most | | transistors, extracted core |
+| Supply current | 3.3 V, 27 C, load current excluded | 150 uA | 46.3 uA | | | | transistors, extracted core |
+| Output noise (stretch) | 10 kHz | 500 nV/rtHz | 350.9 nV/rtHz | 316.6 nV/rtHz | 397.9 nV/rtHz | | transistors, extracted core |
 | Trim span | code 0 to 31 | 12 % | 12.06 % | 12.06 % | 12.06 % | | transistors, extracted core |
-| Trim step | 27 C | 1.5 to 2.3 mV | 1.949 mV | 1.960 mV | 1.943 mV | | transistors, extracted core |
-| Phase margin, PTAT loop | | 45 deg | 69.4 deg | 71.5 deg | 67.4 deg | | transistors, extracted core |
-| Phase margin, CTAT loop | | 45 deg | 62.1 deg | 64.5 deg | 60.0 deg | | transistors, extracted core |
-| Phase margin, buffer | 10 pF and 50 kOhm | 45 deg | 67.5 deg | 66.4 deg | 67.3 deg | | transistors, extracted core |
-| Model against transistors | at −40, 27 and 125 C | 0.3 mV | 0.0246, 0.0003, 0.0058 mV | | | | model and transistors, extracted core |
+| Trim step | 27 C | 1.5 to 2.3 mV | 1.951 mV | 1.961 mV | 1.944 mV | | transistors, extracted core |
+| Phase margin, PTAT loop | | 45 deg | 69.3 deg | 71.5 deg | 67.4 deg | | transistors, extracted core |
+| Phase margin, CTAT loop | | 45 deg | 79.3 deg | 77.5 deg | 90.1 deg | | transistors, extracted core |
+| Phase margin, buffer | 10 pF and 50 kOhm | 45 deg | 75.1 deg | 77.3 deg | 72.2 deg | | transistors, extracted core |
+| Model against transistors | at −40, 27 and 125 C | 0.3 mV | 0.0088, 0.0003, 0.0174 mV | | | | model and transistors, extracted core |
 
-The start-up error is the same for both ramps in every case. Two crossings of the
+Two crossings of the
 corners that the ranges above allow are not met: TC reaches 32.2 ppm/C with weak npn and
 fast resistors and 31.0 ppm/C with strong npn and slow resistors (typical MOS, 3.3 V,
 `make crossings`, third run, transistors with the extracted core), because the trim moves the magnitude of Vref and not its
 slope. With weak npn and fast resistors at 125 C ngspice finds no operating point for the
 loop and rejection benches, so that point has no phase margin and no rejection figure.
-doc/crossings.rst holds every crossing figure and the attempts at both.
+doc/crossings.rst holds every crossing figure and the attempts at both. The crossing runs
+were made on the design before the release's repairs and have not been run again.
 
 ## Power-up
 
@@ -107,15 +108,15 @@ overshoot on the way, and the supply from which Vref stays within 1 %:
 
 | Ramp | Settled after the ramp's end | Overshoot, largest | Supply at which Vref is within 1 % |
 |---|---|---|---|
-| 10 us | [[settle_10u]] | [[over_10u]] | after the ramp |
-| 100 us | [[settle_100u]] | [[over_100u]] | [[on_100u]] |
-| 1 ms | [[settle_1m]] | [[over_1m]] | [[on_1m]] |
+| 10 us | 12.7 to 53.0 us, so the 20 us aimed at is missed at typical and slow, −40 C, and slow, 125 C | under 0.001 % | after the ramp |
+| 100 us | up to 30.8 us (slow, −40 C); before the ramp ends at typical, −40 C, and fast, −40 C | 0.13 % | 2.3 to 3.0 V |
+| 1 ms | before the ramp ends, at every corner | 0.02 % | 1.38 to 1.65 V |
 
 Note that the start-up cell lets go as soon as a small current flows in the core, so on
 ramps of 30 to 300 us Vref can wait at 30 to 80 mV for tens of us before both loops come
 up (at typical, 27 C, on a 100 us ramp, from 1.15 to 2.6 V). Allow 70 us after a 10 us
 ramp at the slow corner before you use Vref. Once running, the core holds Vref within 1 %
-down to [[vdd_min]] at typical, 27 C (model bench, vdd_min_v), and a second power-up after
+down to 1.5 V at typical, 27 C (model bench, vdd_min_v), and a second power-up after
 100 us off settles like the first (row restart). The settled flag exists only in the
 model: the circuit has no power-good output.
 
@@ -147,20 +148,20 @@ about 10 uA. Its systematic offset, vref less tap, is +0.13 mV at typical, 0.00 
 | 3.6 V | 46.4 uA | 37.3 uA | 59.6 uA |
 
 The current excludes the load's and comes from the iq bench at each corner's temperature
-(`signoff sim signoff/sylgap.toml iq --corner CORNER --at vdd=2.3` and `vdd=3.6`, 2026-12-25, extracted core). At typical, 3.3 V, 27 C it is [[iq_ci]] in the CI run (rows iq and
+(`signoff sim signoff/sylgap.toml iq --corner CORNER --at vdd=2.3` and `vdd=3.6`, 2026-12-25, extracted core). At typical, 3.3 V, 27 C it is 46.3 uA in the CI run (rows iq and
 iq_budget). The branch currents are PTAT, so the supply current rises with temperature.
 
 ## Noise
 
-The output noise density at 10 kHz is [[noise_10k]] (typical, slow, fast). Integrated from
-.noise at typical, it is [[noise_low]] rms from 0.1 to 10 Hz and [[noise_high]] rms from
+The output noise density at 10 kHz is 350.9, 316.6 and 397.9 nV/rtHz (typical, slow, fast). Integrated from
+.noise at typical, it is 40.5 uV rms from 0.1 to 10 Hz and 112.0 uV rms from
 10 Hz to 100 kHz (noise bench, CI run, extracted core; the rppd resistors make thermal
 noise in .noise and are included). The PTAT amplifier's input pair and load mirror make
 most of it.
 
 ## Supply rejection
 
-At 10 kHz the rejection is [[psrr]] at the worst of codes 0, 15 and 31 (typical, slow,
+At 10 kHz the rejection is 62.0, 60.2 and 58.1 dB at the worst of codes 0, 15 and 31 (typical, slow,
 fast; trim pins tied to vdd or vss through 1 kOhm). The supply gain rises at 20 dB a decade
 above a few hundred hertz and peaks near 1 MHz, where the loops run out of gain and the
 rejection falls to about 20 dB. Filter vdd if your supply carries ripple near 1 MHz.
@@ -169,21 +170,21 @@ rejection falls to about 20 dB. Filter vdd if your supply carries ripple near 1 
 
 After trim at 27 C the error of Vref has three parts: the trim's resolution (half a step,
 about 1 mV), the TC over −40 to 125 C, and the line regulation. Without mismatch the worst
-corner's box TC of [[tc_worst]] allows [[err_corner]] over temperature, so Vref stays within
-[[total_corner]] of 500 mV. With the 30-sample mismatch run the worst sample's TC of
-[[tc_mc]] allows [[err_mc]], so Vref stays within [[total_mc]] of 500 mV. The line
-regulation adds under [[linereg_err]] over 2.3 to 3.6 V. These bounds come from the CI
+corner's box TC of 21.9 ppm/C (slow corner, 3.6 V) allows 1.8 mV over temperature, so Vref stays within
+2.7 mV (0.54 %) of 500 mV. With the 30-sample mismatch run the worst sample's TC of
+55.0 ppm/C allows 4.5 mV, so Vref stays within 5.5 mV (1.1 %) of 500 mV. The line
+regulation adds under 0.2 mV over 2.3 to 3.6 V. These bounds come from the CI
 run's figures, added as worst cases.
 
 ## Model range of the npn13G2
 
 The kit states the npn13G2 model's range as VBE 0.65 to 0.96 V and VCE 0.4 to 2.0 V. The
 devices are diode-connected, so VCE equals VBE, and at about 4 uA a branch VBE lies below
-that range at every temperature but the coldest: [[vbe_text]] (trim bench, CI run,
+that range at every temperature but the coldest: Q1 at 723.6, 628.8 and 483.0 mV and Q2 at 681.3, 573.8 and 408.7 mV at −40, 27 and 125 C at typical, and Q2 at 404.1 mV at 125 C at the fast corner (trim bench, CI run,
 extracted core). Every figure that depends on the npn model is extrapolated there. The
 array's ΔVBE over kT/q ln 8, which is 1 for an ideal device at equal currents, is
-[[dvbe_ratio]] at −40, 27 and 125 C at typical, so the model stays close to ideal in that
-region.
+1.012, 1.024 and 1.041 at −40, 27 and 125 C at typical, so the device departs from ideal by
+1 to 4 %, most at 125 C, where it runs farthest outside its range.
 
 ## Area and outline
 
@@ -274,14 +275,14 @@ extracted core.
 
 | Temperature | Model | Transistors | Difference |
 |---|---|---|---|
-| −40 C | [[m_m40]] | [[c_m40]] | [[d_m40]] |
-| 27 C | [[m_27]] | [[c_27]] | [[d_27]] |
-| 125 C | [[m_125]] | [[c_125]] | [[d_125]] |
+| −40 C | 500.45 mV | 500.44 mV | 0.0088 mV |
+| 27 C | 500.54 mV | 500.54 mV | 0.0003 mV |
+| 125 C | 500.74 mV | 500.75 mV | 0.0174 mV |
 
-The model's TC is [[model_tc]] against the circuit's [[tc_tt]] at typical. Its supply gain
-lies within [[supply_err]] of the circuit's from 100 Hz to 100 kHz at 2.3 and 3.6 V and
+The model's TC is 3.45 ppm/C against the circuit's 3.77 ppm/C at typical. Its supply gain
+lies within 0.26 dB of the circuit's from 100 Hz to 100 kHz at 2.3 and 3.6 V and
 −40 and 125 C (row model_supply). Its settled flag rises after the circuit's Vref is within
-0.1 % on the 50 us and 100 us ramps, which the fit does not use, by [[settled_margin]] at
+0.1 % on the 50 us and 100 us ramps, which the fit does not use, by 2.35 us at
 the least (row model_settled_early). On slow ramps the flag is late: it waits for the end
 of a 300 us or 1 ms ramp, about 100 us after the circuit has settled.
 
