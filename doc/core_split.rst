@@ -71,10 +71,12 @@ dummies one site wide. Q1 takes the centre position. R1's 20 segments are placed
 R2's 114 in one array of parallel segments, with R1's centroid on R2's, so both see the
 same gradient, and two dummies close each end. The links between R1's segments are drawn
 wide, because R1 is only 13.8 kOhm and a narrow link of 8 um adds about 4 Ohm, which the
-extraction (capacitance only) does not see. A run of the sylgap_qr bench on an
-extraction with wire resistance (parasitics = "rc" in a copy of signoff/sylgap_qr.toml,
-typical) raised the voltage across R1 at 4 uA by 0.19 % and gave R2 over R1 as 11.279
-against 11.287, within the row's 0.2 %. A PTAT share lower by 0.19 % tilts Vref by about
+extraction (capacitance only) does not see. One run of the sylgap_qr bench on an
+extraction with wire resistance, at typical, raised the voltage across R1 at 4 uA by
+0.19 % and gave R2 over R1 as 11.279 against 11.287, within the row's 0.2 %. Its
+configuration, a copy of signoff/sylgap_qr.toml with parasitics = "rc", was not committed
+and its date was not recorded, so no committed file repeats it; treat the figure as an
+estimate. A PTAT share lower by 0.19 % tilts Vref by about
 2 ppm/C (1170 ppm/C per unit of relative error), which the benches, on the capacitance
 extraction, do not include. The quad places A B B A above B A A B, one
 8 um device a site (4 um by 4 um in the first cut; the area was raised four times at

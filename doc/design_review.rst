@@ -350,7 +350,10 @@ integrating designer reads them. The figures below come from the runs named besi
      - medium
      - The trim flow sweeps temperature in 5 C steps and refines only where the operating
        point is lost; the box TC reads the 5 C grid only (doc/notes/trim_sweep_steps.rst).
-     - The bench-time table of the CI run.
+       The model bench runs its ramps and AC runs at 27 C only. The new rows' runs took
+       back more than was saved: about 138 CPU-minutes in the CI run of commit f5dcef1, so
+       the aim of 100 stays open in signoff/pending.
+     - The bench-time table of the CI run. No row or test fails on the time.
    * - RL1
      - layout/rules.tcl counts uncontacted p+ as a substrate tie, so about 110 of the npn
        array's 196 collector N+ areas lie beyond 20 um of a contacted tie.

@@ -125,7 +125,9 @@ model: the circuit has no power-good output.
 The buffer is a folded-cascode amplifier driving an NMOS source follower, so the load's
 current comes from the follower and only a sink of about 2 uA at typical is quiescent. These
 figures come from study runs of the whole circuit (2026-12-25, extracted core, outside CI),
-started from the running state of the noise bench, with the rated load in place:
+started from the running state of the noise bench, with the rated load in place. They were
+made on a variant of this design with two tail units in the PTAT amplifier; the buffer was
+the same:
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
