@@ -113,10 +113,10 @@ configuration are named as in signoff/sylgap.toml.
        from its first-stage output to vss, which does not follow vdd. This departs from
        the specification's two-stage Miller amplifier: the second stage is there, but
        its pole is split by a grounded capacitor at the first stage's output, not by a
-       Miller capacitor. In the whole sign-off run in CI (commit 2840eed, extracted
-       core) the phase margins are 69.4,
-       71.5 and 67.4 deg (PTAT loop) and 62.1, 64.5 and 60.0 deg (CTAT loop) at
-       typical, slow and fast, and psrr_10k is 60.5, 59.0 and 58.8 dB.
+       Miller capacitor. In the whole sign-off run in CI (commit f5dcef1, extracted
+       core) the phase margins are 69.3, 71.5 and 67.4 deg (PTAT loop) and 79.3, 77.5
+       and 90.1 deg (CTAT loop) at typical, slow and fast, and psrr_10k is 62.0, 60.2 and
+       58.1 dB at the worst of codes 0, 15 and 31.
      - psrr bench with the rows psrr_10k, pg1_rejection and pg2_rejection, and stab bench
        (pm_core, pm_ctat).
 

@@ -165,8 +165,8 @@ most of it.
 
 At 10 kHz the rejection is 62.0, 60.2 and 58.1 dB at the worst of codes 0, 15 and 31 (typical, slow,
 fast; trim pins tied to vdd or vss through 1 kOhm). The supply gain rises at 20 dB a decade
-above a few hundred hertz and peaks near 1 MHz, where the loops run out of gain and the
-rejection falls to about 20 dB. Filter vdd if your supply carries ripple near 1 MHz.
+above a few hundred hertz, and near 1 MHz, where the loops run out of gain, the rejection
+falls to 23 to 28 dB (the supply rejection curve below). Filter vdd if your supply carries ripple near 1 MHz.
 
 ## Accuracy after trim
 
@@ -200,7 +200,8 @@ compensation capacitors, with every pin on one edge.
 
 Every curve below comes from `make datasheet-plots` (scripts/datasheet_plots.tcl), which
 runs the project's benches with `signoff sim` and draws the PNGs with the gnuplot scripts
-in doc/plots. Its last run (2026-12-25, on the design of commit 2f3b9e0) took 6 minutes.
+in doc/plots. Its last run (2026-12-25, on the design of commit f5dcef1, whose circuit is
+that of the CI run) took 7 minutes.
 The runs use the extracted npn array and input pairs, with the rest of the circuit from
 its schematic, and start-up is drawn at 27 C.
 
