@@ -156,7 +156,7 @@ status is that of the CI run above, except for trim_bits_crossed.
 | vcurve_passes_maximum | sylgap | vcurve_gain | caught |
 | startup_never_fires | sylgap | startup | caught |
 | startup_never_releases | sylgap | startup | caught |
-| trim_bits_crossed | sylgap | trim_order | caught in `signoff sim` runs of the trim bench at the three corners on a patched copy; not yet in a whole CI run |
+| trim_bits_crossed | sylgap | trim_order | caught by `signoff run signoff/sylgap.toml --only faults` on a copy with this fault alone (PASS, 2026-12-25); not yet in a whole CI run |
 | ptat_unit_short_channel | sylgap | model_tc | caught |
 | r2_unit_shorted (layout) | sylgap_qr | r2_over_r1 | caught |
 
