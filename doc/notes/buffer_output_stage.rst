@@ -119,3 +119,11 @@ keeps 0.129 V or more at every corner. noise_10k is then 350.8 nV/rtHz at typica
 2026-12-25), where the buffer's share fell from 128 to 64 nV/rtHz. The aims of 250 and
 300 nV/rtHz stay open in signoff/pending. A larger pair, redrawn, is the way to lower it
 without losing headroom.
+
+Headroom of the output sink
+---------------------------
+
+With the ib family 2 um wide, the output sink under the follower sat 0.038 V above VDSAT at
+the fast corner (satmargin bench, least margin at xbuf.xmo1, vds 0.50 V, vdsat 0.46 V),
+below the row sat_margin. The whole family (diode, fold sinks and output sink) is now 4 um
+wide at 16 um, which keeps the mirror ratios and leaves 0.155 V or more there.

@@ -158,3 +158,12 @@ ramp (iq bench, tt_27C_3v3), so no supply current could be measured. The larger 
 of sixty units on ivp and ivc changes the ramp enough to reach that fault of the
 npn13G2 model. With ten units a level the same bench runs and gives 61.26 uA, so ten
 units a level were kept.
+
+Unit size and supply rejection
+------------------------------
+
+With 2 um by 8 um units the replica's gate area coupled the ripple on ivp into ref at the
+fast corner, where the PTAT copy is the larger and ivp follows vdd: psrr_10k fell to 52.3 dB
+at the worst code (psrr bench, ``signoff sim``, fast corner, 2026-12-25). The units are now
+1 um by 4 um at the same W/L, which keeps c = 1/40 and gave 58.9 dB in the same bench, and
+58.1 dB in the CI run of commit f5dcef1. vcurve_gain fell from 5.5 to 4.72 ppm/C with it.
