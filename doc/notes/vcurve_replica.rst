@@ -2,7 +2,7 @@ V-curve replica ratio
 =====================
 
 The V-curve cell sinks c times the smaller of its two input copies from ref. The stack
-that selects the smaller copy is made of 2u/8u units, ten in parallel for the PTAT diode
+that selects the smaller copy was first made of 2u/8u units (now 1u/4u, below), ten in parallel for the PTAT diode
 (XMP1), ten for the CTAT sink (XMC2) and ten for the CTAT diode (XMC1). Its replica
 repeats both levels, each as one string of four of the same units in series, so c = 1/40
 follows from the unit count alone and holds at every corner and temperature.
