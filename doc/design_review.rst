@@ -155,9 +155,10 @@ specification and the intended architecture before it was built.
      - medium
      - R1's links are drawn wide and short. Their resistance is estimated from the drawn
        widths and lengths and kept in doc/core_split.rst.
-     - A run of the sylgap_qr bench on an extraction with wire resistance: R1's voltage
-       up 0.19 %, about 2 ppm/C of tilt (doc/core_split.rst), and tc_tt on the extracted
-       core.
+     - None that can fail. The extraction that every bench simulates has capacitance only,
+       so it cannot see the links, and the one run on an extraction with wire resistance
+       (R1's voltage up 0.19 %, about 2 ppm/C of tilt, doc/core_split.rst) has no committed
+       configuration.
    * - LS3
      - Four sites a side of 8 um devices give 32 um against the schematic's 16 um, and a
        shorted dummy abutted to the outer drain strip of A B B A shorts d1 or d2.
@@ -174,8 +175,10 @@ specification and the intended architecture before it was built.
      - The pair's row is the signed first-stage gain from inn to d1 with d1 loaded by the
        common-source gates. Each layout script checks the centroids of its matched groups
        on its own placement and fails where they differ by more than a site.
-     - Row gain_inn_d1 of signoff/sylgap_ea_pair.toml. The centroid check has tcltest
-       cases with an off-centre Q1 in both orders.
+     - Row gain_inn_d1 of signoff/sylgap_ea_pair.toml holds the pair's gain and polarity.
+       No test sees the placement: the centroid checks read the layout scripts' own role
+       tables, so a swap of one Q1 and one Q2 unit passes them (RL4, open in
+       signoff/pending). Their tcltest cases test the arithmetic of the check only.
    * - LS5
      - The mirror array was meant to be drawn common-centroid, and after the split it stays
        schematic.
@@ -257,7 +260,8 @@ integrating designer reads them. The figures below come from the runs named besi
        current in the drawn pair lowers the noise but costs the pair its headroom at the fast
        corner, so the pair keeps one tail unit. The 250 and 300 nV/rtHz aimed at are not met,
        and signoff/pending says so with the attempts.
-     - Row noise_10k (stretch).
+     - None that can fail. Row noise_10k is a stretch row, printed and gating nothing, and
+       the aim stays open in signoff/pending (release_noise_aim).
    * - RR6
      - On ramps of 30 to 300 us the start-up let go at a small isu, and both amplifiers then
        slewed on starved tails: Vref sat at 25 to 75 mV for tens of us and came up 89 us into a
@@ -406,4 +410,6 @@ drawn) were reviewed before they were built. Rows are added here as their parts 
      - medium
      - Sweep points that no row reads are dropped (5 C steps in the trim flow), and the
        model bench runs its ramps and AC runs at 27 C only.
-     - The bench-time table of the CI run.
+     - None that can fail. CI prints the bench-time table of its run, and no row or test
+       fails on the time; the aim stays open in signoff/pending (release_cpu_time) while
+       it is missed.
