@@ -3,6 +3,7 @@
 
 cd [file normalize [file join [file dirname [info script]] ..]]
 source benches/lib/trimflow.tcl
+source scripts/jobs.tcl
 fconfigure stdout -buffering line
 
 set config signoff/sylgap.toml
@@ -25,52 +26,39 @@ set queue [list \
     {psrr_ff psrr ff_125C_3v6} \
     {noise noise tt_27C_3v3}]
 
-# Start one bench run in the background
+# Return the job of one bench run
 #   -j 1 keeps each run to one ngspice at a time.
-proc start {job} {
-    global config out running
+proc bench_job {job} {
+    global config out
     set settings [lassign $job name bench corner]
     set command [list signoff sim $config $bench --corner $corner --samples 0 -j 1 --out $out/$name]
     foreach setting $settings {
         lappend command --at $setting
     }
-    puts "datasheet_plots: start $name ([join [list $bench at $corner {*}$settings] { }])"
-    set channel [open "|$command 2>@1" r]
-    fconfigure $channel -blocking 0
-    dict set running $channel [dict create name $name text "" start [clock seconds]]
-    fileevent $channel readable [list collect $channel]
+    puts "datasheet_plots: queue $name ([join [list $bench at $corner {*}$settings] { }])"
+    return [list $name $command]
 }
 
-# Gather a run's output and note its end
-proc collect {channel} {
-    global running failed
-    dict with running $channel {
-        append text [read $channel]
-    }
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    # A run that ends with a missed row still wrote its data, because signoff sim judges the
-    # rows only after every run; only a run that never got that far counts as failed.
-    set status done
-    if {[catch {close $channel}]} {
+# Note a run's end
+#   A run that ends with a missed row still wrote its data, because signoff sim judges the
+#   rows only after every run; only a run that never got that far counts as failed.
+proc finished {name status text seconds} {
+    global failed
+    if {$status ne "ok"} {
         set status failed
-        if {[string match "*Not a sign-off.*" [dict get $running $channel text]]} {
+        if {[string match "*Not a sign-off.*" $text]} {
             set status "done, with a row missed"
         }
+    } else {
+        set status done
     }
-    set run [dict get $running $channel]
-    dict unset running $channel
-    set seconds [expr {[clock seconds] - [dict get $run start]}]
-    puts "datasheet_plots: [dict get $run name] $status after $seconds s"
-    foreach line [split [string trim [dict get $run text]] \n] {
+    puts "datasheet_plots: $name $status after $seconds s"
+    foreach line [split [string trim $text] \n] {
         puts "    $line"
     }
     if {$status eq "failed"} {
-        lappend failed [dict get $run name]
+        lappend failed $name
     }
-    set ::wake 1
 }
 
 # Return the one run folder of a bench run
@@ -129,16 +117,13 @@ proc draw {plot variables} {
 }
 
 # run the benches, at most three at once
-set running [dict create]
 set failed {}
 puts "datasheet_plots: [llength $queue] bench runs into $out, $jobs at once"
-while {[llength $queue] > 0 || [dict size $running] > 0} {
-    while {[llength $queue] > 0 && [dict size $running] < $jobs} {
-        start [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait ::wake
+set jobList {}
+foreach job $queue {
+    lappend jobList [bench_job $job]
 }
+::jobs::run_all $jobList $jobs finished
 if {[llength $failed] > 0} {
     puts stderr "datasheet_plots: failed runs: [join $failed {, }]; no plot drawn"
     exit 1

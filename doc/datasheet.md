@@ -100,9 +100,9 @@ were made on the design before the release's repairs and have not been run again
 
 ## Power-up
 
-Vref comes up by itself on any supply ramp from 0 V, and 100 us after a ramp of 10 us or
-1 ms ends it is within 0.1 % of its running value at every corner and both temperature ends
-(row startup). The table gives, over the three corners at −40 and 125 C, when Vref enters
+Vref comes up by itself on supply ramps from 0 V of 10 us to 1 ms, the range that the
+start-up rows cover, and 100 us after a ramp of 10 us or 1 ms ends it is within 0.1 % of
+its running value at every corner and both temperature ends (row startup). The table gives, over the three corners at −40 and 125 C, when Vref enters
 0.1 % of its running value for good, counted from the end of the ramp, the largest
 overshoot on the way, and the supply from which Vref stays within 1 %:
 
@@ -112,9 +112,10 @@ overshoot on the way, and the supply from which Vref stays within 1 %:
 | 100 us | up to 30.8 us (slow, −40 C); before the ramp ends at typical, −40 C, and fast, −40 C | 0.13 % | 2.3 to 3.0 V |
 | 1 ms | before the ramp ends, at every corner | 0.02 % | 1.38 to 1.65 V |
 
-Note that the start-up cell lets go as soon as a small current flows in the core, so on
-ramps of 30 to 300 us Vref can wait at 30 to 80 mV for tens of us before both loops come
-up (at typical, 27 C, on a 100 us ramp, from 1.15 to 2.6 V). Allow 70 us after a 10 us
+Note that the start-up cell lets go as soon as a small current flows in the core, so Vref
+can wait at 30 to 80 mV for tens of us before both loops come up. This shows on every ramp
+from 10 to 300 us (at typical, 27 C, on a 100 us ramp, from 1.15 to 2.6 V, and after the
+end of the 10 us ramp in the start-up curve below). Allow 70 us after a 10 us
 ramp at the slow corner before you use Vref. Once running, the core holds Vref within 1 %
 down to 1.5 V at typical, 27 C (model bench, vdd_min_v), and a second power-up after
 100 us off settles like the first (row restart). The settled flag exists only in the
@@ -300,10 +301,11 @@ describe this release.
 ## Layout
 
 The core of sylgap is drawn in two cells, and the rest of the circuit is simulated from its
-schematic. Sizes and pin positions are those that `make layout` reports, with positions
-from the lower left corner of each cell.
+schematic. The block's own pins (the table under Pins) have no positions yet, because the
+top level is not drawn. The table gives the ports of the two drawn cells, as `make layout`
+reports them, with positions from the lower left corner of each cell.
 
-| Cell | Size | Pin positions |
+| Cell | Size | Port positions |
 |---|---|---|
 | sylgap_qr (npn array with R1 and R2) | 108.00 by 122.74 um | vss (Metal1) 0.30, 61.37; na (Metal4) 54.00, 71.25; nb (Metal2) 8.12, 12.05; nc (Metal1) 5.16, 20.70; ne2 (Metal4) 25.88, 22.90 |
 | sylgap_ea_pair (input pair and load mirror of both amplifiers) | 58.00 by 41.54 um | vss (Metal1) 20.00, 0.18; tail (Metal2) 1.30, 35.74; inp (Metal3) 6.00, 30.04; inn (Metal3) 52.00, 30.04; d1 (Metal3) 28.70, 30.04; d2 (Metal3) 29.30, 30.04 |
