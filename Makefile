@@ -4,7 +4,7 @@ CONFIG := signoff/sylgap.toml
 TYPICAL := tt_27C_3v3
 PLOT_RUN := build/plot
 
-.PHONY: all cells check-cells test model-test trim signoff plot crossings trim-sweep datasheet-plots layout pex layout-plots clean
+.PHONY: all cells check-cells test model-test trim signoff plot crossings trim-sweep datasheet-plots layout pex layout-plots mismatch-budget clean
 
 all: cells
 
@@ -78,6 +78,11 @@ trim-sweep: cells layout pex
 # shortest benches at the crossing corners, outside CI
 crossings: cells layout pex
 	tclsh crossings/run.tcl 4
+
+# TC spread by device group, eight seeds a group at typical, into build/budget
+mismatch-budget: cells layout pex
+	signoff sim $(CONFIG) trim --corner $(TYPICAL) --samples 2 --at vdd=3.3 -j 2 --out build/budget/source
+	tclsh scripts/mismatch_budget.tcl build/budget/source/spec/trim/$(TYPICAL)_sample_1 1-8 2 build/budget/budget.txt
 
 # Vref against temperature with and without the V-curve cell
 plot: cells layout pex

@@ -1,18 +1,20 @@
 # Mismatch budget of the TC spread, one device group at a time
-#   usage: tclsh scripts/mismatch_budget.tcl SAMPLEFOLDER SEEDS JOBS OUTFILE
+#   usage: tclsh scripts/mismatch_budget.tcl SAMPLEFOLDER FIRST-LAST JOBS OUTFILE ?GROUP ...?
 #   SAMPLEFOLDER is one sample's folder of a mismatch run of the trim bench at typical
 #   (signoff sim ... trim --samples 2), whose cells.spice and header.spice are reused.
-#   Each group keeps the kit's mismatch on its own devices and has mm_ok=0 on all others,
-#   and every group runs the same seeds, so the groups' variances can be added and
-#   compared with the run in which every device has its mismatch.
+#   The seeds FIRST to LAST run for each group named, or for every group; the table then
+#   covers every seed that has run so far in build/budget.
+#   Each group keeps the kit's mismatch on its own devices and has mm_ok=0 on all others.
+#   The groups' draws are independent, so their variances add up, and the sum can be
+#   compared with the group in which every device has its mismatch.
 
 source [file join [file dirname [info script]] jobs.tcl]
 
-if {$argc != 4} {
-    puts stderr "usage: mismatch_budget.tcl SAMPLEFOLDER SEEDS JOBS OUTFILE"
+if {$argc < 4 || ![regexp {^(\d+)-(\d+)$} [lindex $argv 1] -> firstSeed lastSeed]} {
+    puts stderr "usage: mismatch_budget.tcl SAMPLEFOLDER FIRST-LAST JOBS OUTFILE ?GROUP ...?"
     exit 2
 }
-lassign $argv sampleFolder seeds limit outFile
+set chosen [lassign $argv sampleFolder seeds limit outFile]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file normalize build/budget]
 
@@ -149,21 +151,19 @@ proc slope_ppm {path} {
 
 # Record one run's figures
 proc finished {name status text seconds} {
-    global results out
+    global out
     lassign [split $name /] group seed
     set folder [file join $out $group seed$seed]
+    write_text [file join $folder bench.txt] $text
     if {$status ne "ok" || ![regexp -line {^tc_ppm = (\S+)} $text -> tc]} {
         puts "budget: $name failed after $seconds s"
-        dict set results $group $seed [list failed]
         return
     }
     if {[catch {slope_ppm [file join $folder trim_vref.dat]} slope]} {
         puts "budget: $name: $slope"
-        dict set results $group $seed [list failed]
         return
     }
     puts [format "budget: %s TC %.2f ppm/C, slope %+.2f ppm/C, %d s" $name $tc $slope $seconds]
-    dict set results $group $seed [list $tc $slope]
 }
 
 # write each group's netlist and queue its runs
@@ -174,10 +174,13 @@ if {![regexp -line {_mismatch\s*$} $header]} {
 }
 set queue {}
 foreach {group selection} $groups {
+    if {[llength $chosen] > 0 && $group ni $chosen} {
+        continue
+    }
     lassign $selection cells kinds
     set groupRoot [group_root $group]
     write_text [file join $out $group cells.spice] [group_netlist $netlist $cells $kinds]
-    for {set seed 1} {$seed <= $seeds} {incr seed} {
+    for {set seed $firstSeed} {$seed <= $lastSeed} {incr seed} {
         set folder [file join $out $group seed$seed]
         file delete -force $folder
         file mkdir $folder
@@ -191,28 +194,34 @@ foreach {group selection} $groups {
 }
 
 # run them
-set results [dict create]
 puts "budget: [llength $queue] trim runs, $limit at once"
 ::jobs::run_all $queue $limit finished
 
-# sigma of the slope and the worst box TC of each group
-set lines [list "# sylgap mismatch budget, typical, 3.3 V, seeds 1 to $seeds" \
+# sigma of the slope and the worst box TC of each group, over every seed run so far
+set lines [list "# sylgap mismatch budget, typical, 3.3 V (scripts/mismatch_budget.tcl)" \
     "# group  runs  sigma_slope_ppm  mean_slope_ppm  worst_tc_ppm  failed"]
 foreach {group selection} $groups {
     set slopes {}
     set worst 0
     set failed 0
-    foreach seed [lsort -integer [dict keys [dict get $results $group]]] {
-        set figures [dict get $results $group $seed]
-        if {[lindex $figures 0] eq "failed"} {
+    foreach folder [glob -nocomplain -type d -directory [file join $out $group] seed*] {
+        if {![file exists [file join $folder bench.txt]]} {
+            continue
+        }
+        if {![regexp -line {^tc_ppm = (\S+)} [read_text [file join $folder bench.txt]] -> tc]
+                || [catch {slope_ppm [file join $folder trim_vref.dat]} slope]} {
             incr failed
             continue
         }
-        lappend slopes [lindex $figures 1]
-        set worst [expr {max($worst, [lindex $figures 0])}]
+        lappend slopes $slope
+        set worst [expr {max($worst, $tc)}]
     }
     set count [llength $slopes]
-    set mean [expr {$count ? [tcl::mathop::+ 0.0 {*}$slopes] / $count : 0}]
+    if {$count == 0} {
+        lappend lines [format "%-8s %4d %8s %8s %8s %4d" $group 0 - - - $failed]
+        continue
+    }
+    set mean [expr {[tcl::mathop::+ 0.0 {*}$slopes] / $count}]
     set sum 0.0
     foreach slope $slopes {
         set sum [expr {$sum + ($slope - $mean) ** 2}]
