@@ -218,7 +218,9 @@ sylgap_qr, and `make signoff` runs the whole sign-off after both. `make crossing
 crossing corners (about 25 minutes on 8 cores at three runs at once in the third run of
 doc/crossings.rst), `make trim-sweep`
 runs the full trim sweeps on the model at the three corners and records them in
-doc/trim_sweep.md, `make datasheet-plots`, `make layout-plots` and `make plot` redraw the
+doc/trim_sweep.md, `make mismatch-budget` splits the TC spread of the mismatch run by
+device group (doc/mismatch_budget.rst, about 35 minutes at two runs at once),
+`make datasheet-plots`, `make layout-plots` and `make plot` redraw the
 pictures, and `make check-cells` checks the generated netlists against their scripts.
 
 ## Model
@@ -245,6 +247,6 @@ made them, and tests/model/run.tcl shows that three wrong copies of the model
 | signoff/ | the configurations, the copy of the locked limits, and pending |
 | crossings/ | the crossing corners and their runner |
 | model/ | the real-number model, its parameter fit and its Icarus runner |
-| scripts/ | bench times, the trim sweeps on the model, the datasheet's plots and the progress of make trim |
+| scripts/ | bench times, the trim sweeps on the model, the datasheet's plots, the mismatch budget, the progress of make trim, and the runner that they share |
 | tests/ | tcltest suites, the model's testbench in tests/model/, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | datasheet.md, trim_sweep.md, design_review.rst, core_split.rst, crossings.rst, notes on failures, plots |
+| doc/ | datasheet.md, trim_sweep.md, design_review.rst, core_split.rst, crossings.rst, mismatch_budget.rst, notes on failures, plots |
