@@ -121,7 +121,7 @@ proc supply_ac {dir name code supply temp {nodeset ""}} {
             "op" \
             "let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)" \
             "echo \"state_running = \$&running\"" \
-            "ac dec 10 1 10meg" \
+            "ac dec 5 1 10meg" \
             "let gain = vm(vref) / vm(vdd)" \
             "let gain_real = real(v(vref) / v(vdd))" \
             "wrdata $name.dat gain gain_real"]
@@ -193,7 +193,8 @@ if {[catch {
             }
             lappend rows $row
         }
-        write_table [file join $dir ramp_10us.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in 10 us" $rows
+        write_table [file join $dir [::fit::ramp_block $vdd 10].txt] \
+            "time (s), vdd (V), vref (V): ramp to $vdd V in 10 us" $rows
         set rows {}
         set start $holdEnd
         foreach level [staircase_levels] {
@@ -204,38 +205,53 @@ if {[catch {
 
         # ramp the supply from the unpowered state, each ramp held 100 us at its end
         foreach ramp [concat $::fit::fitRamps $::fit::checkRamps] {
-            if {$ramp == 10} continue
-            set end [expr {$ramp * 1e-6}]
-            write_table [file join $dir ramp_${ramp}us.txt] "time (s), vdd (V), vref (V): ramp to $vdd V in $ramp us" \
-                [supply_transient $dir model_ramp_$ramp "sylgap supply ramp of $ramp us" $circuit \
-                    [list 0 0 $end $vdd [expr {$end + 100e-6}] $vdd]]
+            lassign $ramp supply us
+            if {$supply == $vdd && $us == 10} continue
+            set end [expr {$us * 1e-6}]
+            set block [::fit::ramp_block $supply $us]
+            write_table [file join $dir $block.txt] "time (s), vdd (V), vref (V): ramp to $supply V in $us us" \
+                [supply_transient $dir model_$block "sylgap supply ramp to $supply V in $us us" $circuit \
+                    [list 0 0 $end $supply [expr {$end + 100e-6}] $supply]]
         }
 
-        # Run the supply rejection from the running state on the supply grid. Each
-        # temperature powers up once, at its first supply, and its other supplies start
-        # Newton from that state, which saves two power-ups of three.
-        set states {}
+        # Run the supply rejection from the running state on the supply grid and at the
+        # points held out of it. The first point powers up, and every other point starts
+        # Newton from the state before it, powering up again only where that state does not
+        # lead to a running core. The points are walked up and down the supply at each
+        # temperature in turn, so that each lies close to the one before.
+        set blocks {}
         foreach point [::fit::supply_points] {
             lassign $point name supply temp
-            set given [expr {[dict exists $states $temp] ? [dict get $states $temp] : ""}]
-            lassign [supply_ac $dir model_ac_$name $code $supply $temp $given] rows nodeset
-            dict set states $temp $nodeset
-            write_table [file join $dir psrr_$name.txt] \
+            lappend blocks [list psrr_$name $supply $temp]
+        }
+        foreach point $::fit::heldOutGains {
+            lappend blocks [list [::fit::held_out_block {*}$point] {*}$point]
+        }
+        set rows [dict create]
+        foreach block [lsort -real -index 2 [lsort -real -index 1 $blocks]] {
+            dict lappend rows [lindex $block 2] $block
+        }
+        set points {}
+        set reverse 0
+        dict for {temp row} $rows {
+            lappend points {*}[expr {$reverse ? [lreverse $row] : $row}]
+            set reverse [expr {!$reverse}]
+        }
+        set nodeset ""
+        foreach point $points {
+            lassign $point block supply temp
+            lassign [supply_ac $dir model_ac_$block $code $supply $temp $nodeset] rows nodeset
+            write_table [file join $dir $block.txt] \
                 "frequency (Hz), |vref/vdd|, re(vref/vdd) at code $code, $supply V and $temp C" $rows
         }
     }
 
-    # run the whole circuit at the bench's temperature and the trimmed code
-    set state [::run::power_up_state $dir model_point [circuit_at_code $code] \
-        v(vref) "v(xdut.nb) - v(xdut.xcore.ne2)" $vdd]
-    ::run::write_deck [file join $dir model_point.sp] "sylgap at the bench temperature" \
-        [circuit_at_code $code [dict get $state nodeset]] \
-        [join [list "op" "print v(vref)"] \n]
-    ::run::ngspice $dir model_point.sp
-    set log [::run::read_file [file join $dir model_point.log]]
-    if {![regexp -line {^v\(vref\)\s*=\s*(\S+)\s*$} $log -> circuitVref]
-            || ![string is double -strict $circuitVref]} {
-        error "model: the circuit's operating point printed no Vref"
+    # Take the circuit's Vref at the bench's temperature from the scan at 27 C or the
+    # temperature sweep, which solve the running circuit at the trimmed code in DC.
+    if {$benchTemp == $tempNominal} {
+        set circuitVref [lindex [dict get $trim scan] [lsearch -exact [::trimflow::code_list] $code]]
+    } else {
+        set circuitVref [::measure::value_at [dict get $trim temps] [dict get $trim sweep] $benchTemp]
     }
 
     # fit the parameters, then check the model in Icarus against every block
@@ -270,7 +286,9 @@ if {$full} {
     figure supply_err_db [dict get $figures supply_err_db] %.3f
     figure vdd_min_v [dict get $figures vdd_min_v] %.3f
     foreach ramp $::fit::fitRamps {
-        figure settled_${ramp}us [expr {[dict get $figures settled_s $ramp] * 1e6}] %.3f
+        lassign $ramp supply us
+        figure settled_[string range [::fit::ramp_block $supply $us] 5 end] \
+            [expr {[dict get $figures settled_s $supply $us] * 1e6}] %.3f
     }
     figure settled_early_us [expr {[dict get $figures settled_early_s] * 1e6}] %.3f
 }

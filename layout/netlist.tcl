@@ -1,5 +1,7 @@
 # Extracted netlist without inert dummies
 
+source [file join [file dirname [info script]] .. benches lib textfile.tcl]
+
 namespace eval ::netlist {
     # Terminal count of each device kind, for the X lines of an extracted netlist
     variable terminals {npn13g2 4 rppd 3 sg13_hv_pmos 4 sg13_hv_nmos 4 cap_cmim 2}
@@ -7,12 +9,7 @@ namespace eval ::netlist {
 
 # Read a SPICE file into logical lines, continuations joined and comments dropped
 proc ::netlist::read_lines {path} {
-    if {![file exists $path]} {
-        error "netlist: no such file: $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::textfile::contents netlist $path]
     set lines {}
     foreach line [split $text \n] {
         set line [string trim $line]

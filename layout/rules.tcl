@@ -1,5 +1,7 @@
 # Latch-up and wide-line spacing rules
 
+source [file join [file dirname [info script]] .. benches lib textfile.tcl]
+
 namespace eval ::rules {
     # LU.b: any part of N+ active in the p-substrate within this distance of a substrate tie
     variable tieReach 20.0
@@ -44,12 +46,7 @@ proc ::rules::measured_layers {} {
 #   DF, which places the cell at the top, and a polygon on a layer that no rule here
 #   measures (the kit's npn13G2 draws octagons on DNWELL, NSDBLOCK and DIFFMASK).
 proc ::rules::read_cif {path} {
-    if {![file exists $path]} {
-        error "rules: no such file: $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::textfile::contents rules $path]
 
     # drop comments, then split into commands
     regsub -all {\([^)]*\);} $text {} text

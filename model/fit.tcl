@@ -1,11 +1,15 @@
 # Parameter fit of the sylgap model
 
 source [file join [file dirname [info script]] simulate.tcl]
+source [file join [file dirname [info script]] .. benches lib textfile.tcl]
+
+package require math::linearalgebra
+package require math::interpolate
 
 namespace eval ::fit {
     namespace export read_table trim_line temperature_shape line_sensitivity \
-        supply_minimum supply_rejection settle_time startup_fit model_vref fit_static \
-        fit_blocks check write_params read_params
+        supply_minimum supply_rejection settle_time startup_time startup_fit model_vref \
+        fit_static fit_blocks check write_params read_params
 
     # parameter file keys, in file order
     variable keys $::model::keys
@@ -18,9 +22,10 @@ namespace eval ::fit {
     variable dropoutTolerance 0.01
     variable settleTolerance 0.001
 
-    # supply ramps of the start-up fit and of its held-out comparison, in us
-    variable fitRamps {10 30 300 1000}
-    variable checkRamps {50 100}
+    # supply ramps from 0 V of the start-up fit and of its held-out check, each a final
+    # supply (V) and a ramp time (us)
+    variable fitRamps {{3.3 10} {3.3 300} {2.3 10} {3.6 10}}
+    variable checkRamps {{3.3 50} {3.3 85} {2.3 50} {3.6 50}}
 
     # The model's settled output must follow the circuit's entry into its band by this
     # share of the circuit's time plus a fixed margin on every ramp of the fit, so that
@@ -28,13 +33,17 @@ namespace eval ::fit {
     variable settleMargin 0.05
     variable settleMarginS 2e-6
 
-    # points of the supply grid: name, supply (V), temperature (C)
-    #   A supply of 3.3 V sits between the ends, because the line gain dips there.
-    variable supplyGrid {
-        cold_low 2.3 -40 cold_mid 3.3 -40 cold_high 3.6 -40
-        room_low 2.3 27 room_mid 3.3 27 room_high 3.6 27
-        hot_low 2.3 125 hot_mid 3.3 125 hot_high 3.6 125
-    }
+    # Supply grid: columns of supply (V) and rows of temperature (C), the room row at
+    # the nominal temperature. A supply of 3.3 V sits between the ends, because the line
+    # gain dips there. The supply gain steps up by about 3.5 dB between 30 and 40 C, at a
+    # temperature that rises with the supply, and the mild and warm rows bracket that step
+    # at 3.3 and 3.6 V.
+    variable supplyColumns {low 2.3 mid 3.3 high 3.6}
+    variable temperatureRows {cold -40 room 27 mild 35 warm 40 hot 125}
+
+    # points off the grid at which the supply gain is checked, each a supply and a
+    # temperature
+    variable heldOutGains {{3.3 60}}
 
     # range and tolerance of the supply gain check
     variable rejectionFrom 100
@@ -50,8 +59,25 @@ namespace eval ::fit {
 
 # Return the points of the supply grid as lists of name, supply and temperature
 proc ::fit::supply_points {} {
-    variable supplyGrid
-    return [lmap {name supply temp} $supplyGrid {list $name $supply $temp}]
+    variable supplyColumns
+    variable temperatureRows
+    set points {}
+    foreach {row temp} $temperatureRows {
+        foreach {column supply} $supplyColumns {
+            lappend points [list ${row}_$column $supply $temp]
+        }
+    }
+    return $points
+}
+
+# Return the name of the block of a supply gain off the grid
+proc ::fit::held_out_block {supply temp} {
+    return psrr_[string map {. v - m} [format %.1f $supply]]_[string map {- m} [format %g $temp]]c
+}
+
+# Return the name of the block of one supply ramp
+proc ::fit::ramp_block {supply us} {
+    return ramp_[string map {. v} [format %.1f $supply]]_${us}us
 }
 
 # Print one progress line
@@ -65,14 +91,8 @@ proc ::fit::note {message} {
 # Return the line number and the fields of each line of a file that holds data
 #   Blank lines and # comments hold none.
 proc ::fit::data_lines {path} {
-    if {![file exists $path]} {
-        error "fit: no such file: $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
     set lines {}
+    set text [::textfile::contents fit $path]
     set lineno 0
     foreach line [split $text \n] {
         incr lineno
@@ -120,12 +140,7 @@ proc ::fit::is_number {text} {
 
 # Split rows into lists of their columns
 proc ::fit::columns {rows} {
-    set result {}
-    set ncols [llength [lindex $rows 0]]
-    for {set column 0} {$column < $ncols} {incr column} {
-        lappend result [lmap row $rows {lindex $row $column}]
-    }
-    return $result
+    return [::math::linearalgebra::transpose $rows]
 }
 
 # Fail unless two lists pair up with enough points
@@ -138,114 +153,41 @@ proc ::fit::require_pairs {xs ys least what} {
     }
 }
 
-# Solve A x = b by Gaussian elimination with partial pivoting
-proc ::fit::solve {matrix vector} {
-    set size [llength $vector]
-    for {set row 0} {$row < $size} {incr row} {
-        lset matrix $row [concat [lindex $matrix $row] [lindex $vector $row]]
-    }
+# Least squares over any basis: each row of samples holds the basis values of one point
+proc ::fit::least_squares {samples ys} {
+    return [::math::linearalgebra::leastSquaresSVD $samples $ys]
+}
 
-    for {set column 0} {$column < $size} {incr column} {
-        # pick the largest pivot
-        set pivot $column
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            if {abs([lindex $matrix $row $column]) > abs([lindex $matrix $pivot $column])} {
-                set pivot $row
-            }
-        }
-        if {abs([lindex $matrix $pivot $column]) < 1e-300} {
-            error "fit: singular normal equations"
-        }
-        set swap [lindex $matrix $pivot]
-        lset matrix $pivot [lindex $matrix $column]
-        lset matrix $column $swap
-
-        # eliminate below the pivot
-        set pivotRow [lindex $matrix $column]
-        set pivotValue [lindex $pivotRow $column]
-        for {set row [expr {$column + 1}]} {$row < $size} {incr row} {
-            set current [lindex $matrix $row]
-            set factor [expr {[lindex $current $column] / $pivotValue}]
-            set updated {}
-            foreach a $current p $pivotRow {
-                lappend updated [expr {$a - $factor * $p}]
-            }
-            lset matrix $row $updated
-        }
-    }
-
-    # substitute back
-    set solution [lrepeat $size 0.0]
-    for {set row [expr {$size - 1}]} {$row >= 0} {incr row -1} {
-        set sum [lindex $matrix $row $size]
-        for {set column [expr {$row + 1}]} {$column < $size} {incr column} {
-            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $solution $column]}]
-        }
-        lset solution $row [expr {$sum / [lindex $matrix $row $row]}]
-    }
-    return $solution
+# Sum of squared errors of a linear fit over its samples
+proc ::fit::squared_error {samples coefficients ys} {
+    set residual [::math::linearalgebra::sub [::math::linearalgebra::matmul $samples $coefficients] $ys]
+    return [::math::linearalgebra::dotproduct $residual $residual]
 }
 
 # Least-squares line, returned as intercept and slope
 proc ::fit::line {xs ys} {
     require_pairs $xs $ys 2 "a line"
-    set n [llength $xs]
-    set xMean [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
-    set yMean [expr {[tcl::mathop::+ {*}$ys] / double($n)}]
-    set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $xMean) ** 2}]
-        set sxy [expr {$sxy + ($x - $xMean) * ($y - $yMean)}]
-    }
-    if {$sxx <= 0} {
+    if {[tcl::mathfunc::min {*}$xs] == [tcl::mathfunc::max {*}$xs]} {
         error "fit: a line needs two or more distinct points"
     }
-    set slope [expr {$sxy / $sxx}]
-    return [list [expr {$yMean - $slope * $xMean}] $slope]
+    return [least_squares [lmap x $xs {list 1.0 $x}] $ys]
 }
 
 # Interpolate y at x, in either order of xs
 proc ::fit::interpolate {xs ys x} {
     set pairs [lsort -real -index 0 [lmap a $xs b $ys {list $a $b}]]
-    lassign [lindex $pairs 0] xLow yLow
-    if {$x < $xLow || $x > [lindex $pairs end 0]} {
-        error "fit: $x lies outside the table, $xLow to [lindex $pairs end 0]"
+    set low [lindex $pairs 0 0]
+    set high [lindex $pairs end 0]
+    if {$x < $low || $x > $high} {
+        error "fit: $x lies outside the table, $low to $high"
     }
-    foreach pair [lrange $pairs 1 end] {
-        lassign $pair xHigh yHigh
-        if {$x <= $xHigh} {
-            if {$xHigh == $xLow} {
-                return $yHigh
-            }
-            return [expr {$yLow + ($yHigh - $yLow) * ($x - $xLow) / ($xHigh - $xLow)}]
-        }
-        lassign $pair xLow yLow
-    }
-    return $yLow
+    return [::math::interpolate::interp-linear [concat {*}$pairs] $x]
 }
 
 # Trim scan: vref = vref_code0_v + trim_step_v * code
 proc ::fit::trim_line {codes vrefs} {
     lassign [line $codes $vrefs] code0 step
     return [dict create vref_code0_v $code0 trim_step_v $step]
-}
-
-# Least squares over any basis: each row of samples holds the basis values of one point
-proc ::fit::least_squares {samples ys} {
-    set size [llength [lindex $samples 0]]
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
-    foreach row $samples y $ys {
-        for {set i 0} {$i < $size} {incr i} {
-            set bi [lindex $row $i]
-            lset vector $i [expr {[lindex $vector $i] + $bi * $y}]
-            for {set j 0} {$j < $size} {incr j} {
-                lset matrix $i $j [expr {[lindex $matrix $i $j] + $bi * [lindex $row $j]}]
-            }
-        }
-    }
-    return [solve $matrix $vector]
 }
 
 # Temperature sweep:
@@ -255,8 +197,8 @@ proc ::fit::least_squares {samples ys} {
 #   and CTAT copies cross. The vertex is searched in 0.5 C steps, at least 5 C inside the
 #   sweep, and kept only where it cuts the squared error of the plain quartic to a quarter
 #   or less, so that noise on a smooth curve never buys a vertex. The fit runs in
-#   dT / 100 C, because in plain degrees the normal equations span some sixteen decades
-#   and lose the small terms.
+#   dT / 100 C, because in plain degrees the columns of the basis span some eight decades
+#   and the small terms are lost.
 proc ::fit::temperature_shape {temps vrefs tempNominal} {
     require_pairs $temps $vrefs 5 "the temperature shape"
     set scale 100.0
@@ -307,19 +249,6 @@ proc ::fit::temperature_shape {temps vrefs tempNominal} {
     dict set shape vcurve_per_c [expr {$vcurve / $v0 / $scale}]
     dict set shape vcurve_temp_c $vertex
     return $shape
-}
-
-# Sum of squared errors of a linear fit over its samples
-proc ::fit::squared_error {samples coefficients ys} {
-    set sum 0.0
-    foreach row $samples y $ys {
-        set value 0.0
-        foreach b $row c $coefficients {
-            set value [expr {$value + $b * $c}]
-        }
-        set sum [expr {$sum + ($value - $y) ** 2}]
-    }
-    return $sum
 }
 
 # Line sensitivity: slope of vref against vdd from low to high
@@ -476,49 +405,120 @@ proc ::fit::settle_time {times vrefs tolerance} {
     return $settled
 }
 
-# Start-up on supply ramps from 0 V
-#   ramps is a list of ramp time and settling time pairs, the supply reaching vddFinal at
-#   the end of each ramp. The model flags settled at the later of a delay after the supply
-#   reaches vdd_on_v and the supply reaching vdd_settle_v. Both supplies are searched in
-#   10 mV steps from vddMin up; for each pair the delay is the least that keeps settled
-#   a margin behind the circuit on every ramp, and the pair with the least summed
-#   lateness, relative to the circuit's times, wins.
-proc ::fit::startup_fit {ramps vddMin vddFinal} {
-    variable settleMargin
-    variable settleMarginS
-    if {[llength $ramps] < 2} {
-        error "fit: the start-up needs two ramps at least"
+# Start-up delay of the model at one supply, linear between the supplies of the grid
+proc ::fit::startup_delay {params vdd} {
+    dict with params {}
+    if {$vdd <= $supply_mid_v} {
+        set points [list $supply_low_v $startup_delay_low_s $supply_mid_v $startup_delay_mid_s]
+    } else {
+        set points [list $supply_mid_v $startup_delay_mid_s $supply_high_v $startup_delay_high_s]
     }
-    set targets [lmap ramp $ramps {
-        lassign $ramp duration settled
-        expr {$settled * (1.0 + $settleMargin) + $settleMarginS}
-    }]
-    set steps [expr {int(floor(($vddFinal - $vddMin) / 0.01 + 1e-9))}]
-    set best {}
-    for {set i 0} {$i <= $steps} {incr i} {
-        set on [expr {$vddMin + 0.01 * $i}]
-        for {set j 0} {$j <= $steps} {incr j} {
-            set settle [expr {$vddMin + 0.01 * $j}]
-            set delay 0.0
-            foreach ramp $ramps target $targets {
-                set duration [lindex $ramp 0]
-                if {$duration * $settle / $vddFinal < $target} {
-                    set delay [expr {max($delay, $target - $duration * $on / $vddFinal)}]
-                }
-            }
-            set cost 0.0
-            foreach ramp $ramps {
-                lassign $ramp duration settled
-                set model [expr {max($duration * $on / $vddFinal + $delay, $duration * $settle / $vddFinal)}]
-                set cost [expr {$cost + ($model - $settled) / $settled}]
-            }
-            if {$best eq "" || $cost < [lindex $best 0] - 1e-12} {
-                set best [list $cost $on $settle $delay]
-            }
+    return [::math::interpolate::interp-linear $points $vdd]
+}
+
+# Time at which the model's start-up completes on a supply ramp from 0 V
+#   From vdd_on_v up, the start-up advances by dt / delay(vdd). Across each stretch of
+#   supply over which the delay runs linearly, d = d0 + k (v - v0), the ramp of slope s
+#   gains ln(d1 / d0) / (k s), so the start-up is timed exactly, as the model's update
+#   step resolves it. The fast path's wait is left out.
+proc ::fit::startup_time {params final duration} {
+    set on [dict get $params vdd_on_v]
+    if {$final < $on} {
+        return Inf
+    }
+    set slope [expr {$final / $duration}]
+    set knots [list $on]
+    foreach key {supply_low_v supply_mid_v supply_high_v} {
+        set supply [dict get $params $key]
+        if {$supply > $on && $supply < $final} {
+            lappend knots $supply
         }
     }
-    lassign $best - on settle delay
-    return [dict create vdd_on_v $on vdd_settle_v $settle startup_delay_s $delay]
+    lappend knots $final
+
+    set progress 0.0
+    foreach v0 [lrange $knots 0 end-1] v1 [lrange $knots 1 end] {
+        if {$v1 <= $v0} continue
+        set d0 [startup_delay $params $v0]
+        set d1 [startup_delay $params $v1]
+        set k [expr {($d1 - $d0) / ($v1 - $v0)}]
+        if {abs($d1 - $d0) <= 1e-12 * $d0} {
+            set gain [expr {($v1 - $v0) / ($slope * $d0)}]
+        } else {
+            set gain [expr {log($d1 / $d0) / ($k * $slope)}]
+        }
+        if {$progress + $gain >= 1.0} {
+            set rest [expr {1.0 - $progress}]
+            if {abs($d1 - $d0) <= 1e-12 * $d0} {
+                set vdd [expr {$v0 + $rest * $slope * $d0}]
+            } else {
+                set vdd [expr {$v0 + $d0 * (exp($rest * $k * $slope) - 1.0) / $k}]
+            }
+            return [expr {$vdd / $slope}]
+        }
+        set progress [expr {$progress + $gain}]
+    }
+    return [expr {$duration + (1.0 - $progress) * [startup_delay $params $final]}]
+}
+
+# Start-up on supply ramps from 0 V
+#   ramps is a list of final supply, ramp time and settling time triples. vdd_on_v is
+#   searched in 10 mV steps from vddMin up to 0.1 V below the lowest final supply, so
+#   that a supply at the low end of its range starts the core with room. For each, the
+#   delay at the low supply is the least that keeps the model a margin behind the circuit
+#   on the ramps that end there, and the delays at the middle and high supplies follow in
+#   turn on the ramps that end at or below them, by bisection, because each ramp's time
+#   rises with every delay. The threshold with the least summed lateness, relative to the
+#   circuit's times, wins.
+proc ::fit::startup_fit {params ramps vddMin} {
+    variable settleMargin
+    variable settleMarginS
+    set finals [lsort -real -unique [lmap ramp $ramps {lindex $ramp 0}]]
+    dict with params {}
+    foreach {supply name} [list $supply_low_v low $supply_mid_v mid $supply_high_v high] {
+        if {[lsearch -real $finals $supply] < 0} {
+            error "fit: the start-up needs a ramp to $supply V"
+        }
+    }
+    set steps [expr {int(floor(([lindex $finals 0] - 0.1 - $vddMin) / 0.01 + 1e-9))}]
+    set best {}
+    for {set i 0} {$i <= $steps} {incr i} {
+        set trial [dict merge $params [dict create vdd_on_v [expr {$vddMin + 0.01 * $i}]]]
+        foreach {supply name} [list $supply_low_v low $supply_mid_v mid $supply_high_v high] {
+            set key startup_delay_${name}_s
+            dict set trial $key 0.0
+            set least 1e-7
+            foreach ramp $ramps {
+                lassign $ramp final duration settled
+                if {abs($final - $supply) > 1e-9} continue
+                set target [expr {$settled * (1.0 + $settleMargin) + $settleMarginS}]
+                set low $least
+                set high 1e-2
+                dict set trial $key $low
+                if {[startup_time $trial $final $duration] >= $target} continue
+                for {set pass 0} {$pass < 50} {incr pass} {
+                    set middle [expr {0.5 * ($low + $high)}]
+                    dict set trial $key $middle
+                    if {[startup_time $trial $final $duration] >= $target} {
+                        set high $middle
+                    } else {
+                        set low $middle
+                    }
+                }
+                set least $high
+            }
+            dict set trial $key $least
+        }
+        set cost 0.0
+        foreach ramp $ramps {
+            lassign $ramp final duration settled
+            set cost [expr {$cost + ([startup_time $trial $final $duration] - $settled) / $settled}]
+        }
+        if {$best eq "" || $cost < [lindex $best 0] - 1e-12} {
+            set best [list $cost $trial]
+        }
+    }
+    return [dict filter [lindex $best 1] key vdd_on_v startup_delay_*]
 }
 
 # Static equation of the model, used to write test blocks
@@ -547,8 +547,11 @@ proc ::fit::read_blocks {dir full} {
         foreach point [supply_points] {
             lappend files psrr_[lindex $point 0] psrr 3
         }
+        foreach point $::fit::heldOutGains {
+            lappend files [held_out_block {*}$point] psrr 3
+        }
         foreach ramp [concat $fitRamps $checkRamps] {
-            lappend files ramp_${ramp}us ramp 3
+            lappend files [ramp_block {*}$ramp] ramp 3
         }
     }
     set blocks {}
@@ -588,7 +591,8 @@ proc ::fit::require_code {blocks code vddNominal tempNominal} {
     if {[dict exists $blocks supply]} {
         lassign [dict get $blocks supply] supplies supplyVrefs
         dict set meeting "the supply steps at $vddNominal V" [interpolate $supplies $supplyVrefs $vddNominal]
-        dict set meeting "the 10 us ramp's final value" [lindex [dict get $blocks ramp_10us] 2 end]
+        dict set meeting "the 10 us ramp's final value" \
+            [lindex [dict get $blocks [ramp_block $vddNominal 10]] 2 end]
     }
     dict for {what vref} $meeting {
         if {abs($vref - $expected) > $halfStep} {
@@ -629,21 +633,23 @@ proc ::fit::ordered {params} {
     return [dict create {*}[concat {*}[lmap key $keys {list $key [dict get $params $key]}]]]
 }
 
-# Return the settling time of each ramp block, as pairs of ramp time and settling time
+# Return the settling time of each ramp block, as triples of final supply, ramp time and
+# settling time
 proc ::fit::ramp_settling {blocks ramps} {
     variable settleTolerance
     set result {}
     foreach ramp $ramps {
-        lassign [dict get $blocks ramp_${ramp}us] times vdds vrefs
-        lappend result [list [expr {$ramp * 1e-6}] [settle_time $times $vrefs $settleTolerance]]
+        lassign $ramp supply us
+        lassign [dict get $blocks [ramp_block $supply $us]] times vdds vrefs
+        lappend result [list $supply [expr {$us * 1e-6}] [settle_time $times $vrefs $settleTolerance]]
     }
     return $result
 }
 
 # Fit every parameter from the blocks in dir
 proc ::fit::fit_blocks {dir code vddNominal tempNominal} {
-    variable lineLow
-    variable lineHigh
+    variable supplyColumns
+    variable temperatureRows
     variable dropoutTolerance
     variable fitRamps
     set blocks [read_blocks $dir 1]
@@ -651,13 +657,17 @@ proc ::fit::fit_blocks {dir code vddNominal tempNominal} {
     set params [fit_static $dir $code $vddNominal $tempNominal $blocks]
 
     # fit the supply path at each point of the grid
-    foreach point [supply_points] {
-        lassign $point name supply temp
-        dict set params supply_[lindex [split $name _] 1]_v $supply
-        switch -- [lindex [split $name _] 0] {
-            cold { dict set params temp_cold_c $temp }
-            hot { dict set params temp_hot_c $temp }
+    foreach {column supply} $supplyColumns {
+        dict set params supply_${column}_v $supply
+    }
+    foreach {row temp} $temperatureRows {
+        if {$row eq "room"} {
+            if {$temp != $tempNominal} {
+                error "fit: the grid's room row lies at $temp C, not at $tempNominal C"
+            }
+            continue
         }
+        dict set params temp_${row}_c $temp
     }
     foreach point [supply_points] {
         set name [lindex $point 0]
@@ -679,13 +689,20 @@ proc ::fit::fit_blocks {dir code vddNominal tempNominal} {
 
     # fit the start-up on the ramps of the fit
     set settling [ramp_settling $blocks $fitRamps]
-    set params [dict merge $params [startup_fit $settling [dict get $params vdd_min_v] $vddNominal]]
-    note [format "start-up: on at %.3f V, delay %.4g s, settled from %.3f V, on ramps %s settling at %s us" \
-        [dict get $params vdd_on_v] [dict get $params startup_delay_s] [dict get $params vdd_settle_v] \
-        $fitRamps [join [lmap pair $settling {format %.2f [expr {[lindex $pair 1] * 1e6}]}] { }]]
-
+    set params [dict merge $params [startup_fit $params $settling [dict get $params vdd_min_v]]]
+    note [format "start-up: on at %.3f V, delays %.4g, %.4g and %.4g s at %s V" \
+        [dict get $params vdd_on_v] [dict get $params startup_delay_low_s] \
+        [dict get $params startup_delay_mid_s] [dict get $params startup_delay_high_s] \
+        [join [dict values $supplyColumns] {, }]]
+    foreach triple $settling {
+        lassign $triple supply duration settled
+        note [format "start-up: ramp to %.1f V in %.0f us, circuit settled at %.2f us, model at %.2f us" \
+            $supply [expr {$duration * 1e6}] [expr {$settled * 1e6}] \
+            [expr {[startup_time $params $supply $duration] * 1e6}]]
+    }
     return [ordered $params]
 }
+
 # Fail unless params holds every key and only numbers
 proc ::fit::require_params {params} {
     variable keys
@@ -819,11 +836,17 @@ proc ::fit::check {params dir code {full 1}} {
         }
 
         # Supply rejection: within the tolerance over the checked range at every point of the
-        # grid and at the nominal point, where Ahf or the pole off by 2 gives 6 dB.
+        # grid and at the held-out points, where Ahf or the pole off by 2 gives 6 dB. The
+        # figure is the worst of the grid's corners and the held-out points.
         set gainPoints {}
         foreach point [supply_points] {
             lassign $point name supply temp
-            lappend gainPoints [list $name $supply $temp psrr_$name]
+            set corner [regexp {^(cold|hot)_(low|high)$} $name]
+            lappend gainPoints [list $supply $temp psrr_$name $corner \
+                " (line_gain, supply_gain_hf, supply_pole)"]
+        }
+        foreach point $::fit::heldOutGains {
+            lappend gainPoints [list {*}$point [held_out_block {*}$point] 1 ", held out"]
         }
         set frequencies {}
         foreach f [lindex [dict get $blocks psrr_room_mid] 0] {
@@ -835,10 +858,10 @@ proc ::fit::check {params dir code {full 1}} {
             lappend frequencies 1e4
         }
         set gains [::model::supply_gain $dir check_supply $params $code \
-            [lmap point $gainPoints {lrange $point 1 2}] $frequencies]
+            [lmap point $gainPoints {lrange $point 0 1}] $frequencies]
         set cornerWorst 0.0
         foreach point $gainPoints modelGains $gains {
-            lassign $point name supply temp block
+            lassign $point supply temp block corner suffix
             lassign [dict get $blocks $block] freqs circuitGains
             set worst 0.0
             foreach pair $modelGains {
@@ -849,47 +872,50 @@ proc ::fit::check {params dir code {full 1}} {
                     set worst $error
                 }
             }
-            if {$name eq "room_mid"} {
+            if {$block eq "psrr_room_mid"} {
                 foreach pair $modelGains {
                     if {abs([lindex $pair 0] - 1e4) < 1e-6} {
                         dict set figures psrr_10k_db [expr {-20.0 * log10([lindex $pair 1])}]
                     }
                 }
-            } elseif {$temp != $tempNominal && ![string match *_mid $name]} {
+            }
+            if {$corner} {
                 set cornerWorst [expr {max($cornerWorst, abs($worst))}]
             }
-            lappend results "supply rejection at $supply V, $temp C (line_gain, supply_gain_hf, supply_pole)" \
-                [expr {abs($worst)}] $rejectionTolerance dB {}
+            lappend results "supply rejection at $supply V, $temp C$suffix" [expr {abs($worst)}] \
+                $rejectionTolerance dB {}
         }
         dict set figures supply_err_db $cornerWorst
 
         # Start-up: on every ramp of the fit, settled rises no earlier than Vref enters its
         # band and no later than twice the circuit's time. The circuit settles sooner on the
         # 30 us ramp than on the 10 us one, which no delay after a supply threshold follows,
-        # so the model runs late on one of them. On every ramp, Vref stays in the band while
-        # settled is high.
+        # so the model runs late on some ramps. On every ramp, Vref stays in the band while
+        # settled is high. The held-out ramps give the largest lead of the model.
         set ramps [concat $fitRamps $checkRamps]
-        set modelRamps [::model::ramps $dir check_ramps $params $code $vddNominal $tempNominal $ramps]
+        set modelRamps [::model::ramps $dir check_ramps $params $code $tempNominal $ramps]
         set settling [ramp_settling $blocks $ramps]
         set early -Inf
-        foreach ramp $ramps reading $modelRamps pair $settling {
-            set circuit [lindex $pair 1]
+        foreach ramp $ramps reading $modelRamps triple $settling {
+            lassign $ramp supply us
+            set circuit [lindex $triple 2]
             set model [dict get $reading settled_s]
-            dict set figures settled_s $ramp $model
-            dict set figures circuit_settled_s $ramp $circuit
+            dict set figures settled_s $supply $us $model
+            dict set figures circuit_settled_s $supply $us $circuit
+            set name "the $us us ramp to $supply V"
             if {$ramp in $fitRamps} {
-                set group "start-up on the $ramp us ramp (vdd_on_v, vdd_settle_v, startup_delay_s)"
+                set group "start-up on $name (vdd_on_v, startup_delay_low_s .. startup_delay_high_s)"
                 if {$model < $circuit} {
                     lappend results $group [expr {$circuit - $model}] 0.0 s "settled rises early"
                 } else {
                     lappend results $group [expr {$model - $circuit}] $circuit s {}
                 }
             } elseif {$model == Inf} {
-                lappend results "start-up on the $ramp us ramp, held out" Inf 0.0 s "settled never rises"
+                lappend results "start-up on $name, held out" Inf 0.0 s "settled never rises"
             } else {
                 set early [expr {max($early, $circuit - $model)}]
             }
-            lappend results "band while settled on the $ramp us ramp" [dict get $reading error_v] \
+            lappend results "band while settled on $name" [dict get $reading error_v] \
                 [expr {$settleTolerance * abs([dict get $reading final])}] V {}
         }
         dict set figures settled_early_s $early

@@ -15,11 +15,15 @@ module sylgap #(
     parameter real vcurve_per_c = 1.89224e-05,
     parameter real vcurve_temp_c = 22.5,
 
-    // supply path on a grid of three supplies and three temperatures
+    // supply path on a grid of three supplies and five temperatures, the second of which
+    // is temp_nominal_c, and the third and fourth of which bracket the step of the
+    // supply gain between 30 and 40 C
     parameter real supply_low_v = 2.3,
     parameter real supply_mid_v = 3.3,
     parameter real supply_high_v = 3.6,
     parameter real temp_cold_c = -40.0,
+    parameter real temp_mild_c = 35.0,
+    parameter real temp_warm_c = 40.0,
     parameter real temp_hot_c = 125.0,
     parameter real line_gain_cold_low_v_per_v = 0.000126991,
     parameter real line_gain_cold_mid_v_per_v = 8.7529e-05,
@@ -27,6 +31,12 @@ module sylgap #(
     parameter real line_gain_room_low_v_per_v = 0.000160218,
     parameter real line_gain_room_mid_v_per_v = 9.32583e-05,
     parameter real line_gain_room_high_v_per_v = 0.000146003,
+    parameter real line_gain_mild_low_v_per_v = 0.000160218,
+    parameter real line_gain_warm_low_v_per_v = 0.000160218,
+    parameter real line_gain_mild_mid_v_per_v = 9.32583e-05,
+    parameter real line_gain_warm_mid_v_per_v = 9.32583e-05,
+    parameter real line_gain_mild_high_v_per_v = 0.000146003,
+    parameter real line_gain_warm_high_v_per_v = 0.000146003,
     parameter real line_gain_hot_low_v_per_v = 0.000217524,
     parameter real line_gain_hot_mid_v_per_v = 0.000111696,
     parameter real line_gain_hot_high_v_per_v = 0.000116023,
@@ -36,6 +46,12 @@ module sylgap #(
     parameter real supply_gain_hf_room_low_v_per_v = 0.0466577,
     parameter real supply_gain_hf_room_mid_v_per_v = 0.0446869,
     parameter real supply_gain_hf_room_high_v_per_v = 0.0441961,
+    parameter real supply_gain_hf_mild_low_v_per_v = 0.0466577,
+    parameter real supply_gain_hf_warm_low_v_per_v = 0.0466577,
+    parameter real supply_gain_hf_mild_mid_v_per_v = 0.0446869,
+    parameter real supply_gain_hf_warm_mid_v_per_v = 0.0446869,
+    parameter real supply_gain_hf_mild_high_v_per_v = 0.0441961,
+    parameter real supply_gain_hf_warm_high_v_per_v = 0.0441961,
     parameter real supply_gain_hf_hot_low_v_per_v = 0.0687662,
     parameter real supply_gain_hf_hot_mid_v_per_v = 0.0676708,
     parameter real supply_gain_hf_hot_high_v_per_v = 0.0673734,
@@ -45,6 +61,12 @@ module sylgap #(
     parameter real supply_pole_room_low_hz = 566402,
     parameter real supply_pole_room_mid_hz = 585801,
     parameter real supply_pole_room_high_hz = 536337,
+    parameter real supply_pole_mild_low_hz = 566402,
+    parameter real supply_pole_warm_low_hz = 566402,
+    parameter real supply_pole_mild_mid_hz = 585801,
+    parameter real supply_pole_warm_mid_hz = 585801,
+    parameter real supply_pole_mild_high_hz = 536337,
+    parameter real supply_pole_warm_high_hz = 536337,
     parameter real supply_pole_hot_low_hz = 550808,
     parameter real supply_pole_hot_mid_hz = 557507,
     parameter real supply_pole_hot_high_hz = 521945,
@@ -52,8 +74,9 @@ module sylgap #(
     // start-up
     parameter real vdd_min_v = 1.5,
     parameter real vdd_on_v = 1.89,
-    parameter real vdd_settle_v = 1.5,
-    parameter real startup_delay_s = 3.66408e-05,
+    parameter real startup_delay_low_s = 4.6e-05,
+    parameter real startup_delay_mid_s = 3.0e-05,
+    parameter real startup_delay_high_s = 3.0e-05,
     parameter real update_step_s = 10e-9
 ) (
     input real vdd,
@@ -70,43 +93,45 @@ module sylgap #(
     // convert times to units of the timescale
     localparam real time_unit_s = 1e-9;
     localparam real update_step_ns = update_step_s / time_unit_s;
-    localparam real startup_delay_ns = startup_delay_s / time_unit_s;
 
-    // derive the start-up constants
+    // Vref is within 0.05 % of its value once the start-up is complete.
     localparam real pi = 3.14159265358979323846;
-    localparam real startup_tau_s = startup_delay_s / $ln(2000.0);
+    localparam real startup_time_constants = $ln(2000.0);
 
     // Settled waits while the supply's fast path moves Vref by more than a quarter of the
     // 0.1 % band, as it does during a fast supply ramp.
     localparam real transient_fraction = 0.25e-3;
 
-    // The V-curve cell's inverted V leaves a vertex in Vref against temperature.
-    function automatic real abs_c(input real value);
+    function automatic real magnitude(input real value);
         return value < 0.0 ? -value : value;
     endfunction
 
-    // interpolate a grid value over temperature, held beyond the grid
-    function automatic real over_temp(input real temperature_c, input real cold, input real room,
-                                      input real hot);
-        if (temperature_c <= temp_cold_c)
-            return cold;
-        if (temperature_c <= temp_nominal_c)
-            return cold + (room - cold) * (temperature_c - temp_cold_c) / (temp_nominal_c - temp_cold_c);
-        if (temperature_c <= temp_hot_c)
-            return room + (hot - room) * (temperature_c - temp_nominal_c) / (temp_hot_c - temp_nominal_c);
-        return hot;
+    // interpolate linearly from (x0, y0) to (x1, y1), held beyond both ends
+    function automatic real between(input real x, input real x0, input real y0,
+                                    input real x1, input real y1);
+        if (x <= x0)
+            return y0;
+        if (x >= x1)
+            return y1;
+        return y0 + (y1 - y0) * (x - x0) / (x1 - x0);
     endfunction
 
-    // interpolate a grid value over supply, held beyond the grid
     function automatic real over_supply(input real supply_v, input real low, input real mid,
                                         input real high);
-        if (supply_v <= supply_low_v)
-            return low;
         if (supply_v <= supply_mid_v)
-            return low + (mid - low) * (supply_v - supply_low_v) / (supply_mid_v - supply_low_v);
-        if (supply_v <= supply_high_v)
-            return mid + (high - mid) * (supply_v - supply_mid_v) / (supply_high_v - supply_mid_v);
-        return high;
+            return between(supply_v, supply_low_v, low, supply_mid_v, mid);
+        return between(supply_v, supply_mid_v, mid, supply_high_v, high);
+    endfunction
+
+    function automatic real over_temp(input real temperature_c, input real cold, input real room,
+                                      input real mild, input real warm, input real hot);
+        if (temperature_c <= temp_nominal_c)
+            return between(temperature_c, temp_cold_c, cold, temp_nominal_c, room);
+        if (temperature_c <= temp_mild_c)
+            return between(temperature_c, temp_nominal_c, room, temp_mild_c, mild);
+        if (temperature_c <= temp_warm_c)
+            return between(temperature_c, temp_mild_c, mild, temp_warm_c, warm);
+        return between(temperature_c, temp_warm_c, warm, temp_hot_c, hot);
     endfunction
 
     // Integrate the line gain, which runs linearly between the supplies of the grid, from
@@ -128,8 +153,7 @@ module sylgap #(
     logic code_unknown = 1'b0;
     logic core_on = 1'b0;
     logic lowpass_started = 1'b0;
-    real on_time_ns;
-    real elapsed_s;
+    real progress;
     real dtemp_c;
     logic looked_up = 1'b0;
     real temp_seen_c;
@@ -179,25 +203,34 @@ module sylgap #(
             vref_static_v = (vref_code0_v + trim_step_v * code)
                             * (1.0 + tc1_per_c * dtemp_c + tc2_per_c2 * dtemp_c**2
                                + tc3_per_c3 * dtemp_c**3 + tc4_per_c4 * dtemp_c**4
-                               + vcurve_per_c * (abs_c(temp - vcurve_temp_c)
-                                                 - abs_c(temp_nominal_c - vcurve_temp_c)));
+                               + vcurve_per_c * (magnitude(temp - vcurve_temp_c)
+                                                 - magnitude(temp_nominal_c - vcurve_temp_c)));
             line_low = over_temp(temp, line_gain_cold_low_v_per_v, line_gain_room_low_v_per_v,
+                                 line_gain_mild_low_v_per_v, line_gain_warm_low_v_per_v,
                                  line_gain_hot_low_v_per_v);
             line_mid = over_temp(temp, line_gain_cold_mid_v_per_v, line_gain_room_mid_v_per_v,
+                                 line_gain_mild_mid_v_per_v, line_gain_warm_mid_v_per_v,
                                  line_gain_hot_mid_v_per_v);
             line_high = over_temp(temp, line_gain_cold_high_v_per_v, line_gain_room_high_v_per_v,
+                                  line_gain_mild_high_v_per_v, line_gain_warm_high_v_per_v,
                                   line_gain_hot_high_v_per_v);
             hf_low = over_temp(temp, supply_gain_hf_cold_low_v_per_v, supply_gain_hf_room_low_v_per_v,
+                               supply_gain_hf_mild_low_v_per_v, supply_gain_hf_warm_low_v_per_v,
                                supply_gain_hf_hot_low_v_per_v);
             hf_mid = over_temp(temp, supply_gain_hf_cold_mid_v_per_v, supply_gain_hf_room_mid_v_per_v,
+                               supply_gain_hf_mild_mid_v_per_v, supply_gain_hf_warm_mid_v_per_v,
                                supply_gain_hf_hot_mid_v_per_v);
             hf_high = over_temp(temp, supply_gain_hf_cold_high_v_per_v, supply_gain_hf_room_high_v_per_v,
+                                supply_gain_hf_mild_high_v_per_v, supply_gain_hf_warm_high_v_per_v,
                                 supply_gain_hf_hot_high_v_per_v);
             pole_low = over_temp(temp, supply_pole_cold_low_hz, supply_pole_room_low_hz,
+                                 supply_pole_mild_low_hz, supply_pole_warm_low_hz,
                                  supply_pole_hot_low_hz);
             pole_mid = over_temp(temp, supply_pole_cold_mid_hz, supply_pole_room_mid_hz,
+                                 supply_pole_mild_mid_hz, supply_pole_warm_mid_hz,
                                  supply_pole_hot_mid_hz);
             pole_high = over_temp(temp, supply_pole_cold_high_hz, supply_pole_room_high_hz,
+                                  supply_pole_mild_high_hz, supply_pole_warm_high_hz,
                                   supply_pole_hot_high_hz);
             line_nominal_v = line_integral(vdd_nominal_v, line_low, line_mid, line_high);
             temp_seen_c = temp;
@@ -226,21 +259,22 @@ module sylgap #(
         // high over a vref that jumps when the code becomes known again.
         if (!code_unknown && (vdd >= vdd_on_v || (core_on && vdd >= vdd_min_v))) begin
             if (!core_on)
-                on_time_ns = $realtime;
+                progress = 0.0;
             core_on = 1'b1;
         end else begin
             core_on = 1'b0;
         end
 
-        // ramp vref from turn-on and flag it settled after the delay, above vdd_settle_v
-        // and while the supply's fast path is quiet
+        // Advance the start-up by one step of its delay at this supply, so that it
+        // completes sooner at a higher supply, and flag Vref settled once it is complete
+        // and the supply's fast path is quiet.
         if (core_on) begin
-            elapsed_s = ($realtime - on_time_ns) * time_unit_s;
-            vref = vref_target_v * (1.0 - $exp(-elapsed_s / startup_tau_s));
-            // allow half a picosecond, because the delay in ns need not be exact in binary
-            settled = $realtime - on_time_ns >= startup_delay_ns - 0.5e-3
-                      && vdd >= vdd_settle_v
-                      && abs_c(vref_fast_v) <= transient_fraction * abs_c(vref_static_v);
+            progress += update_step_s / over_supply(vdd, startup_delay_low_s, startup_delay_mid_s,
+                                                    startup_delay_high_s);
+            vref = vref_target_v * (1.0 - $exp(-progress * startup_time_constants));
+            // allow for rounding in the sum of the steps
+            settled = progress >= 1.0 - 1e-9
+                      && magnitude(vref_fast_v) <= transient_fraction * magnitude(vref_static_v);
         end else begin
             vref = 0.0;
             settled = 1'b0;

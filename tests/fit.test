@@ -13,26 +13,36 @@ file mkdir $scratch
 configure -tmpdir $scratch
 
 # Known parameters in the magnitudes of the typical corner, each temperature term
-# large enough to move the curve by a fifth of its bow or more, and a supply path that
-# differs at every point of the grid, with a line gain of each sign
+# large enough to move the curve by a fifth of its bow or more, a supply path that
+# differs at every point of the grid, with a line gain of each sign, and a start-up that
+# is slower at a lower supply
 set truth [dict merge [::model::defaults] [dict create \
     temp_nominal_c 27 vdd_nominal_v 3.3 vref_code0_v 0.4705 trim_step_v 0.00197 \
     tc1_per_c 1.5e-6 tc2_per_c2 -4e-8 tc3_per_c3 2e-10 tc4_per_c4 -3e-12 \
     vcurve_per_c 0 vcurve_temp_c 27 \
-    supply_low_v 2.3 supply_mid_v 3.3 supply_high_v 3.6 temp_cold_c -40 temp_hot_c 125 \
+    supply_low_v 2.3 supply_mid_v 3.3 supply_high_v 3.6 temp_cold_c -40 temp_mild_c 35 temp_warm_c 40 temp_hot_c 125 \
     line_gain_cold_low_v_per_v 2e-5 line_gain_cold_mid_v_per_v 5e-5 line_gain_cold_high_v_per_v 7e-5 \
     line_gain_room_low_v_per_v 1.4e-4 line_gain_room_mid_v_per_v 1e-4 line_gain_room_high_v_per_v 1.3e-4 \
+    line_gain_mild_low_v_per_v 1.2e-4 line_gain_mild_mid_v_per_v 8e-5 line_gain_mild_high_v_per_v 1.1e-4 \
+    line_gain_warm_low_v_per_v 1.1e-4 line_gain_warm_mid_v_per_v 6e-5 line_gain_warm_high_v_per_v 9e-5 \
     line_gain_hot_low_v_per_v -3e-5 line_gain_hot_mid_v_per_v 1e-5 line_gain_hot_high_v_per_v 2e-5 \
     supply_gain_hf_cold_low_v_per_v 0.03 supply_gain_hf_cold_mid_v_per_v 0.033 \
     supply_gain_hf_cold_high_v_per_v 0.035 \
     supply_gain_hf_room_low_v_per_v 0.04 supply_gain_hf_room_mid_v_per_v 0.043 \
     supply_gain_hf_room_high_v_per_v 0.045 \
+    supply_gain_hf_mild_low_v_per_v 0.045 supply_gain_hf_mild_mid_v_per_v 0.048 \
+    supply_gain_hf_mild_high_v_per_v 0.05 \
+    supply_gain_hf_warm_low_v_per_v 0.06 supply_gain_hf_warm_mid_v_per_v 0.064 \
+    supply_gain_hf_warm_high_v_per_v 0.066 \
     supply_gain_hf_hot_low_v_per_v 0.05 supply_gain_hf_hot_mid_v_per_v 0.053 \
     supply_gain_hf_hot_high_v_per_v 0.055 \
     supply_pole_cold_low_hz 3e5 supply_pole_cold_mid_hz 3.5e5 supply_pole_cold_high_hz 4e5 \
     supply_pole_room_low_hz 5e5 supply_pole_room_mid_hz 5.5e5 supply_pole_room_high_hz 6e5 \
+    supply_pole_mild_low_hz 5.6e5 supply_pole_mild_mid_hz 5.8e5 supply_pole_mild_high_hz 6.1e5 \
+    supply_pole_warm_low_hz 6.2e5 supply_pole_warm_mid_hz 6.6e5 supply_pole_warm_high_hz 6.8e5 \
     supply_pole_hot_low_hz 7e5 supply_pole_hot_mid_hz 7.5e5 supply_pole_hot_high_hz 8e5 \
-    vdd_min_v 1.5 vdd_on_v 1.6 vdd_settle_v 2.5 startup_delay_s 4e-5]]
+    vdd_min_v 1.5 vdd_on_v 1.8 startup_delay_low_s 5e-5 startup_delay_mid_s 3.4e-5 \
+    startup_delay_high_s 3e-5]]
 set truth [::fit::ordered $truth]
 set code 15
 
@@ -58,8 +68,8 @@ proc realistic_shape {dT} {
     return [expr {-1.0e-6 * $dT - 4.0e-6 * sqrt($dT ** 2 + 4.0) - 1.0e-8 * $dT ** 2}]
 }
 
-# Line gain of the truth at one grid temperature, linear in the supply between the grid's
-# supplies and held beyond them, and its integral from the nominal supply
+# Value of the truth at one grid temperature, linear in the supply between the grid's
+# supplies and held beyond them
 proc grid_value {row key unit vdd} {
     global truth
     set low [dict get $truth ${key}_${row}_low$unit]
@@ -74,6 +84,19 @@ proc grid_value {row key unit vdd} {
     }
     return $high
 }
+
+# Value of the truth at any supply and temperature, linear between the grid's rows
+proc truth_value {key unit vdd temp} {
+    foreach {row0 t0 row1 t1} {cold -40 room 27 room 27 mild 35 mild 35 warm 40 warm 40 hot 125} {
+        if {$temp <= $t1} break
+    }
+    set temp [expr {min(max($temp, -40.0), 125.0)}]
+    set y0 [grid_value $row0 $key $unit $vdd]
+    set y1 [grid_value $row1 $key $unit $vdd]
+    return [expr {$y0 + ($y1 - $y0) * max(0.0, $temp - $t0) / ($t1 - $t0)}]
+}
+
+# Line gain of the truth at one grid temperature and its integral from the nominal supply
 proc line_gain {row vdd} {
     return [grid_value $row line_gain _v_per_v $vdd]
 }
@@ -87,17 +110,48 @@ proc line_shift {row vdd} {
     return $sum
 }
 
-# Supply gain of the truth at one grid temperature and supply
-proc grid_gain {row vdd frequency} {
-    return [::fit::supply_gain [line_gain $row $vdd] [grid_value $row supply_gain_hf _v_per_v $vdd] \
-        [grid_value $row supply_pole _hz $vdd] $frequency]
+# Supply gain of the truth at any supply and temperature
+proc truth_gain {vdd temp frequency} {
+    return [::fit::supply_gain [truth_value line_gain _v_per_v $vdd $temp] \
+        [truth_value supply_gain_hf _v_per_v $vdd $temp] [truth_value supply_pole _hz $vdd $temp] \
+        $frequency]
 }
 
-# Settling time of the truth's start-up on a ramp to 3.3 V
-proc truth_settling {duration} {
+# Start-up delay of the truth at one supply
+proc truth_delay {vdd} {
     global truth
-    return [expr {max($duration * [dict get $truth vdd_on_v] / 3.3 + [dict get $truth startup_delay_s],
-                      $duration * [dict get $truth vdd_settle_v] / 3.3)}]
+    set low [dict get $truth startup_delay_low_s]
+    set mid [dict get $truth startup_delay_mid_s]
+    set high [dict get $truth startup_delay_high_s]
+    if {$vdd <= 2.3} {
+        return $low
+    } elseif {$vdd <= 3.3} {
+        return [expr {$low + ($mid - $low) * ($vdd - 2.3)}]
+    } elseif {$vdd <= 3.6} {
+        return [expr {$mid + ($high - $mid) * ($vdd - 3.3) / 0.3}]
+    }
+    return $high
+}
+
+# Settling time of the truth's start-up on a ramp from 0 V, in 10 ns steps as the model
+# takes them: from vdd_on_v up, each step adds its share of the delay at that supply
+proc truth_settling {supply duration} {
+    global truth
+    set step 1e-8
+    set progress 0.0
+    set time 0.0
+    set on 0
+    while {$progress < 1.0} {
+        set time [expr {$time + $step}]
+        set vdd [expr {min($supply * $time / $duration, $supply)}]
+        if {$vdd >= [dict get $truth vdd_on_v]} {
+            set on 1
+        }
+        if {$on} {
+            set progress [expr {$progress + $step / [truth_delay $vdd]}]
+        }
+    }
+    return $time
 }
 
 # Write the blocks of a run folder
@@ -151,16 +205,22 @@ proc make_blocks {dir kind} {
     }
     write_table [file join $dir supply.txt] "vdd (V), vref (V)" $rows
 
-    # sweep the supply gain at the nominal point and on the grid, with a second pole at
-    # 3 MHz in the realistic case
-    foreach {name row vdd} {psrr_cold_low cold 2.3 psrr_cold_mid cold 3.3 psrr_cold_high cold 3.6
-                            psrr_room_low room 2.3 psrr_room_mid room 3.3 psrr_room_high room 3.6
-                            psrr_hot_low hot 2.3 psrr_hot_mid hot 3.3 psrr_hot_high hot 3.6} {
+    # sweep the supply gain on the grid and at the points held out of it, with a second
+    # pole at 3 MHz in the realistic case
+    set points [lmap point [::fit::supply_points] {
+        lassign $point name vdd temp
+        list psrr_$name $vdd $temp
+    }]
+    foreach point $::fit::heldOutGains {
+        lappend points [list [::fit::held_out_block {*}$point] {*}$point]
+    }
+    foreach point $points {
+        lassign $point name vdd temp
         set rows {}
-        set sign [expr {[line_gain $row $vdd] < 0 ? -1.0 : 1.0}]
+        set sign [expr {[truth_value line_gain _v_per_v $vdd $temp] < 0 ? -1.0 : 1.0}]
         for {set k 0} {$k <= 70} {incr k} {
             set f [expr {10.0 ** ($k / 10.0)}]
-            set gain [grid_gain $row $vdd $f]
+            set gain [truth_gain $vdd $temp $f]
             if {$kind eq "realistic"} {
                 set gain [expr {$gain / sqrt(1.0 + ($f / 3e6) ** 2)}]
             }
@@ -170,20 +230,21 @@ proc make_blocks {dir kind} {
         write_table [file join $dir $name.txt] "frequency (Hz), gain (V/V), real part (V/V)" $rows
     }
 
-    # ramp the supply from 0 V to 3.3 V and hold it 100 us
+    # ramp the supply from 0 V and hold it 100 us
     #   Vref enters its band at the truth's settling time and lies 1 % low before it; the
     #   realistic one rings at 125 kHz on its way in.
     foreach ramp [concat $::fit::fitRamps $::fit::checkRamps] {
-        set duration [expr {$ramp * 1e-6}]
-        set settled [truth_settling $duration]
+        lassign $ramp supply us
+        set duration [expr {$us * 1e-6}]
+        set settled [truth_settling $supply $duration]
         set end [expr {$duration + 100e-6}]
         set dt [expr {max(1e-7, $end / 2000.0)}]
+        set final [expr {[::fit::model_vref $truth 27 3.3 $code] + [line_shift room $supply]}]
         set rows {}
         for {set t 0.0} {$t <= $end + 1e-12} {set t [expr {$t + $dt}]} {
-            set vdd [expr {min(3.3 * $t / $duration, 3.3)}]
-            set final [::fit::model_vref $truth 27 3.3 $code]
+            set vdd [expr {min($supply * $t / $duration, $supply)}]
             if {$t >= $settled} {
-                set vref [expr {$final + [line_shift room $vdd]}]
+                set vref [expr {[::fit::model_vref $truth 27 3.3 $code] + [line_shift room $vdd]}]
                 if {$kind eq "realistic"} {
                     set vref [expr {$vref + 2e-4 * $final * exp(-($t - $settled) / 2e-6)
                                     * cos(6.283185307179586 * 125e3 * ($t - $settled))}]
@@ -195,7 +256,7 @@ proc make_blocks {dir kind} {
             }
             lappend rows [list $t $vdd [expr {$vref + $sigma * [gauss]}]]
         }
-        write_table [file join $dir ramp_${ramp}us.txt] "time (s), vdd (V), vref (V)" $rows
+        write_table [file join $dir [::fit::ramp_block $supply $us].txt] "time (s), vdd (V), vref (V)" $rows
     }
     return $dir
 }
@@ -403,26 +464,36 @@ test settle-late {a reference still moving at the end fails} -body {
     ::fit::settle_time $times $vrefs 0.001
 } -returnCodes error -match glob -result {*too late*}
 
-test startup-fit {the start-up fit is never early on its ramps and follows the law closely} -body {
-    set ramps [lmap ramp {10 30 300 1000} {
-        list [expr {$ramp * 1e-6}] [truth_settling [expr {$ramp * 1e-6}]]
-    }]
-    set fit [::fit::startup_fit $ramps 1.5 3.3]
-    set results {}
-    foreach ramp [concat $ramps [lmap ramp {50 100} {
-        list [expr {$ramp * 1e-6}] [truth_settling [expr {$ramp * 1e-6}]]
-    }]] {
-        lassign $ramp duration settled
-        set model [expr {max($duration * [dict get $fit vdd_on_v] / 3.3 + [dict get $fit startup_delay_s],
-                             $duration * [dict get $fit vdd_settle_v] / 3.3)}]
-        lappend results [expr {$model >= $settled && $model <= 1.1 * $settled + 3e-6}]
+test startup-time {the start-up time of the fit meets the model's stepped law} -body {
+    lmap ramp {{3.3 10} {3.3 300} {2.3 10} {2.3 300} {3.6 10} {3.6 50}} {
+        lassign $ramp supply us
+        set duration [expr {$us * 1e-6}]
+        expr {abs([::fit::startup_time $truth $supply $duration] - [truth_settling $supply $duration]) < 2e-8}
     }
-    set results
 } -result {1 1 1 1 1 1}
 
-test startup-fit-one {one ramp cannot fit the start-up} -body {
-    ::fit::startup_fit {{1e-5 5e-5}} 1.5 3.3
-} -returnCodes error -match glob -result {*two ramps at least*}
+test startup-time-low {a ramp that ends below vdd_on_v never starts} -body {
+    ::fit::startup_time $truth 1.7 1e-5
+} -result Inf
+
+test startup-fit {the start-up fit is never early on its ramps and follows the law closely} -body {
+    set ramps [lmap ramp $::fit::fitRamps {
+        lassign $ramp supply us
+        list $supply [expr {$us * 1e-6}] [truth_settling $supply [expr {$us * 1e-6}]]
+    }]
+    set params [dict merge $truth [::fit::startup_fit $truth $ramps 1.5]]
+    lmap ramp [concat $::fit::fitRamps $::fit::checkRamps] {
+        lassign $ramp supply us
+        set duration [expr {$us * 1e-6}]
+        set model [::fit::startup_time $params $supply $duration]
+        set settled [truth_settling $supply $duration]
+        expr {$model >= $settled && $model <= 1.1 * $settled + 3e-6}
+    }
+} -result {1 1 1 1 1 1 1 1}
+
+test startup-fit-supply {ramps that miss a supply of the grid cannot fit the start-up} -body {
+    ::fit::startup_fit $truth {{3.3 1e-5 3.5e-5} {3.6 1e-5 3.4e-5}} 1.5
+} -returnCodes error -result {fit: the start-up needs a ramp to 2.3 V}
 
 test model-vref {the static equation at a point, and off below vdd_min_v} -body {
     set params [dict merge $truth {tc2_per_c2 0 tc3_per_c3 0 tc4_per_c4 0}]
@@ -433,26 +504,19 @@ test model-vref {the static equation at a point, and off below vdd_min_v} -body 
 # fit of whole run folders
 #   Ahf is the largest gain of the run, which lies a little under the asymptote at 10 MHz,
 #   and the line gain is read at 1 Hz, a little above the zero.
-set startupKeys {vdd_on_v vdd_settle_v startup_delay_s}
+set startupKeys {vdd_on_v startup_delay_low_s startup_delay_mid_s startup_delay_high_s}
 test fit-exact {every parameter but the start-up's is recovered from noise-free blocks} -body {
-    misses [fitted exact] $truth [dict merge \
-        [dict map {key value} [dict remove $truth {*}$startupKeys] {expr {1e-6}}] {
-            temp_nominal_c {abs 0} vdd_nominal_v {abs 0} vcurve_per_c {abs 1e-12}
-            vcurve_temp_c {abs 0} vdd_min_v {abs 1e-9}
-            line_gain_cold_low_v_per_v 1e-4 line_gain_cold_mid_v_per_v 1e-4
-            line_gain_cold_high_v_per_v 1e-4 line_gain_room_low_v_per_v 1e-4
-            line_gain_room_mid_v_per_v 1e-4 line_gain_room_high_v_per_v 1e-4
-            line_gain_hot_low_v_per_v 1e-4 line_gain_hot_mid_v_per_v 1e-4
-            line_gain_hot_high_v_per_v 1e-4
-            supply_gain_hf_cold_low_v_per_v 0.005 supply_gain_hf_cold_mid_v_per_v 0.005
-            supply_gain_hf_cold_high_v_per_v 0.005 supply_gain_hf_room_low_v_per_v 0.005
-            supply_gain_hf_room_mid_v_per_v 0.005 supply_gain_hf_room_high_v_per_v 0.005
-            supply_gain_hf_hot_low_v_per_v 0.005 supply_gain_hf_hot_mid_v_per_v 0.005
-            supply_gain_hf_hot_high_v_per_v 0.005
-            supply_pole_cold_low_hz 0.005 supply_pole_cold_mid_hz 0.005 supply_pole_cold_high_hz 0.005
-            supply_pole_room_low_hz 0.005 supply_pole_room_mid_hz 0.005 supply_pole_room_high_hz 0.005
-            supply_pole_hot_low_hz 0.005 supply_pole_hot_mid_hz 0.005 supply_pole_hot_high_hz 0.005
-        }]
+    set tolerances [dict map {key value} [dict remove $truth {*}$startupKeys] {
+        switch -glob -- $key {
+            line_gain_* { expr {1e-4} }
+            supply_gain_hf_* - supply_pole_* { expr {0.005} }
+            default { expr {1e-6} }
+        }
+    }]
+    misses [fitted exact] $truth [dict merge $tolerances {
+        temp_nominal_c {abs 0} vdd_nominal_v {abs 0} vcurve_per_c {abs 1e-12}
+        vcurve_temp_c {abs 0} vdd_min_v {abs 1e-9}
+    }]
 } -result {}
 
 # Ahf is the largest gain, so 1 % noise on the gains moves Ahf and the pole by up to 3 %,
@@ -469,38 +533,43 @@ test fit-noisy {every parameter is recovered from blocks with 0.2 uV and 1 % noi
 
 test fit-startup {the fitted start-up is never early on the truth's ramps} -body {
     set params [fitted exact]
-    lmap ramp {10 30 50 100 300 1000} {
-        set duration [expr {$ramp * 1e-6}]
-        set model [expr {max($duration * [dict get $params vdd_on_v] / 3.3 + [dict get $params startup_delay_s],
-                             $duration * [dict get $params vdd_settle_v] / 3.3)}]
-        expr {$model >= [truth_settling $duration]}
+    lmap ramp {{3.3 10} {3.3 30} {3.3 85} {3.3 300} {2.3 10} {2.3 50} {3.6 10} {3.6 50}} {
+        lassign $ramp supply us
+        set duration [expr {$us * 1e-6}]
+        expr {[::fit::startup_time $params $supply $duration] >= [truth_settling $supply $duration]}
     }
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1}
 
-test fit-keys {the fit returns every key in file order} -body {
-    expr {[dict keys [fitted exact]] eq [lrange $::fit::keys 0 end]}
+test fit-keys {the fit returns the model's parameters in the model's order} -body {
+    set handle [open [file join [file dirname [info script]] .. model sylgap.sv] r]
+    set text [read $handle]
+    close $handle
+    set names [lmap {- name} [regexp -all -inline -line {^\s*parameter real (\w+) =} $text] {
+        if {$name eq "update_step_s"} continue
+        set name
+    }]
+    expr {[dict keys [fitted exact]] eq $names}
 } -result 1
 
-test fit-static {a fit of the scan and sweep alone keeps the model's other defaults} -body {
+test fit-static {a fit of the scan and sweep alone gives the static curve of the blocks} -body {
     set params [::fit::fit_static $folder(exact) $code 3.3 27]
-    set defaults [::model::defaults]
-    list [expr {abs([dict get $params trim_step_v] - 0.00197) < 1e-9}] \
-        [lmap key {line_gain_room_high_v_per_v supply_pole_hot_low_hz vdd_on_v startup_delay_s} {
-            expr {[dict get $params $key] == [dict get $defaults $key]}
-        }]
-} -result {1 {1 1 1 1}}
+    misses $params $truth {
+        vref_code0_v 1e-6 trim_step_v 1e-6
+        tc1_per_c 1e-4 tc2_per_c2 1e-4 tc3_per_c3 1e-4 tc4_per_c4 1e-4
+    }
+} -result {}
 
 test check-exact {the fit of noise-free blocks passes the check in Icarus} -body {
     dict size [dict get [::fit::check [fitted exact] $folder(exact) $code] groups]
-} -result 23
+} -result 32
 
 test check-noisy {the fit of noisy blocks passes the check} -body {
     dict size [dict get [::fit::check [fitted noisy] $folder(noisy) $code] groups]
-} -result 23
+} -result 32
 
 test check-realistic {the fit of realistic blocks passes the check} -body {
     dict size [dict get [::fit::check [fitted realistic] $folder(realistic) $code] groups]
-} -result 23
+} -result 32
 
 test check-static {a check of the scan and sweep alone compares those two} -body {
     set params [::fit::fit_static $folder(exact) $code 3.3 27]
@@ -510,11 +579,11 @@ test check-static {a check of the scan and sweep alone compares those two} -body
 test check-figures {the figures of the check come from the model's Icarus runs} -body {
     set figures [dict get [::fit::check [fitted exact] $folder(exact) $code] figures]
     list [expr {abs([dict get $figures trim_step_v] / 0.00197 - 1) < 1e-4}] \
-        [expr {abs([dict get $figures psrr_10k_db] + 20 * log10([grid_gain room 3.3 1e4])) < 0.1}] \
+        [expr {abs([dict get $figures psrr_10k_db] + 20 * log10([truth_gain 3.3 27 1e4])) < 0.1}] \
         [expr {[dict get $figures supply_err_db] < 0.1}] \
         [expr {[dict get $figures settled_early_s] < 0}] \
-        [dict get $figures vdd_min_v]
-} -result {1 1 1 1 1.5}
+        [dict get $figures vdd_min_v] [lsort [dict keys [dict get $figures settled_s]]]
+} -result {1 1 1 1 1.5 {2.3 3.3 3.6}}
 
 test fit-realistic {the realistic blocks give the values they were drawn around} -body {
     misses [fitted realistic] $truth {
@@ -564,7 +633,8 @@ test temperature-smooth {a smooth curve gets no vertex} -body {
 
 # parameters off by 2 or with the sign swapped
 #   A pole frequency has no sign, so it is scaled both ways. The sign of Ahf does not show
-#   in a magnitude, and neither does that of a line gain at one supply.
+#   in a magnitude, and neither does that of a line gain at one supply. A start-up delay
+#   halved is early and one doubled is more than twice the circuit's time on its own ramp.
 foreach {group key factors} {
     {trim scan} vref_code0_v {2 -1}
     {trim scan} trim_step_v {2 -1}
@@ -579,9 +649,14 @@ foreach {group key factors} {
     {supply rejection at 3.6 V, 125 C} supply_gain_hf_hot_high_v_per_v {2 0.5}
     {supply rejection at 2.3 V, 125 C} supply_pole_hot_low_hz {2 0.5}
     {supply rejection at 3.6 V, -40 C} supply_pole_cold_high_hz {2 0.5}
-    {start-up on the 10 us ramp} startup_delay_s {2 0.5}
-    {start-up on the 1000 us ramp} vdd_settle_v {0.5}
-    {start-up on the 30 us ramp} vdd_on_v {0.5}
+    {supply rejection at 3.3 V, 40 C} supply_pole_warm_mid_hz {2 0.5}
+    {supply rejection at 2.3 V, 35 C} line_gain_mild_low_v_per_v {2}
+    {supply rejection at 3.3 V, 60 C, held out} supply_gain_hf_hot_mid_v_per_v {2 0.5}
+    {start-up on the 10 us ramp to 2.3 V} startup_delay_low_s {2 0.5}
+    {start-up on the 10 us ramp to 3.3 V} startup_delay_mid_s {2 0.5}
+    {start-up on the 10 us ramp to 3.6 V} startup_delay_high_s {2 0.5}
+    {start-up on the 300 us ramp to 3.3 V} vdd_on_v {0.5}
+    {start-up on the 10 us ramp to 2.3 V} vdd_on_v {2}
 } {
     foreach factor $factors {
         test check-$key-$factor "$key times $factor fails the $group" -body {
@@ -597,8 +672,9 @@ foreach {block case result} {
     supply nan.txt {*supply.txt line 2: not a finite number: nan}
     psrr_room_mid short.txt {*psrr_room_mid.txt line 1: expected 3 columns, got 2}
     psrr_hot_high missing {fit: no such file: *psrr_hot_high.txt}
-    ramp_30us empty.txt {*ramp_30us.txt holds no rows}
-    ramp_100us missing {fit: no such file: *ramp_100us.txt}
+    psrr_3v3_60c missing {fit: no such file: *psrr_3v3_60c.txt}
+    ramp_3v3_300us empty.txt {*ramp_3v3_300us.txt holds no rows}
+    ramp_2v3_50us missing {fit: no such file: *ramp_2v3_50us.txt}
 } {
     test fit-broken-$block "a $block block from $case fails the fit" -body {
         ::fit::fit_blocks [broken_blocks $block $case] $code 3.3 27
@@ -643,7 +719,7 @@ test params-check {the parameters read back from their file pass the check} -bod
     set path [file join [makeDirectory params] realistic.params]
     ::fit::write_params $path [fitted realistic]
     dict size [dict get [::fit::check [::fit::read_params $path] $folder(realistic) $code] groups]
-} -result 23
+} -result 32
 
 test params-title {the file begins with its title line} -body {
     set path [file join [makeDirectory params] sylgap.params]
@@ -673,7 +749,7 @@ test params-missing {a missing key fails} -body {
 } -returnCodes error -match glob -result {*lacks parameter vdd_min_v}
 
 test params-unknown {an unknown key fails} -body {
-    ::fit::read_params [edited_params {^(startup_delay_s .*)$} "\\1\nsettle_time_s 1e-5"]
+    ::fit::read_params [edited_params {^(startup_delay_mid_s .*)$} "\\1\nsettle_time_s 1e-5"]
 } -returnCodes error -match glob -result {*unknown parameter settle_time_s}
 
 test params-duplicate {a key given twice fails} -body {

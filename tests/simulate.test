@@ -15,7 +15,8 @@ set params [dict merge [::model::defaults] [dict create \
     temp_nominal_c 27 vdd_nominal_v 3.3 vref_code0_v 0.4708 trim_step_v 0.00195 \
     tc1_per_c -3.6e-6 tc2_per_c2 -2.9e-7 tc3_per_c3 2.4e-10 tc4_per_c4 1.1e-11 \
     vcurve_per_c 1.8e-5 vcurve_temp_c 28 \
-    vdd_min_v 1.3 vdd_on_v 1.55 vdd_settle_v 2.0 startup_delay_s 3e-5]]
+    vdd_min_v 1.3 vdd_on_v 1.55 startup_delay_low_s 4e-5 startup_delay_mid_s 3e-5 \
+    startup_delay_high_s 2.5e-5]]
 foreach key [dict keys $params line_gain_*] {
     dict set params $key 1.1e-5
 }
@@ -84,14 +85,15 @@ test supply-gain {the stepped model's gain meets its continuous form within 0.05
 
 # On the 100 us ramp the supply's fast path moves Vref by 0.29 mV, more than a quarter of
 # the band, so settled waits for the end of the ramp and a few time constants of the pole.
-test ramps {settled rises a delay after vdd_on_v, or once a fast ramp has ended} -body {
+test ramps {settled rises as the start-up law gives it, or once a fast ramp has ended} -body {
     set dir [makeDirectory ramps]
-    set result [::model::ramps $dir ramps $params 15 3.3 27 {10 100}]
-    lassign $result fast slow
-    list [expr {abs([dict get $fast settled_s] - (10e-6 * 1.55 / 3.3 + 3e-5)) < 2e-8}] \
+    set result [::model::ramps $dir ramps $params 15 27 {{3.3 10} {2.3 10} {3.3 100}}]
+    lassign $result fast low slow
+    list [expr {abs([dict get $fast settled_s] - [::fit::startup_time $params 3.3 10e-6]) < 2e-8}] \
+        [expr {abs([dict get $low settled_s] - (10e-6 + 4e-5 * (1 - 0.75 / 2.3 * 10 / 40))) < 2e-8}] \
         [expr {[dict get $slow settled_s] > 100e-6 && [dict get $slow settled_s] < 101e-6}] \
         [lmap reading $result {expr {[dict get $reading error_v] <= 1e-3 * [dict get $reading final]}}]
-} -result {1 1 {1 1}}
+} -result {1 1 1 {1 1 1}}
 
 test run-sweep {the sweep runs from -40 to 125 C and reads the nominal point} -body {
     set dir [makeDirectory sweep]

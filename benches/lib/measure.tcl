@@ -1,5 +1,7 @@
 # Trim and TC measurements
 
+source [file join [file dirname [info script]] textfile.tcl]
+
 namespace eval ::measure {
     namespace export read_columns nearest_code box_tc value_at trim_stats core_running
 }
@@ -8,12 +10,7 @@ namespace eval ::measure {
 #   Every line must hold exactly $ncols numbers; anything else is an error, because a
 #   half-written or garbled file must never turn into a figure.
 proc ::measure::read_columns {path ncols {minrows 1}} {
-    if {![file exists $path]} {
-        error "measure: no such file: $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [::textfile::contents measure $path]
 
     set rows {}
     set lineno 0

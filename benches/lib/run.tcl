@@ -268,12 +268,5 @@ proc ::run::ic_to_nodeset {icFile nodesetFile} {
 }
 
 # Return the whole text of a file
-proc ::run::read_file {path} {
-    if {![file exists $path]} {
-        error "run: no such file: $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [info script]] textfile.tcl]
+interp alias {} ::run::read_file {} ::textfile::contents run
