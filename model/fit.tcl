@@ -25,7 +25,7 @@ namespace eval ::fit {
     # supply ramps from 0 V of the start-up fit and of its held-out check, each a final
     # supply (V) and a ramp time (us)
     variable fitRamps {{3.3 10} {3.3 300} {2.3 10} {3.6 10}}
-    variable checkRamps {{3.3 50} {3.3 85} {2.3 50} {3.6 50}}
+    variable checkRamps {{3.3 85} {2.3 50} {2.3 300} {3.6 50}}
 
     # The model's settled output must follow the circuit's entry into its band by this
     # share of the circuit's time plus a fixed margin on every ramp of the fit, so that
