@@ -146,7 +146,7 @@ proc supply_ac {dir name code supply temp {nodeset ""}} {
         }
         puts "model: $name from the given state is not running; powering up at $supply V"
     }
-    set rows [lmap row [::fit::read_table [file join $dir $name.dat] 4 60] {
+    set rows [lmap row [::fit::read_table [file join $dir $name.dat] 4 30] {
         list [lindex $row 0] [lindex $row 1] [lindex $row 3]
     }]
     return [list $rows $nodeset]

@@ -5,7 +5,7 @@ namespace eval ::model {
 
     # order of the parameters in the model's instance
     variable keys {
-        temp_nominal_c vdd_nominal_v vref_code0_v trim_step_v
+        vdd_nominal_v temp_nominal_c vref_code0_v trim_step_v
         tc1_per_c tc2_per_c2 tc3_per_c3 tc4_per_c4 vcurve_per_c vcurve_temp_c
         supply_low_v supply_mid_v supply_high_v temp_cold_c temp_mild_c temp_warm_c temp_hot_c
     }

@@ -32,10 +32,10 @@ module sylgap #(
     parameter real line_gain_room_mid_v_per_v = 9.32583e-05,
     parameter real line_gain_room_high_v_per_v = 0.000146003,
     parameter real line_gain_mild_low_v_per_v = 0.000160218,
-    parameter real line_gain_warm_low_v_per_v = 0.000160218,
     parameter real line_gain_mild_mid_v_per_v = 9.32583e-05,
-    parameter real line_gain_warm_mid_v_per_v = 9.32583e-05,
     parameter real line_gain_mild_high_v_per_v = 0.000146003,
+    parameter real line_gain_warm_low_v_per_v = 0.000160218,
+    parameter real line_gain_warm_mid_v_per_v = 9.32583e-05,
     parameter real line_gain_warm_high_v_per_v = 0.000146003,
     parameter real line_gain_hot_low_v_per_v = 0.000217524,
     parameter real line_gain_hot_mid_v_per_v = 0.000111696,
@@ -47,10 +47,10 @@ module sylgap #(
     parameter real supply_gain_hf_room_mid_v_per_v = 0.0446869,
     parameter real supply_gain_hf_room_high_v_per_v = 0.0441961,
     parameter real supply_gain_hf_mild_low_v_per_v = 0.0466577,
-    parameter real supply_gain_hf_warm_low_v_per_v = 0.0466577,
     parameter real supply_gain_hf_mild_mid_v_per_v = 0.0446869,
-    parameter real supply_gain_hf_warm_mid_v_per_v = 0.0446869,
     parameter real supply_gain_hf_mild_high_v_per_v = 0.0441961,
+    parameter real supply_gain_hf_warm_low_v_per_v = 0.0466577,
+    parameter real supply_gain_hf_warm_mid_v_per_v = 0.0446869,
     parameter real supply_gain_hf_warm_high_v_per_v = 0.0441961,
     parameter real supply_gain_hf_hot_low_v_per_v = 0.0687662,
     parameter real supply_gain_hf_hot_mid_v_per_v = 0.0676708,
@@ -62,10 +62,10 @@ module sylgap #(
     parameter real supply_pole_room_mid_hz = 585801,
     parameter real supply_pole_room_high_hz = 536337,
     parameter real supply_pole_mild_low_hz = 566402,
-    parameter real supply_pole_warm_low_hz = 566402,
     parameter real supply_pole_mild_mid_hz = 585801,
-    parameter real supply_pole_warm_mid_hz = 585801,
     parameter real supply_pole_mild_high_hz = 536337,
+    parameter real supply_pole_warm_low_hz = 566402,
+    parameter real supply_pole_warm_mid_hz = 585801,
     parameter real supply_pole_warm_high_hz = 536337,
     parameter real supply_pole_hot_low_hz = 550808,
     parameter real supply_pole_hot_mid_hz = 557507,
@@ -265,16 +265,16 @@ module sylgap #(
             core_on = 1'b0;
         end
 
-        // Advance the start-up by one step of its delay at this supply, so that it
-        // completes sooner at a higher supply, and flag Vref settled once it is complete
-        // and the supply's fast path is quiet.
+        // Flag Vref settled once the start-up is complete and the supply's fast path is
+        // quiet, then advance the start-up by one step of its delay at this supply, so that
+        // it completes sooner at a higher supply.
         if (core_on) begin
-            progress += update_step_s / over_supply(vdd, startup_delay_low_s, startup_delay_mid_s,
-                                                    startup_delay_high_s);
             vref = vref_target_v * (1.0 - $exp(-progress * startup_time_constants));
             // allow for rounding in the sum of the steps
             settled = progress >= 1.0 - 1e-9
                       && magnitude(vref_fast_v) <= transient_fraction * magnitude(vref_static_v);
+            progress += update_step_s / over_supply(vdd, startup_delay_low_s, startup_delay_mid_s,
+                                                    startup_delay_high_s);
         end else begin
             vref = 0.0;
             settled = 1'b0;

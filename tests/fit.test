@@ -541,7 +541,7 @@ test fit-startup {the fitted start-up is never early on the truth's ramps} -body
 } -result {1 1 1 1 1 1 1 1}
 
 test fit-keys {the fit returns the model's parameters in the model's order} -body {
-    set handle [open [file join [file dirname [info script]] .. model sylgap.sv] r]
+    set handle [open [file join $::model::root model sylgap.sv] r]
     set text [read $handle]
     close $handle
     set names [lmap {- name} [regexp -all -inline -line {^\s*parameter real (\w+) =} $text] {

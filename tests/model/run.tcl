@@ -37,10 +37,11 @@ foreach file [list $model $bench] {
     }
 }
 
-# Compile and run the testbench on one model, echoing and logging every line
-#   Returns a dict: status (compile, crash, fail or pass) and the names of the failed
-#   checks.
-proc run_bench {model bench out} {
+# Compile and run the testbench on one model, logging every line and, with echo, printing
+# it too
+#   Returns a dict: status (compile, crash, fail or pass), the names of the failed checks
+#   and the failure lines.
+proc run_bench {model bench out {echo 1}} {
     file mkdir $out
     set image [file join $out sylgap_tb.vvp]
     file delete $image
@@ -48,9 +49,9 @@ proc run_bench {model bench out} {
     if {[catch {exec iverilog -g2012 -Wall -o $image $model $bench 2>@1} output]} {
         puts $output
         puts "model-test: compilation failed"
-        return [dict create status compile failed {}]
+        return [dict create status compile failed {} lines {}]
     }
-    if {$output ne ""} {
+    if {$output ne "" && $echo} {
         puts $output
     }
 
@@ -61,14 +62,18 @@ proc run_bench {model bench out} {
     set pipe [open |[list vvp -N $image 2>@1] r]
     set passLine 0
     set failed {}
+    set lines {}
     while {[gets $pipe line] >= 0} {
-        puts $line
+        if {$echo} {
+            puts $line
+        }
         puts $log $line
         if {[regexp {^sylgap_tb: PASS, all \d+ model checks and \d+ helper checks$} $line]} {
             set passLine 1
         }
         if {[regexp {^sylgap_tb: FAIL  ([^:]+):} $line -> name]} {
             lappend failed $name
+            lappend lines $line
         }
     }
     close $log
@@ -76,19 +81,21 @@ proc run_bench {model bench out} {
 
     # judge by the exit status, the failure lines and the pass line
     if {[llength $failed] > 0} {
-        puts "model-test: [llength $failed] failure lines, log in $logName"
-        return [dict create status fail failed $failed]
+        if {$echo} {
+            puts "model-test: [llength $failed] failure lines, log in $logName"
+        }
+        return [dict create status fail failed $failed lines $lines]
     }
     if {$crashed} {
         puts "model-test: vvp failed: [lindex [split $message \n] end]"
-        return [dict create status crash failed {}]
+        return [dict create status crash failed {} lines {}]
     }
     if {!$passLine} {
         puts "model-test: the testbench did not print its pass line"
-        return [dict create status crash failed {}]
+        return [dict create status crash failed {} lines {}]
     }
     puts "model-test: pass, log in $logName"
-    return [dict create status pass failed {}]
+    return [dict create status pass failed {} lines {}]
 }
 
 # run the model itself, which must pass
@@ -98,11 +105,12 @@ if {[dict get $result status] ne "pass"} {
 }
 
 # Run each wrong copy of the model, which must compile, run and fail a check of the model
-# itself, never one of the testbench's helpers
+# itself, never one of the testbench's helpers. A copy's output goes to its log, and its
+# failure lines follow the verdict, so that its warnings never read as this test's own.
 set wrong 0
 set patches [lsort [glob -nocomplain -directory [file join $root tests cases model bugs] *.patch]]
-if {[llength $patches] < 3} {
-    puts "model-test: [llength $patches] wrong copies in tests/cases/model/bugs, expected 3"
+if {[llength $patches] < 6} {
+    puts "model-test: [llength $patches] wrong copies in tests/cases/model/bugs, expected 6"
     exit 1
 }
 foreach patchFile $patches {
@@ -118,16 +126,19 @@ foreach patchFile $patches {
         incr wrong
         continue
     }
-    set result [run_bench $copy $bench $copyDir]
+    set result [run_bench $copy $bench $copyDir 0]
     set modelFailures [lmap check [dict get $result failed] {
         if {[string match "helper *" $check]} continue
         set check
     }]
     if {[dict get $result status] eq "fail" && [llength $modelFailures] > 0} {
-        puts "model-test: wrong copy $name fails as it must: [join $modelFailures {; }]"
+        puts "model-test: wrong copy $name fails as it must, log in [file join $copyDir sylgap_tb.log]"
     } else {
         puts "model-test: wrong copy $name was not caught ([dict get $result status])"
         incr wrong
+    }
+    foreach line [dict get $result lines] {
+        puts "    $line"
     }
 }
 if {$wrong > 0} {
