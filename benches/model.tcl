@@ -215,10 +215,12 @@ if {[catch {
         }
 
         # Run the supply rejection from the running state on the supply grid and at the
-        # points held out of it. The first point powers up, and every other point starts
-        # Newton from the state before it, powering up again only where that state does not
-        # lead to a running core. The points are walked up and down the supply at each
-        # temperature in turn, so that each lies close to the one before.
+        # points held out of it. The first point starts Newton from the trim scan's
+        # power-up at 27 C, and every other point from the state before it, powering up
+        # again only where that state does not lead to a running core, because a power-up
+        # takes four times as long as an AC run. The walk starts at 27 C, takes the cold
+        # row next and then the warmer ones upwards, and runs up and down the supply in
+        # turn, so that each point lies close to the one before.
         set blocks {}
         foreach point [::fit::supply_points] {
             lassign $point name supply temp
@@ -227,7 +229,7 @@ if {[catch {
         foreach point $::fit::heldOutGains {
             lappend blocks [list [::fit::held_out_block {*}$point] {*}$point]
         }
-        set rows [dict create]
+        set rows [dict create $tempNominal {}]
         foreach block [lsort -real -index 2 [lsort -real -index 1 $blocks]] {
             dict lappend rows [lindex $block 2] $block
         }
@@ -237,7 +239,10 @@ if {[catch {
             lappend points {*}[expr {$reverse ? [lreverse $row] : $row}]
             set reverse [expr {!$reverse}]
         }
-        set nodeset ""
+        set nodeset [file join $dir model_state.nodeset]
+        if {![file exists $nodeset]} {
+            set nodeset ""
+        }
         foreach point $points {
             lassign $point block supply temp
             lassign [supply_ac $dir model_ac_$block $code $supply $temp $nodeset] rows nodeset

@@ -888,10 +888,10 @@ proc ::fit::check {params dir code {full 1}} {
         dict set figures supply_err_db $cornerWorst
 
         # Start-up: on every ramp of the fit, settled rises no earlier than Vref enters its
-        # band and no later than twice the circuit's time. The circuit settles sooner on the
-        # 30 us ramp than on the 10 us one, which no delay after a supply threshold follows,
-        # so the model runs late on some ramps. On every ramp, Vref stays in the band while
-        # settled is high. The held-out ramps give the largest lead of the model.
+        # band and no later than half the circuit's time after the later of that entry and
+        # the end of the ramp, because the supply's fast path holds settled to the end of a
+        # fast ramp. On every ramp, Vref stays in the band while settled is high. The
+        # held-out ramps give the largest lead of the model.
         set ramps [concat $fitRamps $checkRamps]
         set modelRamps [::model::ramps $dir check_ramps $params $code $tempNominal $ramps]
         set settling [ramp_settling $blocks $ramps]
@@ -908,7 +908,8 @@ proc ::fit::check {params dir code {full 1}} {
                 if {$model < $circuit} {
                     lappend results $group [expr {$circuit - $model}] 0.0 s "settled rises early"
                 } else {
-                    lappend results $group [expr {$model - $circuit}] $circuit s {}
+                    set latest [expr {max($circuit, $us * 1e-6) + 0.5 * $circuit}]
+                    lappend results $group [expr {$model - $circuit}] [expr {$latest - $circuit}] s {}
                 }
             } elseif {$model == Inf} {
                 lappend results "start-up on $name, held out" Inf 0.0 s "settled never rises"

@@ -10,7 +10,7 @@ namespace eval ::refit {
     variable bench [file join $root tests model sylgap_tb.sv]
     variable bugs [file join $root tests cases model bugs]
     variable run [file join $root build model_tt]
-    variable runFolder [file join spec model tt_27C_3v3_temp_27]
+    variable runFolders [file join spec model tt_27C_3v3_temp_27*]
 
     # Wrong copies of the model that its testbench must catch: name, what the slip does,
     # and the edit that makes it, as a regular expression and its replacement over the
@@ -68,13 +68,16 @@ proc ::refit::set_default {text key value} {
     return $text
 }
 
-# Set one localparam of the testbench
+# Set one localparam of the testbench, keeping the column of the comment after it
 proc ::refit::set_figure {text name value} {
-    set pattern "(\\n\\s*localparam real $name = )\[^;\]+;"
-    if {[regsub $pattern $text "\\1[format %.6g $value];" text] != 1} {
+    set pattern "(\\n\\s*localparam real $name = )(\[^;\]+;)( *)"
+    if {![regexp -indices $pattern $text - head old spaces]} {
         error "refit: no localparam $name in the testbench"
     }
-    return $text
+    set width [expr {[lindex $spaces 1] - [lindex $old 0] + 1}]
+    set field "[real $value];"
+    set field [format "%-*s" [expr {max($width, [string length $field] + 1)}] $field]
+    return [string replace $text [lindex $old 0] [lindex $spaces 1] $field]
 }
 
 # Return the circuit's figures that the testbench checks the defaults against
@@ -168,9 +171,10 @@ if {[catch {
         exec signoff sim [file join $::refit::root signoff sylgap.toml] model --corner tt_27C_3v3 \
             --at temp=27 --samples 0 --out $run >@ stdout 2>@ stderr
     }
-    set dir [file join $run $::refit::runFolder]
-    if {![file isdirectory $dir]} {
-        set dir $run
+    set dir $run
+    set folders [glob -nocomplain -types d [file join $run $::refit::runFolders]]
+    if {[llength $folders] == 1} {
+        set dir [lindex $folders 0]
     }
 
     # take the fitted parameters as the model's defaults
@@ -187,7 +191,10 @@ if {[catch {
     dict for {name value} [::refit::circuit_figures $dir] {
         set text [::refit::set_figure $text $name $value]
     }
-    if {[regsub {(\n\s*// run: )[^\n]*} $text "\\1$dir" text] != 1} {
+    set commit [exec git -C $::refit::root rev-parse --short HEAD]
+    set made [clock format [file mtime [file join $dir model_params.txt]] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set run "model bench at typical, 27 C, on commit $commit, $made"
+    if {[regsub {(\n\s*// run: )[^\n]*} $text "\\1$run" text] != 1} {
         error "refit: no run line in the testbench"
     }
     ::refit::save $::refit::bench $text

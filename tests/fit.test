@@ -634,7 +634,7 @@ test temperature-smooth {a smooth curve gets no vertex} -body {
 # parameters off by 2 or with the sign swapped
 #   A pole frequency has no sign, so it is scaled both ways. The sign of Ahf does not show
 #   in a magnitude, and neither does that of a line gain at one supply. A start-up delay
-#   halved is early and one doubled is more than twice the circuit's time on its own ramp.
+#   halved is early and one doubled is too late on its own ramp.
 foreach {group key factors} {
     {trim scan} vref_code0_v {2 -1}
     {trim scan} trim_step_v {2 -1}
@@ -651,7 +651,7 @@ foreach {group key factors} {
     {supply rejection at 3.6 V, -40 C} supply_pole_cold_high_hz {2 0.5}
     {supply rejection at 3.3 V, 40 C} supply_pole_warm_mid_hz {2 0.5}
     {supply rejection at 2.3 V, 35 C} line_gain_mild_low_v_per_v {2}
-    {supply rejection at 3.3 V, 60 C, held out} supply_gain_hf_hot_mid_v_per_v {2 0.5}
+    {supply rejection at 3.3 V, 60 C, held out} supply_gain_hf_warm_mid_v_per_v {2 0.5}
     {start-up on the 10 us ramp to 2.3 V} startup_delay_low_s {2 0.5}
     {start-up on the 10 us ramp to 3.3 V} startup_delay_mid_s {2 0.5}
     {start-up on the 10 us ramp to 3.6 V} startup_delay_high_s {2 0.5}

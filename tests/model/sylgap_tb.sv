@@ -33,19 +33,19 @@ module sylgap_tb;
 
     // Circuit figures of the model bench at typical, trimmed to code 15, on transistors with
     // the extracted core; model/refit.tcl writes them from the run that gave the defaults
-    // run: /tmp/model/run1
+    // run: model bench at typical, 27 C, on commit d347c67, 2026-12-25 17:55 UTC
     localparam real circuit_vref_code15_v = 0.500542;              // scan.txt at code 15
-    localparam real circuit_trim_step_v = 0.001950861;             // scan.txt, least-squares step
-    localparam real circuit_tc_ppm = 3.768;                        // sweep.txt, box method
-    localparam real circuit_cold_shift_v = -1.031e-04;             // sweep.txt, -40 C less 27 C
-    localparam real circuit_hot_shift_v = 2.081e-04;               // sweep.txt, 125 C less 27 C
-    localparam real circuit_settle_3v3_10us_s = 3.598e-05;         // ramp_3v3_10us.txt, into 0.1 %
-    localparam real circuit_settle_3v3_300us_s = 1.964e-04;        // ramp_3v3_300us.txt, into 0.1 %
-    localparam real circuit_settle_2v3_10us_s = 5.252e-05;         // ramp_2v3_10us.txt, into 0.1 %
-    localparam real circuit_settle_2v3_300us_s = 2.548e-04;        // ramp_2v3_300us.txt, into 0.1 %
-    localparam real circuit_gain_room_mid_v_per_v = 7.619e-04;     // psrr_room_mid.txt at 10 kHz
-    localparam real circuit_gain_room_low_v_per_v = 8.319e-04;     // psrr_room_low.txt at 10 kHz
-    localparam real circuit_gain_hot_mid_v_per_v = 1.212e-03;      // psrr_hot_mid.txt at 10 kHz
+    localparam real circuit_trim_step_v = 0.00195086;              // scan.txt, least-squares step
+    localparam real circuit_tc_ppm = 3.76751;                      // sweep.txt, box method
+    localparam real circuit_cold_shift_v = -0.000103094;           // sweep.txt, -40 C less 27 C
+    localparam real circuit_hot_shift_v = 0.000208064;             // sweep.txt, 125 C less 27 C
+    localparam real circuit_settle_3v3_10us_s = 3.59848e-05;       // ramp_3v3_10us.txt, into 0.1 %
+    localparam real circuit_settle_3v3_300us_s = 0.000196435;      // ramp_3v3_300us.txt, into 0.1 %
+    localparam real circuit_settle_2v3_10us_s = 5.25234e-05;       // ramp_2v3_10us.txt, into 0.1 %
+    localparam real circuit_settle_2v3_300us_s = 0.000254785;      // ramp_2v3_300us.txt, into 0.1 %
+    localparam real circuit_gain_room_mid_v_per_v = 0.000761878;   // psrr_room_mid.txt at 10 kHz
+    localparam real circuit_gain_room_low_v_per_v = 0.0008319;     // psrr_room_low.txt at 10 kHz
+    localparam real circuit_gain_hot_mid_v_per_v = 0.00121235;     // psrr_hot_mid.txt at 10 kHz
 
     // convert to the timescale
     localparam real time_unit_s = 1e-9;
@@ -68,7 +68,7 @@ module sylgap_tb;
     localparam real default_tc_tolerance = 0.4;
     localparam real default_shift_tolerance = 0.5;
     localparam real default_shift_floor_v = 20e-6;
-    localparam real default_late_tolerance = 1.0;
+    localparam real default_late_tolerance = 0.5;
     localparam real default_rejection_tolerance_db = 3.0;
 
     real vdd = 0.0;
@@ -495,26 +495,28 @@ module sylgap_tb;
         real durations[5];
         real circuit_settle_s[5];
         real gains[3];
+        real latest_s;
         real ripple_supplies[3];
         real ripple_temperatures[3];
 
         // Ramp the supply from 0 V. The first four ramps are those of the circuit's start-up
-        // figures, where settled must rise after the circuit enters its band and no later
-        // than twice the circuit's time, and on every ramp Vref must hold its band while
-        // settled is high.
+        // figures, where settled must rise after the circuit enters its band, and no later
+        // than half the circuit's time after the later of that entry and the end of the
+        // ramp. On every ramp Vref must hold its band while settled is high.
         finals = '{3.3, 3.3, 2.3, 2.3, 3.6};
         durations = '{10e-6, 300e-6, 10e-6, 300e-6, 30e-6};
         circuit_settle_s = '{circuit_settle_3v3_10us_s, circuit_settle_3v3_300us_s,
                              circuit_settle_2v3_10us_s, circuit_settle_2v3_300us_s, 0.0};
         foreach (finals[index]) begin
             ramp_default(finals[index], durations[index], rise_s, vref_final_v, error_v);
+            latest_s = (circuit_settle_s[index] > durations[index] ? circuit_settle_s[index] : durations[index])
+                       + default_late_tolerance * circuit_settle_s[index];
             if (circuit_settle_s[index] > 0.0)
                 check($sformatf("default start-up on a %.0f us ramp to %.1f V",
                                 durations[index] * 1e6, finals[index]),
-                      rise_s >= circuit_settle_s[index]
-                      && rise_s <= (1.0 + default_late_tolerance) * circuit_settle_s[index],
-                      $sformatf("settled at %.2f us, circuit in 0.1 %% at %.2f us, up to %.0f %% later allowed",
-                                rise_s * 1e6, circuit_settle_s[index] * 1e6, default_late_tolerance * 100.0));
+                      rise_s >= circuit_settle_s[index] && rise_s <= latest_s,
+                      $sformatf("settled at %.2f us, circuit in 0.1 %% at %.2f us, allowed up to %.2f us",
+                                rise_s * 1e6, circuit_settle_s[index] * 1e6, latest_s * 1e6));
             check($sformatf("default band while settled, %.0f us ramp to %.1f V",
                             durations[index] * 1e6, finals[index]),
                   rise_s > 0.0 && error_v <= settle_fraction * vref_final_v,

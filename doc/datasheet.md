@@ -258,36 +258,47 @@ The model computes, on a 10 ns update step,
 with dT = T − 27 C, where the last temperature term is the V-curve cell's inverted V with
 its vertex at Tv. The supply path has a low-frequency line gain, a zero and one pole, and
 stays at the circuit's largest supply gain above the pole. Its line gain, high-frequency
-gain and pole are given on a grid of 2.3, 3.3 and 3.6 V by −40, 27 and 125 C and
-interpolated between, because the circuit's supply gain depends on both. The core starts
-when the supply reaches vdd_on_v and runs down to vdd_min_v, below which the model gives
-0 V with settled low. settled rises at the later of startup_delay_s after the start and
-the supply reaching vdd_settle_v, and only while the supply moves Vref by less than a
-quarter of 0.1 %, so that Vref is within 0.1 % of its value whenever settled is high. An x
-or z on a trim pin holds Vref at 0 and settled low, with a warning.
+gain and pole are given on a grid of 2.3, 3.3 and 3.6 V by −40, 27, 35, 40 and 125 C and
+interpolated linearly between, because the circuit's supply gain depends on both and steps
+up by about 3.5 dB between 30 and 40 C.
 
-The default parameters are those of the typical corner from the model bench's fit. For a
-corner, take the parameters that the model bench fits (`signoff sim signoff/sylgap.toml
-model --corner CORNER --at temp=27`, file model_params.txt in its run folder).
+The core starts when the supply reaches vdd_on_v and runs down to vdd_min_v, below which the
+model gives 0 V with settled low. From the start, each update step advances the start-up by
+its share of the start-up delay at the present supply, which is given at 2.3, 3.3 and 3.6 V
+(startup_delay_low_s, startup_delay_mid_s, startup_delay_high_s) and interpolated between,
+because the circuit settles later at a lower supply. settled rises once the start-up is
+complete, and only while the supply moves Vref by less than a quarter of 0.1 %, so that
+Vref is within 0.1 % of its value whenever settled is high. An x or z on a trim pin holds
+Vref at 0 and settled low, with a warning.
+
+The default parameters are those of the typical corner from the model bench's fit.
+`tclsh model/refit.tcl` runs the model bench at typical, 27 C, and writes its fit into the
+defaults, together with the circuit's figures that the model's testbench checks them
+against; run `make test` after it. For a corner, take the parameters that the model bench
+fits (`signoff sim signoff/sylgap.toml model --corner CORNER --at temp=27`, file
+model_params.txt in its run folder).
 
 ### Accuracy
 
-Every figure of this section comes from the model bench in the CI run above, at typical,
-the trimmed code and 3.3 V, with the model run in Icarus against the whole circuit with the
-extracted core.
+Every figure of this section comes from the model bench at typical, the trimmed code and
+3.3 V, with the model run in Icarus against the whole circuit with the extracted core
+(signoff sim run on branch model, commit d347c67).
 
 | Temperature | Model | Transistors | Difference |
 |---|---|---|---|
-| −40 C | 500.45 mV | 500.44 mV | 0.0088 mV |
+| −40 C | 500.45 mV | 500.44 mV | 0.0090 mV |
 | 27 C | 500.54 mV | 500.54 mV | 0.0003 mV |
 | 125 C | 500.74 mV | 500.75 mV | 0.0174 mV |
 
 The model's TC is 3.45 ppm/C against the circuit's 3.77 ppm/C at typical. Its supply gain
-lies within 0.26 dB of the circuit's from 100 Hz to 100 kHz at 2.3 and 3.6 V and
-−40 and 125 C (row model_supply). Its settled flag rises after the circuit's Vref is within
-0.1 % on the 50 us and 100 us ramps, which the fit does not use, by 2.35 us at
-the least (row model_settled_early). On slow ramps the flag is late: it waits for the end
-of a 300 us or 1 ms ramp, about 100 us after the circuit has settled.
+lies within 0.58 dB of the circuit's from 100 Hz to 100 kHz at every point of the grid, and
+within 0.37 dB at 3.3 V, 60 C, which the fit does not use (row model_supply). Close to the
+step between 35 and 40 C it can be about 1 dB off. Its settled flag rises after the
+circuit's Vref is within 0.1 % on the ramps from 0 V that the fit does not use (85 us to
+3.3 V, 50 and 300 us to 2.3 V, 50 us to 3.6 V), by 1.63 us at the least (row
+model_settled_early), and on the 10 us and 50 us ramps to 2.3 V at −40 and 125 C as well.
+On slow ramps the flag is late: it waits for the end of a 300 us ramp to 3.3 V, about
+100 us after the circuit has settled.
 
 ### Trim sweeps
 
