@@ -191,9 +191,12 @@ if {[catch {
     dict for {name value} [::refit::circuit_figures $dir] {
         set text [::refit::set_figure $text $name $value]
     }
-    set commit [exec git -C $::refit::root rev-parse --short HEAD]
+    # name the commit where this command ran the bench, and the time of a given run
     set made [clock format [file mtime [file join $dir model_params.txt]] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-    set run "model bench at typical, 27 C, on commit $commit, $made"
+    set run "model bench at typical, 27 C, $made"
+    if {[llength $argv] == 0} {
+        append run ", commit [exec git -C $::refit::root rev-parse --short HEAD]"
+    }
     if {[regsub {(\n\s*// run: )[^\n]*} $text "\\1$run" text] != 1} {
         error "refit: no run line in the testbench"
     }

@@ -16,8 +16,8 @@ module sylgap #(
     parameter real vcurve_temp_c = 22.5,
 
     // supply path on a grid of three supplies and five temperatures, the second of which
-    // is temp_nominal_c, and the third and fourth of which bracket the step of the
-    // supply gain between 30 and 40 C
+    // is temp_nominal_c, and the third and fourth of which lie at the step of the supply
+    // gain, which rises with the supply from about 30 to 39 C
     parameter real supply_low_v = 2.3,
     parameter real supply_mid_v = 3.3,
     parameter real supply_high_v = 3.6,

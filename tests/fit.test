@@ -634,7 +634,8 @@ test temperature-smooth {a smooth curve gets no vertex} -body {
 # parameters off by 2 or with the sign swapped
 #   A pole frequency has no sign, so it is scaled both ways. The sign of Ahf does not show
 #   in a magnitude, and neither does that of a line gain at one supply. A start-up delay
-#   halved is early and one doubled is too late on its own ramp.
+#   halved is early and one doubled is too late on its own ramp. A start-up threshold
+#   halved lies below vdd_min_v, so the model restarts on the supply steps below it.
 foreach {group key factors} {
     {trim scan} vref_code0_v {2 -1}
     {trim scan} trim_step_v {2 -1}
@@ -655,8 +656,7 @@ foreach {group key factors} {
     {start-up on the 10 us ramp to 2.3 V} startup_delay_low_s {2 0.5}
     {start-up on the 10 us ramp to 3.3 V} startup_delay_mid_s {2 0.5}
     {start-up on the 10 us ramp to 3.6 V} startup_delay_high_s {2 0.5}
-    {start-up on the 300 us ramp to 3.3 V} vdd_on_v {0.5}
-    {start-up on the 10 us ramp to 2.3 V} vdd_on_v {2}
+    {supply minimum} vdd_on_v {0.5}
 } {
     foreach factor $factors {
         test check-$key-$factor "$key times $factor fails the $group" -body {
@@ -664,6 +664,10 @@ foreach {group key factors} {
         } -match glob -result "fit: check failed:*$group*"
     }
 }
+
+test check-vdd_on_v-2 {a start-up threshold doubled, above 2.3 V, stops the check} -body {
+    check_scaled exact vdd_on_v 2
+} -match glob -result {model: vvp failed: *copy 0 not running before the step*}
 
 # broken run folders
 foreach {block case result} {

@@ -33,7 +33,7 @@ module sylgap_tb;
 
     // Circuit figures of the model bench at typical, trimmed to code 15, on transistors with
     // the extracted core; model/refit.tcl writes them from the run that gave the defaults
-    // run: model bench at typical, 27 C, on commit d347c67, 2026-12-25 17:55 UTC
+    // run: model bench at typical, 27 C, 2026-12-25 17:55 UTC, commit d347c67
     localparam real circuit_vref_code15_v = 0.500542;              // scan.txt at code 15
     localparam real circuit_trim_step_v = 0.00195086;              // scan.txt, least-squares step
     localparam real circuit_tc_ppm = 3.76751;                      // sweep.txt, box method

@@ -282,7 +282,8 @@ model_params.txt in its run folder).
 
 Every figure of this section comes from the model bench at typical, the trimmed code and
 3.3 V, with the model run in Icarus against the whole circuit with the extracted core
-(signoff sim run on branch model, commit d347c67).
+(`signoff sim signoff/sylgap.toml model --corner tt_27C_3v3 --samples 0`, run on branch
+model, commit e0028a1).
 
 | Temperature | Model | Transistors | Difference |
 |---|---|---|---|
@@ -296,9 +297,11 @@ within 0.37 dB at 3.3 V, 60 C, which the fit does not use (row model_supply). Cl
 step between 35 and 40 C it can be about 1 dB off. Its settled flag rises after the
 circuit's Vref is within 0.1 % on the ramps from 0 V that the fit does not use (85 us to
 3.3 V, 50 and 300 us to 2.3 V, 50 us to 3.6 V), by 1.63 us at the least (row
-model_settled_early), and on the 10 us and 50 us ramps to 2.3 V at −40 and 125 C as well.
-On slow ramps the flag is late: it waits for the end of a 300 us ramp to 3.3 V, about
-100 us after the circuit has settled.
+model_settled_early). The start-up is fitted at 27 C, and the flag also rises after the
+circuit settles on the 10 us ramp to 2.3 V at −40 and 125 C and on the 50 us one at −40 C,
+by 5.6 us at the least (the bench's decks run at those temperatures). On slow ramps the
+flag is late: it waits for the end of a 300 us ramp to 3.3 V, about 100 us after the
+circuit has settled.
 
 ### Trim sweeps
 
