@@ -37,16 +37,35 @@ XMC2 n1 ncas f2 vss sg13_hv_nmos w=4u l=2u
 XML1 d1 d1 vdd vdd sg13_hv_pmos w=6u l=6u
 XML2 n1 d1 vdd vdd sg13_hv_pmos w=6u l=6u
 
-* output stage, NMOS follower and 2 Iu sink
-* The ib family is 4 um wide so that the sink keeps 0.1 V above VDSAT at 0.5 V out, ff 125 C.
-* The follower supplies the load's current, so only the sink's current is quiescent, and its
-* drain on vdd keeps supply ripple off vref.
+* output stage, NMOS follower and class-AB pull-down
+* The follower's drain on vdd keeps supply ripple off vref.
 XMD1 vdd n1 out vss sg13_hv_nmos w=20u l=1u
 XMD2 vdd n1 out vss sg13_hv_nmos w=20u l=1u
 XMD3 vdd n1 out vss sg13_hv_nmos w=20u l=1u
 XMD4 vdd n1 out vss sg13_hv_nmos w=20u l=1u
-XMO1 out ib vss vss sg13_hv_nmos w=4u l=16u
-XMO2 out ib vss vss sg13_hv_nmos w=4u l=16u
+
+* follower replica, Iu/4 at the follower's density for 2 uA, so nref sits where n1 idles
+XMPR nref pb vdd vdd sg13_hv_pmos w=1u l=4u
+XMR nref nref out vss sg13_hv_nmos w=10u l=1u
+
+* pull-down control pair, 2 Iu tail, 1:16
+* Equal gates give the replica side Ic/17; as n1 falls below nref the pair steers the
+* tail into the pull-down's mirror, and as n1 rises with a sourced load it cuts it.
+XMT1 tail2 ib vss vss sg13_hv_nmos w=4u l=16u
+XMT2 tail2 ib vss vss sg13_hv_nmos w=4u l=16u
+XMA pa nref tail2 vss sg13_hv_nmos w=1u l=2u
+XMB1 vdd n1 tail2 vss sg13_hv_nmos w=4u l=2u
+XMB2 vdd n1 tail2 vss sg13_hv_nmos w=4u l=2u
+XMB3 vdd n1 tail2 vss sg13_hv_nmos w=4u l=2u
+XMB4 vdd n1 tail2 vss sg13_hv_nmos w=4u l=2u
+
+* pull-down mirror, 1:1 then 1:18
+XMPA pa pa vdd vdd sg13_hv_pmos w=1u l=2u
+XMPM g pa vdd vdd sg13_hv_pmos w=1u l=2u
+XMNG g g vss vss sg13_hv_nmos w=1u l=1u
+XMNP1 out g vss vss sg13_hv_nmos w=6u l=1u
+XMNP2 out g vss vss sg13_hv_nmos w=6u l=1u
+XMNP3 out g vss vss sg13_hv_nmos w=6u l=1u
 
 * compensate
 XCD n1 vss cap_cmim w=50u l=50u ; dominant pole

@@ -56,14 +56,14 @@ test ngspice-silent-scan {a trim scan with a clean exit and no data fails the ru
     with_fake fake_ngspice_power_up.sh {
         ::trimflow::trim_case $dir trim 1
     }
-} -returnCodes error -match glob -result {*no such file*}
+} -returnCodes error -match glob -result {*printed no scan row*}
 
 test power-up-retry {a power-up that stops with a timestep too small is run at the next accuracy} -body {
     set dir [fake_environment]
     with_fake fake_ngspice_power_up.sh {
         catch {::trimflow::trim_case $dir trim 1} message
     } stiff
-    list [string match {*no such file*} $message] \
+    list [string match {*printed no scan row*} $message] \
         [string match {*reltol=1e-4 method=gear*} [::run::read_file [file join $dir trim_state.sp]]]
 } -result {1 1}
 
@@ -79,7 +79,7 @@ test power-up-settled {a scan lost from the quick power-up's state runs again fr
     with_fake fake_ngspice_power_up.sh {
         catch {::trimflow::trim_case $dir trim 1} message
     } quick_lost
-    list [string match {*no such file*} $message] \
+    list [string match {*printed no scan row*} $message] \
         [string match {*tran 10n 200u*} [::run::read_file [file join $dir trim_state.sp]]]
 } -result {1 1}
 
@@ -109,6 +109,20 @@ test columns-known {a row of probes gives Q1 and Q2 VBE and 4.000 uA from the R1
     list [dict get $data vbe1] [dict get $data vbe2] \
         [format %.3f [expr {[lindex [dict get $data iptat] 0] * 1e6}]]
 } -result {0.7010 0.7440000 4.000}
+
+test scan-rows {scan rows come back in the probes' wrdata layout, other lines ignored} -body {
+    ::trimflow::scan_rows "Circuit: x\nscan_row 3 0.5 0.6 0.55 0.6\nscan_row 4 0.502 0.6 0.55 0.6"
+} -result {{3 0.5 3 0.6 3 0.55 3 0.6} {4 0.502 4 0.6 4 0.55 4 0.6}}
+
+test scan-rows-garbled {a scan row with a missing value fails} -body {
+    ::trimflow::scan_rows "scan_row 3 0.5 0.6 0.55"
+} -returnCodes error -match glob -result {*garbled scan row*}
+
+test scan-each-code {the scan solves every code from the power-up state, no sweep} -body {
+    set control [join [::trimflow::scan_control] \n]
+    list [regexp {while code < 32} $control] [regexp {alter vcode dc = \$&code} $control] \
+        [regexp -line {^\s*op$} $control] [regexp {dc vcode} $control]
+} -result {1 1 1 0}
 
 test integer-rows {integer codes are kept in code order, fractions dropped} -body {
     set ::trimflow::codes 3

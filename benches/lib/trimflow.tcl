@@ -48,9 +48,8 @@ proc ::trimflow::require_running {data what} {
     }
 }
 
-# Steps of the code scan and of the temperature sweeps, each list tried in turn while the
-# operating point is lost between points (doc/notes/running_state.rst)
-set ::trimflow::scanSteps {0.05 0.01}
+# Steps of the temperature sweeps, each tried in turn while the operating point is lost
+# between points (doc/notes/running_state.rst)
 set ::trimflow::sweepSteps {5 1 0.25}
 
 # Run one DC deck, again at each finer step while it loses the operating point
@@ -68,14 +67,57 @@ proc ::trimflow::run_with_steps {dir deck title circuit steps builder} {
     }
 }
 
-# Control lines of the code scan at one step
-proc ::trimflow::scan_control {last file step} {
-    return [list "dc vcode 0 $last $step temp 27 27 1" [write_probes $file]]
+# Control lines of the code scan
+#   Every code is an operating point of its own, solved from the running state of the
+#   power-up, because a DC sweep of the code drags each bit through its inverter's
+#   threshold, where the pin pull-downs and the half-on switches lose Newton. Each code
+#   prints one scan_row line.
+proc ::trimflow::scan_control {} {
+    variable codes
+    variable probes
+    set lines [list "let code = 0" "while code < $codes" \
+        "  alter vcode dc = \$&code" "  op"]
+    set values {}
+    foreach probe $probes index {1 2 3 4} {
+        lappend lines "  let probe$index = $probe"
+        lappend values "\$&probe$index"
+    }
+    lappend lines "  echo \"scan_row \$&code [join $values { }]\"" "  let code = code + 1" "end"
+    return $lines
 }
 
-# Control lines that walk the code from 0 to one code at 27 C and keep that state
-proc ::trimflow::code_state_control {code icFile step} {
-    return [list "dc vcode 0 $code $step temp 27 27 1" "wrnodev $icFile"]
+# Read the scan_row lines of a scan's log into rows of the probes' wrdata layout
+proc ::trimflow::scan_rows {log} {
+    set rows {}
+    foreach line [split $log \n] {
+        if {![regexp {^scan_row\s+(.*)$} $line -> fields]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $fields]
+        if {[llength $fields] != 5} {
+            error "trimflow: garbled scan row: $line"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "trimflow: garbled scan row: $line"
+            }
+        }
+        set code [lindex $fields 0]
+        set row [list $code]
+        foreach value [lrange $fields 1 end] {
+            lappend row $value $code
+        }
+        lappend rows [lrange $row 0 end-1]
+    }
+    if {[llength $rows] == 0} {
+        error "trimflow: the scan printed no scan row"
+    }
+    return $rows
+}
+
+# Control lines that set one code and keep its state
+proc ::trimflow::code_state_control {code icFile} {
+    return [list [::run::apply_code $code] "op" "wrnodev $icFile"]
 }
 
 # Control lines of one temperature half at one step, with the 27 C point first where asked
@@ -163,8 +205,8 @@ proc ::trimflow::read_point {dir prefix} {
 
 # Run one trimmed case in ngspice sessions of its own
 #   The first powers the bench up at 27 C and code 0 and keeps its settled state as a
-#   nodeset. The second scans every code at 27 C and the script picks the code nearest
-#   the target. The third walks the code from 0 to the chosen one and keeps that state.
+#   nodeset. The second solves every code at 27 C from that state and the script picks
+#   the code nearest the target. The third solves the chosen code and keeps its state.
 #   Two more sweep temperature from it, up and down from 27 C, on the same netlist and
 #   seed, and the 27 C point must equal the scan's, which shows that all saw the same
 #   mismatch.
@@ -189,17 +231,12 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
         set circuit [join [list $topLevel [::run::bench_body [dict get $state nodeset]]] \n]
         if {![catch {
             # scan the codes at 27 C
-            #   One DC sweep of the code node in steps of 0.05, so that each bit edge is crossed
-            #   in eight steps. At 2.3 V and the slow corner, steps of 0.1 lose the operating point
-            #   on the edge from code 11 to 12. The sweep ends just past the last code, because
-            #   the sum of the steps passes 31 by a rounding error. Only the integer codes are kept.
-            set scanFile ${name}_scan.txt
-            file delete -force [file join $dir $scanFile]
-            set last [expr {$codes - 1 + 0.02}]
-            variable scanSteps
-            run_with_steps $dir ${name}_scan.sp "sylgap trim scan" $circuit $scanSteps \
-                [list ::trimflow::scan_control $last $scanFile]
-            set rows [integer_rows [::measure::read_columns [file join $dir $scanFile] 8 $codes]]
+            set scanDeck ${name}_scan.sp
+            ::run::write_deck [file join $dir $scanDeck] "sylgap trim scan" $circuit \
+                [join [scan_control] \n]
+            ::run::ngspice $dir $scanDeck
+            set log [::run::read_file [file join $dir [file rootname $scanDeck].log]]
+            set rows [integer_rows [scan_rows $log]]
             set scan [columns $rows]
             if {[llength [dict get $scan vref]] != $codes} {
                 error "trimflow: scan holds [llength [dict get $scan vref]] codes, expected $codes"
@@ -210,13 +247,11 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
             puts "trimflow: $name picks code $chosen"
 
             # sweep temperature at the chosen code, and at both end codes where asked
-            #   Each sweep starts from the state at its own code and 27 C, found by walking the
-            #   code up from the power-up state, and runs up and down in 5 C steps. A half
+            #   Each sweep starts from the state at its own code and 27 C, solved from the
+            #   power-up state, and runs up and down in 5 C steps. A half
             #   that loses the operating point runs again alone at the next finer step.
             foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
-                if {$file ne [file join $dir $scanFile]} {
-                    file delete -force $file
-                }
+                file delete -force $file
             }
             set sweeps [list $name $chosen]
             if {$endCodes} {
@@ -226,8 +261,9 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
             foreach {prefix code} $sweeps {
                 set ic ${prefix}_start.ic
                 file delete -force [file join $dir $ic]
-                run_with_steps $dir ${prefix}_start.sp "sylgap state at code $code" $circuit $scanSteps \
-                    [list ::trimflow::code_state_control $code $ic]
+                ::run::write_deck [file join $dir ${prefix}_start.sp] "sylgap state at code $code" \
+                    $circuit [join [code_state_control $code $ic] \n]
+                ::run::ngspice $dir ${prefix}_start.sp
                 ::run::ic_to_nodeset [file join $dir $ic] [file join $dir ${prefix}_start.nodeset]
                 set start [join [list $topLevel [::run::bench_body [file join $dir ${prefix}_start.nodeset]]] \n]
                 foreach {half stop point} [list hot 125 ${prefix}_point.txt cold -40 ""] {
