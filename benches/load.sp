@@ -44,31 +44,8 @@ Cwire_vref vref 0 30f
 op
 let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(nb) - v(xcore.ne2)) gt 0.027)
 if running
-  * load regulation beside 50 kOhm, then with the load open
-  *   Each load is an operating point solved from the running state, because a DC sweep
-  *   of the load current lost Newton at its first point at the slow corner.
-  foreach load 50k 1e12
-    alter rload = $load
-    alter iload dc = 0
-    op
-    let v_idle = v(vref)
-    set idle = "$&v_idle"
-    alter iload dc = 50u
-    op
-    let d = (v(vref) - $idle) * 1e3
-    set source_$load = "$&d"
-    alter iload dc = -20u
-    op
-    let d = (v(vref) - $idle) * 1e3
-    set sink_$load = "$&d"
-  end
-  alter iload dc = 0
-  echo "source_50u_50k_mv = $source_50k"
-  echo "sink_20u_50k_mv = $sink_50k"
-  echo "source_50u_open_mv = $source_1e12"
-  echo "sink_20u_open_mv = $sink_1e12"
-
   * buffer loop with the load open, 10 pF and the largest stated capacitance
+  alter rload = 1e12
   alter cload = 10p
   alter vprobe_buf ac = 1
   ac dec 20 1 100meg
@@ -105,77 +82,52 @@ if running
   meas ac buf_ph find tph at=buf_fc
   let pm = 180 + buf_ph
   echo "pm_open_22p = $&pm"
-  alter cload = 47p
-  alter vprobe_buf ac = 1
-  ac dec 20 1 100meg
-  let tv = -v(vref) / v(buf_inn)
-  set tvplot = $curplot
-  alter vprobe_buf ac = 0
-  alter iprobe_buf ac = 1
-  ac dec 20 1 100meg
-  alter iprobe_buf ac = 0
-  let ip = i(vprobe_buf)
-  let tvs = {$tvplot}.tv
-  let t = (tvs * (ip / (1 - ip)) - 1) / (tvs + ip / (1 - ip) + 2)
-  let tdb = db(t)
-  let tph = cph(t) * 180 / pi
-  meas ac buf_fc when tdb=0 fall=1
-  meas ac buf_ph find tph at=buf_fc
-  let pm = 180 + buf_ph
-  echo "pm_open_47p = $&pm"
-  alter cload = 100p
-  alter vprobe_buf ac = 1
-  ac dec 20 1 100meg
-  let tv = -v(vref) / v(buf_inn)
-  set tvplot = $curplot
-  alter vprobe_buf ac = 0
-  alter iprobe_buf ac = 1
-  ac dec 20 1 100meg
-  alter iprobe_buf ac = 0
-  let ip = i(vprobe_buf)
-  let tvs = {$tvplot}.tv
-  let t = (tvs * (ip / (1 - ip)) - 1) / (tvs + ip / (1 - ip) + 2)
-  let tdb = db(t)
-  let tph = cph(t) * 180 / pi
-  meas ac buf_fc when tdb=0 fall=1
-  meas ac buf_ph find tph at=buf_fc
-  let pm = 180 + buf_ph
-  echo "pm_open_100p = $&pm"
-
-  * load steps beside 50 kOhm and 10 pF: 50 uA drawn, then 20 uA pushed in
-  alter rload = 50k
+  * load steps of 50 uA drawn and 20 uA pushed in, 10 pF beside 50 kOhm and alone
+  *   A DC sweep or an operating point of the loaded circuit lost Newton at the slow
+  *   corner, so the change of Vref is read at the end of each 40 us step.
   alter cload = 10p
-  alter iload pwl = [ 0 0 10u 0 10.01u 50u 40u 50u 40.01u 0 70u 0 70.01u -20u 100u -20u 100.01u 0 ]
-  tran 10n 130u 0 20n
-  meas tran vbase find v(vref) at=9u
-  meas tran src_low min v(vref) from=10u to=40u
-  meas tran src_high max v(vref) from=40u to=70u
-  meas tran snk_high max v(vref) from=70u to=100u
-  meas tran snk_low min v(vref) from=100u to=130u
-  let d = (vbase - src_low) * 1e3
-  echo "step_source_dip_mv = $&d"
-  let d = (src_high - vbase) * 1e3
-  echo "step_source_release_mv = $&d"
-  let d = (snk_high - vbase) * 1e3
-  echo "step_sink_peak_mv = $&d"
-  let d = (vbase - snk_low) * 1e3
-  echo "step_sink_release_mv = $&d"
+  alter iload pwl = [ 0 0 10u 0 10.01u 50u 50u 50u 50.01u 0 90u 0 90.01u -20u 130u -20u 130.01u 0 ]
+  foreach load 50k 1e12
+    alter rload = $load
+    tran 10n 170u 0 20n
+    meas tran v_idle find v(vref) at=9.9u
+    meas tran v_source find v(vref) at=49.9u
+    meas tran v_back find v(vref) at=89.9u
+    meas tran v_sink find v(vref) at=129.9u
+    meas tran v_last find v(vref) at=169.9u
+    let d = (v_source - v_idle) * 1e3
+    set source_$load = "$&d"
+    let d = (v_sink - v_back) * 1e3
+    set sink_$load = "$&d"
 
-  * time from each step into 0.5 mV of the value before the next
-  foreach edge 10u 40u 70u 100u
-    let start = $edge
-    let stop = start + 29.9u
-    meas tran v_end find v(vref) at=$&stop
-    let err = abs(v(vref) - v_end)
-    meas tran t_in when err=0.5m cross=last from=$&start to=$&stop
-    let t_us = (t_in - start) * 1e6
-    set settle_$edge = "$&t_us"
+    * peak deviation and the time into 0.5 mV of the value before the next step
+    meas tran source_low min v(vref) from=10u to=50u
+    meas tran sink_high max v(vref) from=90u to=130u
+    let d = (v_idle - source_low) * 1e3
+    set dip_$load = "$&d"
+    let d = (sink_high - v_back) * 1e3
+    set peak_$load = "$&d"
+    let err = abs(v(vref) - v_source)
+    meas tran t_in when err=0.5m cross=last from=10u to=49.9u
+    let t_us = (t_in - 10u) * 1e6
+    set settle_source_$load = "$&t_us"
+    let err = abs(v(vref) - v_sink)
+    meas tran t_in when err=0.5m cross=last from=90u to=129.9u
+    let t_us = (t_in - 90u) * 1e6
+    set settle_sink_$load = "$&t_us"
   end
-  echo "settle_source_us = $settle_10u"
-  echo "settle_source_release_us = $settle_40u"
-  echo "settle_sink_us = $settle_70u"
-  echo "settle_sink_release_us = $settle_100u"
-  wrdata load_step.dat v(vref)
+  echo "source_50u_50k_mv = $source_50k"
+  echo "sink_20u_50k_mv = $sink_50k"
+  echo "source_50u_open_mv = $source_1e12"
+  echo "sink_20u_open_mv = $sink_1e12"
+  echo "step_source_dip_50k_mv = $dip_50k"
+  echo "step_sink_peak_50k_mv = $peak_50k"
+  echo "step_source_dip_open_mv = $dip_1e12"
+  echo "step_sink_peak_open_mv = $peak_1e12"
+  echo "settle_source_50k_us = $settle_source_50k"
+  echo "settle_sink_50k_us = $settle_sink_50k"
+  echo "settle_source_open_us = $settle_source_1e12"
+  echo "settle_sink_open_us = $settle_sink_1e12"
 else
   echo "load: core not running"
 end

@@ -29,16 +29,36 @@ op
 let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
 if running
   * input levels of trim0, the others at code 14
+  *   Each level is found by bisection over operating points solved from the running
+  *   state, VIL where the bit's inverter output falls to 90 % of vdd and VIH where it
+  *   falls to 10 %.
   let supply_v = v(vdd)
-  dc vpin0 0 $&supply_v 0.01
-  let high_out = 0.9 * supply_v
-  let low_out = 0.1 * supply_v
-  meas dc vil find v(trim0) when v(xdut.xrtrim.trim0b)=high_out fall=1
-  meas dc vih find v(trim0) when v(xdut.xrtrim.trim0b)=low_out fall=1
-  meas dc pin_high_a find i(vpin0) at=$&supply_v
-  let pin_high_ua = -pin_high_a * 1e6
-  echo "vil_v = $&vil"
-  echo "vih_v = $&vih"
+  foreach level 90 10
+    let out_level = $level / 100 * supply_v
+    let low = 0
+    let high = supply_v
+    let step = 0
+    while step < 12
+      let middle = (low + high) / 2
+      alter vpin0 dc = $&middle
+      op
+      if v(xdut.xrtrim.trim0b) gt out_level
+        let low = middle
+      else
+        let high = middle
+      end
+      let step = step + 1
+    end
+    let edge = (low + high) / 2
+    set edge_$level = "$&edge"
+  end
+  echo "vil_v = $edge_90"
+  echo "vih_v = $edge_10"
+
+  * current into a driven pin
+  alter vpin0 dc = $&supply_v
+  op
+  let pin_high_ua = -i(vpin0) * 1e6
   echo "pin_high_ua = $&pin_high_ua"
 
   * code changes: 15 to 16 at 10 us, 16 to 0 at 60 us, 0 to 31 at 110 us
