@@ -60,12 +60,17 @@ XMB3 vdd n1 tail2 vss sg13_hv_nmos w=4u l=2u
 XMB4 vdd n1 tail2 vss sg13_hv_nmos w=4u l=2u
 
 * pull-down mirror, 1:1 then 1:18
+* The NMOS diode is 4 um wide, because a 1 um diode ran at a lower VGS than the wide
+* pull-down and gave it 12 uA instead of 25.6 uA at the slow corner.
 XMPA pa pa vdd vdd sg13_hv_pmos w=1u l=2u
 XMPM g pa vdd vdd sg13_hv_pmos w=1u l=2u
-XMNG g g vss vss sg13_hv_nmos w=1u l=1u
-XMNP1 out g vss vss sg13_hv_nmos w=6u l=1u
-XMNP2 out g vss vss sg13_hv_nmos w=6u l=1u
-XMNP3 out g vss vss sg13_hv_nmos w=6u l=1u
+XMNG g g vss vss sg13_hv_nmos w=4u l=1u
+XMNP1 out g vss vss sg13_hv_nmos w=12u l=1u
+XMNP2 out g vss vss sg13_hv_nmos w=12u l=1u
+XMNP3 out g vss vss sg13_hv_nmos w=12u l=1u
+XMNP4 out g vss vss sg13_hv_nmos w=12u l=1u
+XMNP5 out g vss vss sg13_hv_nmos w=12u l=1u
+XMNP6 out g vss vss sg13_hv_nmos w=12u l=1u
 
 * compensate
 XCD n1 vss cap_cmim w=50u l=50u ; dominant pole

@@ -124,6 +124,11 @@ test scan-each-code {the scan solves every code from the power-up state, no swee
         [regexp -line {^\s*op$} $control] [regexp {dc vcode} $control]
 } -result {1 1 1 0}
 
+test lost-point-merged {a fallback merged into a warning line counts as a lost operating point} -body {
+    list [::trimflow::lost_point "run: ngspice x.sp: Warning: source stepping failedNote: Transient op startedError: Transient op failed, timestep too small"] \
+        [::trimflow::lost_point "run: ngspice x.sp: Error: unknown subckt"]
+} -result {1 0}
+
 test integer-rows {integer codes are kept in code order, fractions dropped} -body {
     set ::trimflow::codes 3
     set rows {{2.0 c} {0.1 x} {0.0 a} {1.0000001 b} {1.5 y}}

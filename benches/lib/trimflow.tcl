@@ -52,6 +52,14 @@ proc ::trimflow::require_running {data what} {
 # between points (doc/notes/running_state.rst)
 set ::trimflow::sweepSteps {5 1 0.25}
 
+# Tell whether a failed session lost the operating point
+#   The model's warnings can run into ngspice's notes on one line, so a lost point may
+#   first show as the transient fallback's timestep too small.
+proc ::trimflow::lost_point {message} {
+    return [expr {[string match "*operating point*" $message]
+                  || [string match "*Transient op*" $message]}]
+}
+
 # Run one DC deck, again at each finer step while it loses the operating point
 #   builder is a command prefix that takes the step and returns the control lines.
 proc ::trimflow::run_with_steps {dir deck title circuit steps builder} {
@@ -60,7 +68,7 @@ proc ::trimflow::run_with_steps {dir deck title circuit steps builder} {
         if {![catch {::run::ngspice $dir $deck} message]} {
             return $step
         }
-        if {![string match "*operating point*" $message] || $step == [lindex $steps end]} {
+        if {![lost_point $message] || $step == [lindex $steps end]} {
             error $message
         }
         puts "trimflow: $deck in steps of $step lost the operating point; trying the next step"
@@ -276,7 +284,7 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
         } message]} {
             break
         }
-        if {$settled || ![string match "*operating point*" $message]} {
+        if {$settled || ![lost_point $message]} {
             error $message
         }
         puts "trimflow: $name lost the operating point from the quick power-up; powering up settled"

@@ -1,17 +1,38 @@
 Buffer output stage and the PTAT amplifier's noise
 ==================================================
 
-The buffer is a folded-cascode amplifier with an NMOS source follower at its output. A
-PMOS pair (tail 4 Iu) folds into long-channel NMOS sinks (3 Iu a side), the cascodes
-carry Iu each into a PMOS load mirror, and the mirror's output n1 drives four NMOS
-followers whose drains sit on vdd. A sink of 2 Iu at vref is the only quiescent current
-of the output stage, because the follower supplies the load's current. Iu is half of ib,
-so it is PTAT: about 1.0 uA at typical, 0.71 uA at the slow corner and 1.49 uA at the fast
-corner. A cap_cmim of 50 um by 50 um from n1 to vss sets the dominant pole.
+The buffer is a folded-cascode amplifier with a class-AB output. A PMOS pair (tail 4 Iu)
+folds into long-channel NMOS sinks (3 Iu a side), the cascodes carry Iu each into a PMOS
+load mirror, and the mirror's output n1 drives four NMOS followers whose drains sit on
+vdd. Iu is half of ib, so it is PTAT: about 1.0 uA at typical, 0.71 uA at the slow corner
+and 1.49 uA at the fast corner. A cap_cmim of 50 um by 50 um from n1 to vss sets the
+dominant pole.
 
-The figures below come from the schematic benches with the drawn cells extracted
-(``signoff sim signoff/sylgap.toml BENCH --corner CORNER``), and the operating points
-from ``op`` in copies of the noise bench's deck, started from its running state.
+Class-AB pull-down
+------------------
+
+The follower only sources. The pull-down (XMNP1 to XMNP3, 18 um by 1 um in all) mirrors
+the current of an NMOS pair that compares n1 with nref, the gate of a replica follower.
+The replica (XMR, 10 um by 1 um, source on vref) carries Iu/4 from XMPR, which is the
+followers' density at 2 uA, so nref sits where n1 idles with the load open. The pair's
+tail is 2 Iu, its n1 side is 16 times wider than its nref side, and the nref side's
+current reaches the pull-down through a PMOS mirror (1:1) and an NMOS mirror (1:18).
+
+The loop through the followers, the replica and the pair is translinear. With the load
+open the followers and the pull-down settle near 2 uA, set by ratios of Iu alone. A
+sourced load raises n1 above nref and the pair cuts the pull-down, and a load that
+pushes current in lowers n1 below nref and the pair steers the whole tail into the
+mirror, up to 36 Iu (25.6 uA at the slow corner). The fold's level biases nothing, so
+the quiescent current does not follow the weak cascode diode XMNK.
+
+The earlier output sink of 2 Iu under the follower held vref only while the load drew
+more current than the buffer was pushed. At the slow corner, 2.3 V, −40 C, a power-up
+with 20 uA pushed into 10 pF beside 50 kOhm ended at vref 0.929 V (load bench on the
+earlier design), and the DC sweep of the pushed current lost its operating point.
+
+The operating points of the earlier output stage, with its follower and 2 Iu sink, are kept
+below. They come from ``op`` in copies of the noise bench's deck, started from its running
+state, with the drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -120,8 +141,8 @@ keeps 0.129 V or more at every corner. noise_10k is then 350.8 nV/rtHz at typica
 300 nV/rtHz stay open in signoff/pending. A larger pair, redrawn, is the way to lower it
 without losing headroom.
 
-Headroom of the output sink
----------------------------
+Headroom of the earlier output sink
+-----------------------------------
 
 With the ib family 2 um wide, the output sink under the follower sat 0.038 V above VDSAT at
 the fast corner (satmargin bench, least margin at xbuf.xmo1, vds 0.50 V, vdsat 0.46 V),
