@@ -95,9 +95,9 @@ if running
     meas tran v_back find v(vref) at=89.9u
     meas tran v_sink find v(vref) at=129.9u
     meas tran v_last find v(vref) at=169.9u
-    let d = (v_source - v_idle) * 1e3
+    let d = abs(v_source - v_idle) * 1e3
     set source_$load = "$&d"
-    let d = (v_sink - v_back) * 1e3
+    let d = abs(v_sink - v_back) * 1e3
     set sink_$load = "$&d"
 
     * peak deviation and the time into 0.5 mV of the value before the next step

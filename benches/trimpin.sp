@@ -33,51 +33,52 @@ if running
   *   state, VIL where the bit's inverter output falls to 90 % of vdd and VIH where it
   *   falls to 10 %.
   let supply_v = v(vdd)
+  set supply = "$&supply_v"
   foreach level 90 10
-    let out_level = $level / 100 * supply_v
-    let low = 0
-    let high = supply_v
-    let step = 0
-    while step < 12
-      let middle = (low + high) / 2
-      alter vpin0 dc = $&middle
+    let out_level = $level / 100 * $supply
+    set threshold = "$&out_level"
+    set low = 0
+    set high = $supply
+    repeat 12
+      let middle = ($low + $high) / 2
+      set try = "$&middle"
+      alter vpin0 dc = $try
       op
-      if v(xdut.xrtrim.trim0b) gt out_level
-        let low = middle
+      if v(xdut.xrtrim.trim0b) gt $threshold
+        set low = $try
       else
-        let high = middle
+        set high = $try
       end
-      let step = step + 1
     end
-    let edge = (low + high) / 2
+    let edge = ($low + $high) / 2
     set edge_$level = "$&edge"
   end
   echo "vil_v = $edge_90"
   echo "vih_v = $edge_10"
 
   * current into a driven pin
-  alter vpin0 dc = $&supply_v
+  alter vpin0 dc = $supply
   op
   let pin_high_ua = -i(vpin0) * 1e6
   echo "pin_high_ua = $&pin_high_ua"
 
   * code changes: 15 to 16 at 10 us, 16 to 0 at 60 us, 0 to 31 at 110 us
-  let s = supply_v
-  alter vpin0 pwl = [ 0 $&s 10u $&s 10.01u 0 110u 0 110.01u $&s ]
-  alter vpin1 pwl = [ 0 $&s 10u $&s 10.01u 0 110u 0 110.01u $&s ]
-  alter vpin2 pwl = [ 0 $&s 10u $&s 10.01u 0 110u 0 110.01u $&s ]
-  alter vpin3 pwl = [ 0 $&s 10u $&s 10.01u 0 110u 0 110.01u $&s ]
-  alter vpin4 pwl = [ 0 0 10u 0 10.01u $&s 60u $&s 60.01u 0 110u 0 110.01u $&s ]
+  alter vpin0 pwl = [ 0 $supply 10u $supply 10.01u 0 110u 0 110.01u $supply ]
+  alter vpin1 pwl = [ 0 $supply 10u $supply 10.01u 0 110u 0 110.01u $supply ]
+  alter vpin2 pwl = [ 0 $supply 10u $supply 10.01u 0 110u 0 110.01u $supply ]
+  alter vpin3 pwl = [ 0 $supply 10u $supply 10.01u 0 110u 0 110.01u $supply ]
+  alter vpin4 pwl = [ 0 0 10u 0 10.01u $supply 60u $supply 60.01u 0 110u 0 110.01u $supply ]
   tran 10n 160u 0 20n
   meas tran v16 find v(vref) at=59u
   meas tran v0 find v(vref) at=109u
   meas tran v31 find v(vref) at=159u
   meas tran v15 find v(vref) at=9u
   let half_lsb = abs(v16 - v15) / 2
+  set half = "$&half_lsb"
   let err16 = abs(v(vref) - v16)
   let err31 = abs(v(vref) - v31)
-  meas tran t16 when err16=half_lsb cross=last from=10u to=59u
-  meas tran t31 when err31=half_lsb cross=last from=110u to=159u
+  meas tran t16 when err16=$half cross=last from=10u to=59u
+  meas tran t31 when err31=$half cross=last from=110u to=159u
   let settle_15_16_us = (t16 - 10u) * 1e6
   let settle_0_31_us = (t31 - 110u) * 1e6
   let lsb_mv = abs(v16 - v15) * 1e3

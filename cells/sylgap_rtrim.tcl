@@ -34,12 +34,9 @@ for {set k 1} {$k <= $steps} {incr k} {
 }
 
 # Bit complements
-#   Each pin has a long-channel pull-down gated by ref, whose voltage is the core's current
-#   times the string, so an open pin reads 0 and a driven pin loses well under 0.2 uA.
 puts ""
-puts "* Bit complements and pin pull-downs"
+puts "* Bit complements"
 for {set n 0} {$n < 5} {incr n} {
-    puts "XMPD$n trim$n ref vss vss sg13_hv_nmos w=0.5u l=10u ; pin pull-down"
     puts "XMIP$n trim${n}b trim$n vdd vdd sg13_hv_pmos w=1u l=0.45u ; small inverter, static bit"
     puts "XMIN$n trim${n}b trim$n vss vss sg13_hv_nmos w=0.5u l=0.45u ; small inverter, static bit"
 }
