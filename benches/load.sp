@@ -63,7 +63,7 @@ if running
   meas ac buf_fc when tdb=0 fall=1
   meas ac buf_ph find tph at=buf_fc
   let pm = 180 + buf_ph
-  echo "pm_open_10p = $&pm"
+  echo "pm_open_10p_deg = $&pm"
   alter cload = 20p
   alter vprobe_buf ac = 1
   ac dec 20 1 100meg
@@ -81,7 +81,7 @@ if running
   meas ac buf_fc when tdb=0 fall=1
   meas ac buf_ph find tph at=buf_fc
   let pm = 180 + buf_ph
-  echo "pm_open_20p = $&pm"
+  echo "pm_open_20p_deg = $&pm"
   * load steps of 50 uA drawn and 20 uA pushed in, 10 pF beside 50 kOhm and alone
   *   A DC sweep or an operating point of the loaded circuit lost Newton at the slow
   *   corner, so the change of Vref is read at the end of each 40 us step.
