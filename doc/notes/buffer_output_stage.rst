@@ -25,6 +25,62 @@ pushes current in lowers n1 below nref and the pair steers the whole tail into t
 mirror, up to 36 Iu (25.6 uA at the slow corner). The fold's level biases nothing, so
 the quiescent current does not follow the weak cascode diode XMNK.
 
+The load bench (``signoff sim signoff/sylgap.toml load --corner CORNER``, extracted core,
+run on the buffer branch) steps the load current from zero to 50 uA drawn and, after it
+returns, to 20 uA pushed in, 40 us each, with 10 pF beside 50 kOhm and with the resistive
+load open. The change of Vref is read at the end of each step, because a DC sweep or an
+operating point of the loaded circuit lost Newton at the slow corner. The phase margins
+come from the same bench, with the loop broken at the buffer's inverting input as in the
+stab bench and the resistive load open.
+
+.. list-table:: Load bench, extracted core
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Vref change, 50 uA drawn, 50 kOhm and open (mV)
+     - 0.008, 0.011
+     - 0.012, 0.017
+     - 0.012, 0.017
+   * - Vref change, 20 uA pushed in, 50 kOhm and open (mV)
+     - 0.013, 0.016
+     - 0.021, 0.026
+     - 0.020, 0.048
+   * - pm_buf, load open, 10 pF and 20 pF (deg)
+     - 64.0, 52.2
+     - 64.6, 52.8
+     - 61.9, 49.8
+   * - Peak deviation, 50 uA drawn in 10 ns, 50 kOhm and open (mV)
+     - 76.6, 112.4
+     - 70.9, 108.8
+     - 87.7, 123.0
+   * - Peak deviation, 20 uA pushed in 10 ns, 50 kOhm and open (mV)
+     - 102.5, 140.9
+     - 111.2, 157.8
+     - 99.9, 137.3
+   * - Settling into 0.5 mV, drawn, 50 kOhm and open (us)
+     - 1.00, 1.04
+     - 1.22, 1.28
+     - 0.83, 0.83
+   * - Settling into 0.5 mV, pushed, 50 kOhm and open (us)
+     - 1.24, 1.25
+     - 1.45, 2.70
+     - 1.14, 1.11
+
+With 22 pF and the load open, pm_buf was 44.6 deg at the slow corner and 46.9 deg at the
+fast corner, so 20 pF is the largest load capacitance the datasheet states. Beside
+50 kOhm and 10 pF (stab bench) pm_buf is 74.4 to 75.4 deg at typical and 76.2 and
+76.9 deg at the slow corner at 27 and −40 C. The supply current at typical, 3.3 V, 27 C
+is 46.94 uA (iq bench), against 46.28 uA with the 2 Iu sink.
+
+A first pull-down mirror had a diode of 1 um by 1 um under pull-down fingers of 6 um. The
+narrow diode ran at a lower VGS than the wide fingers for the same current density, so the
+pull-down reached about 12 uA instead of 25.6 uA at the slow corner, and 20 uA pushed into
+the open load drove Vref 3.64 V up (load bench, slow corner). The diode is now 4 um wide
+beside 12 um fingers.
+
 The earlier output sink of 2 Iu under the follower held vref only while the load drew
 more current than the buffer was pushed. At the slow corner, 2.3 V, −40 C, a power-up
 with 20 uA pushed into 10 pF beside 50 kOhm ended at vref 0.929 V (load bench on the

@@ -122,25 +122,29 @@ model: the circuit has no power-good output.
 
 ## Output
 
-The buffer is a folded-cascode amplifier driving an NMOS source follower, so the load's
-current comes from the follower and only a sink of about 2 uA at typical is quiescent. These
-figures come from study runs of the whole circuit (2026-12-25, extracted core, outside CI),
-started from the running state of the noise bench, with the rated load in place. They were
-made on a variant of this design with two tail units in the PTAT amplifier; the buffer was
-the same:
+The buffer is a folded-cascode amplifier with a class-AB output: an NMOS source follower
+supplies the load's current, and an NMOS pull-down, steered by a pair that compares the
+follower's gate with a replica, sinks current pushed into vref. With the resistive load
+open the follower and the pull-down idle near 2 uA at typical, and a sourced load turns
+the pull-down off. The figures come from the load bench (`signoff sim
+signoff/sylgap.toml load --corner CORNER`, run on the buffer branch, extracted core),
+with 10 pF on vref, beside 50 kOhm or with the resistive load open:
 
 | Parameter | Typical | Slow | Fast |
 |---|---|---|---|
-| Output impedance at DC, 10 kHz, 1 MHz | 0.31, 47, 3070 Ohm | 0.43, 50, 2800 Ohm | 0.49, 48, 3540 Ohm |
-| Vref change, sourcing 10 uA, 100 uA, 1 mA | −0.002, −0.012, −0.044 mV | −0.003, −0.018, −0.078 mV | −0.004, −0.019, −0.064 mV |
-| Vref change, sinking 5 uA, 10 uA | +0.002, +0.006 mV | +0.003, +0.008 mV | +0.003, +0.009 mV |
-| Largest source current, Vref within 1 mV | over 5 mA | 3.2 mA | over 5 mA |
-| Largest sink current, Vref within 1 mV | 12.3 uA | 11.8 uA | 13.0 uA |
-| Largest load capacitance beside 50 kOhm, pm_buf at least 45 deg | 91 pF | 120 pF | 66 pF |
+| Vref change, 50 uA drawn, 50 kOhm and open | 0.008, 0.011 mV | 0.012, 0.017 mV | 0.012, 0.017 mV |
+| Vref change, 20 uA pushed in, 50 kOhm and open | 0.013, 0.016 mV | 0.021, 0.026 mV | 0.020, 0.048 mV |
+| Peak deviation, 50 uA drawn in 10 ns, 50 kOhm and open | 77, 112 mV | 71, 109 mV | 88, 123 mV |
+| Peak deviation, 20 uA pushed in 10 ns, 50 kOhm and open | 102, 141 mV | 111, 158 mV | 100, 137 mV |
+| Settling into 0.5 mV after a 50 uA step, 50 kOhm and open | 1.00, 1.04 us | 1.22, 1.28 us | 0.83, 0.83 us |
+| Settling into 0.5 mV after a 20 uA step, 50 kOhm and open | 1.24, 1.25 us | 1.45, 2.70 us | 1.14, 1.11 us |
+| pm_buf, load open, 10 pF and 20 pF | 64.0, 52.2 deg | 64.6, 52.8 deg | 61.9, 49.8 deg |
 
-The buffer sinks little, so do not let the load drive vref above 500 mV with more than
-about 10 uA. Its systematic offset, vref less tap, is +0.13 mV at typical, 0.00 mV slow and
-+0.25 mV fast, and the trim removes it at 27 C.
+The load capacitance on vref must be at most 20 pF, with or without a resistive load, so
+that the buffer keeps 45 deg of phase margin at every corner. The pull-down sinks up to
+36 times the buffer's unit current (about 25 uA at the slow corner), so vref holds with
+20 uA pushed in even with the resistive load open. CI figures of the load rows are filled
+in by the next whole sign-off.
 
 ## Supply current
 
