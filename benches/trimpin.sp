@@ -29,37 +29,24 @@ op
 let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
 if running
   * input levels of trim0, the others at code 14
-  *   Each level is found by bisection over operating points solved from the running
-  *   state, VIL where the bit's inverter output falls to 90 % of vdd and VIH where it
-  *   falls to 10 %.
+  *   trim0 falls from vdd to 0 V in 100 us, slowly against the reference's settling.
+  *   VIH is the pin voltage at which the bit's inverter output rises through 10 % of vdd
+  *   and VIL the one at which it rises through 90 %. Operating points near the threshold
+  *   lost Newton at the slow corner, so the levels come from this ramp.
   let supply_v = v(vdd)
   set supply = "$&supply_v"
-  foreach level 90 10
-    let out_level = $level / 100 * $supply
-    set threshold = "$&out_level"
-    set low = 0
-    set high = $supply
-    repeat 12
-      let middle = ($low + $high) / 2
-      set try = "$&middle"
-      alter vpin0 dc = $try
-      op
-      if v(xdut.xrtrim.trim0b) gt $threshold
-        set low = $try
-      else
-        set high = $try
-      end
-    end
-    let edge = ($low + $high) / 2
-    set edge_$level = "$&edge"
-  end
-  echo "vil_v = $edge_90"
-  echo "vih_v = $edge_10"
-
-  * current into a driven pin
-  alter vpin0 dc = $supply
-  op
-  let pin_high_ua = -i(vpin0) * 1e6
+  let out_low = 0.1 * supply_v
+  let out_high = 0.9 * supply_v
+  set low_level = "$&out_low"
+  set high_level = "$&out_high"
+  alter vpin0 pwl = [ 0 $supply 5u $supply 105u 0 110u 0 ]
+  tran 10n 110u 0 100n
+  meas tran vih find v(trim0) when v(xdut.xrtrim.trim0b)=$low_level rise=1
+  meas tran vil find v(trim0) when v(xdut.xrtrim.trim0b)=$high_level rise=1
+  meas tran pin_high_a find i(vpin0) at=4u
+  let pin_high_ua = -pin_high_a * 1e6
+  echo "vil_v = $&vil"
+  echo "vih_v = $&vih"
   echo "pin_high_ua = $&pin_high_ua"
 
   * code changes: 15 to 16 at 10 us, 16 to 0 at 60 us, 0 to 31 at 110 us

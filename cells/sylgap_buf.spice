@@ -49,8 +49,9 @@ XMPR nref pb vdd vdd sg13_hv_pmos w=1u l=4u
 XMR nref nref out vss sg13_hv_nmos w=10u l=1u
 
 * pull-down control pair, 2 Iu tail, 1:16
-* Equal gates give the replica side Ic/17; as n1 falls below nref the pair steers the
-* tail into the pull-down's mirror, and as n1 rises with a sourced load it cuts it.
+* Equal gates give the replica side a seventeenth of the tail. As n1 falls below nref the
+* pair steers the tail into the pull-down's mirror, and as n1 rises with a sourced load it
+* cuts it.
 XMT1 tail2 ib vss vss sg13_hv_nmos w=4u l=16u
 XMT2 tail2 ib vss vss sg13_hv_nmos w=4u l=16u
 XMA pa nref tail2 vss sg13_hv_nmos w=1u l=2u

@@ -11,7 +11,7 @@ dominant pole.
 Class-AB pull-down
 ------------------
 
-The follower only sources. The pull-down (XMNP1 to XMNP3, 18 um by 1 um in all) mirrors
+The follower only sources. The pull-down (XMNP1 to XMNP6, 72 um by 1 um in all) mirrors
 the current of an NMOS pair that compares n1 with nref, the gate of a replica follower.
 The replica (XMR, 10 um by 1 um, source on vref) carries Iu/4 from XMPR, which is the
 followers' density at 2 uA, so nref sits where n1 idles with the load open. The pair's

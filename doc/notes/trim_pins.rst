@@ -6,9 +6,11 @@ Each trim pin of sylgap_rtrim reaches only gates: its inverter (sg13_hv_pmos 1 u
 The cell has no pull-downs, so every pin must be tied to vss or vdd.
 
 The levels below come from the trimpin bench (``signoff sim signoff/sylgap.toml trimpin
---corner CORNER``, whole reference running, extracted core). trim0 is moved by bisection
-over operating points with the other pins at code 14. VIL is the pin voltage at which the
-bit's inverter output falls to 90 % of vdd, and VIH the one at which it falls to 10 %.
+--corner CORNER``, whole reference running, extracted core). trim0 falls from vdd to
+0 V in 100 us with the other pins at code 14. VIH is the pin voltage at which the bit's
+inverter output rises through 10 % of vdd, and VIL the one at which it rises through
+90 %. A bisection over operating points gave the same levels at typical but lost Newton
+near the threshold at the slow corner.
 
 .. list-table:: Input levels of trim0 (trimpin bench)
    :header-rows: 1

@@ -41,15 +41,21 @@ selects a tap of the string, so it moves the magnitude of Vref and never its slo
 | trim4 | input | CMOS levels of vdd | trim code, most significant bit |
 | vref | output | 500 mV | buffered reference |
 
-The trim pins belong to the vdd domain. Each drives an inverter on vdd, whose switching
-threshold is about 1.06 V at 2.3 V and 1.64 V at 3.6 V over the three corners (a study of
-the trim cell alone, doc/notes/trim_pins.rst). A pin held at vss or vdd draws no DC
-current. Hold the pins static while you use Vref.
+The trim pins belong to the vdd domain. Each drives an inverter on vdd. With the whole
+reference running (trimpin bench, `signoff sim signoff/sylgap.toml trimpin --corner
+CORNER`, run on the buffer branch, extracted core) the input levels of a pin are:
+
+| Corner | VIL | VIH |
+|---|---|---|
+| Typical, 3.3 V, 27 C | @VIL_TT@ V | @VIH_TT@ V |
+| Slow, 2.3 V, −40 C | @VIL_SS@ V | @VIH_SS@ V |
+| Fast, 3.6 V, 125 C | @VIL_FF@ V | @VIH_FF@ V |
+
+A pin held at vss or vdd draws no DC current. Hold the pins static while you use Vref.
 
 A floating trim pin is not safe. It settles at the inverter's threshold, so its bit is
-undefined, and the inverter then draws 12 to 63 uA from vdd. The cell has no pull-downs,
-because every pull-down tried broke the trim flow's code scan. Tie every trim pin to vss
-or vdd.
+undefined, and the inverter then draws 12 to 68 uA from vdd. The cell has no pull-downs
+(doc/notes/trim_pins.rst). Tie every trim pin to vss or vdd.
 
 ## Operating conditions
 
@@ -232,6 +238,11 @@ You trim each part once, at 27 C and your operating supply, with the load in pla
    about 16 + (500 mV − Vref) / 1.95 mV.
 3. Set that code and measure again, then compare it with its two neighbours and keep the
    one nearest 500 mV.
+
+After a code change Vref settles into half a step within @S16_MAX@ us for a change of one
+code (15 to 16) and within @S31_MAX@ us for the full span (0 to 31), over the three corners
+with 10 pF beside 50 kOhm (trimpin bench, run on the buffer branch, extracted core), so you
+can measure 10 us after each change.
 
 Vref at code 16 before trim spreads from 486.1 to 510.9 mV over the mismatch run of the
 CI sign-off (extracted core), well inside the span. The trim moves the magnitude only, so
