@@ -28,7 +28,7 @@ typical, 3.3 V, the power-up stopped with a timestep too small at reltol 1e-3 an
 code scan lost the operating point in steps of 0.05 code.
 
 The trim bench's code scan now solves each integer code as an operating point from the
-power-up state (doc/notes/trim_pins.rst), so the inverter currents between codes that
+power-up state (note "Trim pins", section "Code scan from the running state"), so the inverter currents between codes that
 pulled the rail down no longer enter the scan. The quiet rail has not been tried again
 with that scan, and the stalled power-up at typical remains to be checked.
 

@@ -19,14 +19,14 @@ near the threshold at the slow corner.
      - VIL (V)
      - VIH (V)
    * - tt_27C_3v3
-     - @VIL_TT@
-     - @VIH_TT@
+     - 1.274
+     - 1.653
    * - ss_m40C_2v3
-     - @VIL_SS@
-     - @VIH_SS@
+     - 0.997
+     - 1.088
    * - ff_125C_3v6
-     - @VIL_FF@
-     - @VIH_FF@
+     - 1.340
+     - 1.926
 
 Settling after a code change
 ----------------------------
@@ -44,17 +44,17 @@ edge to the last time Vref is more than half of the 15 to 16 step away from its 
      - 15 to 16 (us)
      - 0 to 31 (us)
    * - tt_27C_3v3
-     - @LSB_TT@
-     - @S16_TT@
-     - @S31_TT@
+     - 1.951
+     - 0.20
+     - 0.76
    * - ss_m40C_2v3
-     - @LSB_SS@
-     - @S16_SS@
-     - @S31_SS@
+     - 1.959
+     - 0.23
+     - 0.97
    * - ff_125C_3v6
-     - @LSB_FF@
-     - @S16_FF@
-     - @S31_FF@
+     - 1.943
+     - 0.19
+     - 0.59
 
 Code scan from the running state
 --------------------------------

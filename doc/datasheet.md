@@ -47,15 +47,16 @@ CORNER`, run on the buffer branch, extracted core) the input levels of a pin are
 
 | Corner | VIL | VIH |
 |---|---|---|
-| Typical, 3.3 V, 27 C | @VIL_TT@ V | @VIH_TT@ V |
-| Slow, 2.3 V, −40 C | @VIL_SS@ V | @VIH_SS@ V |
-| Fast, 3.6 V, 125 C | @VIL_FF@ V | @VIH_FF@ V |
+| Typical, 3.3 V, 27 C | 1.274 V | 1.653 V |
+| Slow, 2.3 V, −40 C | 0.997 V | 1.088 V |
+| Fast, 3.6 V, 125 C | 1.340 V | 1.926 V |
 
 A pin held at vss or vdd draws no DC current. Hold the pins static while you use Vref.
 
 A floating trim pin is not safe. It settles at the inverter's threshold, so its bit is
 undefined, and the inverter then draws 12 to 68 uA from vdd. The cell has no pull-downs
-(doc/notes/trim_pins.rst). Tie every trim pin to vss or vdd.
+(see the design note "Trim pins", section "Pull-downs tried"). Tie every trim pin to vss
+or vdd.
 
 ## Operating conditions
 
@@ -239,8 +240,8 @@ You trim each part once, at 27 C and your operating supply, with the load in pla
 3. Set that code and measure again, then compare it with its two neighbours and keep the
    one nearest 500 mV.
 
-After a code change Vref settles into half a step within @S16_MAX@ us for a change of one
-code (15 to 16) and within @S31_MAX@ us for the full span (0 to 31), over the three corners
+After a code change Vref settles into half a step within 0.23 us for a change of one
+code (15 to 16) and within 0.97 us for the full span (0 to 31), over the three corners
 with 10 pF beside 50 kOhm (trimpin bench, run on the buffer branch, extracted core), so you
 can measure 10 us after each change.
 
