@@ -71,9 +71,9 @@ stab bench and the resistive load open.
 
 With 22 pF and the load open, pm_buf was 44.6 deg at the slow corner and 46.9 deg at the
 fast corner, so 20 pF is the largest load capacitance the datasheet states. Beside
-50 kOhm and 10 pF (stab bench) pm_buf is 74.4 to 75.4 deg at typical and 76.2 and
-76.9 deg at the slow corner at 27 and −40 C. The supply current at typical, 3.3 V, 27 C
-is 46.94 uA (iq bench), against 46.28 uA with the 2 Iu sink.
+50 kOhm and 10 pF (stab bench) pm_buf is 74.7 deg at typical, 27 C, 76.2 and 76.9 deg at
+the slow corner at 27 and −40 C, and 71.8 deg at the fast corner, 125 C. The supply current at typical, 3.3 V, 27 C
+is 47.18 uA (iq bench), against 46.28 uA with the 2 Iu sink.
 
 A first pull-down mirror had a diode of 1 um by 1 um under pull-down fingers of 6 um. The
 narrow diode ran at a lower VGS than the wide fingers for the same current density, so the
