@@ -56,6 +56,13 @@ test ngspice-silent-scan {a trim scan with a clean exit and no data fails the ru
     with_fake fake_ngspice_power_up.sh {
         ::trimflow::trim_case $dir trim 1
     }
+} -returnCodes error -match glob -result {*no such file*trim_scan.txt}
+
+test ngspice-silent-code-scan {a scan of single codes after a lost sweep, with no data, fails the run} -body {
+    set dir [fake_environment]
+    with_fake fake_ngspice_power_up.sh {
+        ::trimflow::trim_case $dir trim 1
+    } sweep_lost
 } -returnCodes error -match glob -result {*printed no scan row*}
 
 test power-up-retry {a power-up that stops with a timestep too small is run at the next accuracy} -body {
@@ -63,7 +70,7 @@ test power-up-retry {a power-up that stops with a timestep too small is run at t
     with_fake fake_ngspice_power_up.sh {
         catch {::trimflow::trim_case $dir trim 1} message
     } stiff
-    list [string match {*printed no scan row*} $message] \
+    list [string match {*no such file*trim_scan.txt} $message] \
         [string match {*reltol=1e-4 method=gear*} [::run::read_file [file join $dir trim_state.sp]]]
 } -result {1 1}
 
@@ -79,7 +86,7 @@ test power-up-settled {a scan lost from the quick power-up's state runs again fr
     with_fake fake_ngspice_power_up.sh {
         catch {::trimflow::trim_case $dir trim 1} message
     } quick_lost
-    list [string match {*printed no scan row*} $message] \
+    list [string match {*no such file*trim_scan.txt} $message] \
         [string match {*tran 10n 200u*} [::run::read_file [file join $dir trim_state.sp]]]
 } -result {1 1}
 

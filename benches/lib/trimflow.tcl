@@ -75,11 +75,20 @@ proc ::trimflow::run_with_steps {dir deck title circuit steps builder} {
     }
 }
 
-# Control lines of the code scan
-#   Every code is an operating point of its own, solved from the running state of the
-#   power-up, because a DC sweep of the code drags each bit through its inverter's
-#   threshold, where the pin pull-downs and the half-on switches lose Newton. Each code
-#   prints one scan_row line.
+# Control lines of the code scan as one DC sweep of the code node
+#   Steps of 0.05 cross each bit edge in eight steps, and the sweep ends just past the
+#   last code, because the sum of the steps passes 31 by a rounding error. Only the
+#   integer codes are kept.
+proc ::trimflow::sweep_scan_control {file} {
+    variable codes
+    return [list "dc vcode 0 [expr {$codes - 1 + 0.02}] 0.05 temp 27 27 1" [write_probes $file]]
+}
+
+# Control lines of the code scan with every code solved on its own
+#   Each code is an operating point of its own, solved from the running state of the
+#   power-up. A DC sweep of the code drags each bit through its inverter's threshold,
+#   where a device on the pin or a half-on switch can lose Newton, so this scan stands in
+#   wherever the sweep loses the operating point. Each code prints one scan_row line.
 proc ::trimflow::scan_control {} {
     variable codes
     variable probes
@@ -238,13 +247,24 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
         }
         set circuit [join [list $topLevel [::run::bench_body [dict get $state nodeset]]] \n]
         if {![catch {
-            # scan the codes at 27 C
+            # scan the codes at 27 C, each code on its own where the sweep loses the point
             set scanDeck ${name}_scan.sp
+            set scanFile ${name}_scan.txt
+            file delete -force [file join $dir $scanFile]
             ::run::write_deck [file join $dir $scanDeck] "sylgap trim scan" $circuit \
-                [join [scan_control] \n]
-            ::run::ngspice $dir $scanDeck
-            set log [::run::read_file [file join $dir [file rootname $scanDeck].log]]
-            set rows [integer_rows [scan_rows $log]]
+                [join [sweep_scan_control $scanFile] \n]
+            if {![catch {::run::ngspice $dir $scanDeck} message]} {
+                set rows [integer_rows [::measure::read_columns [file join $dir $scanFile] 8 $codes]]
+            } elseif {[lost_point $message]} {
+                puts "trimflow: $scanDeck lost the operating point; solving each code on its own"
+                ::run::write_deck [file join $dir $scanDeck] "sylgap trim scan" $circuit \
+                    [join [scan_control] \n]
+                ::run::ngspice $dir $scanDeck
+                set log [::run::read_file [file join $dir [file rootname $scanDeck].log]]
+                set rows [integer_rows [scan_rows $log]]
+            } else {
+                error $message
+            }
             set scan [columns $rows]
             if {[llength [dict get $scan vref]] != $codes} {
                 error "trimflow: scan holds [llength [dict get $scan vref]] codes, expected $codes"
@@ -259,7 +279,9 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
             #   power-up state, and runs up and down in 5 C steps. A half
             #   that loses the operating point runs again alone at the next finer step.
             foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
-                file delete -force $file
+                if {$file ne [file join $dir $scanFile]} {
+                    file delete -force $file
+                }
             }
             set sweeps [list $name $chosen]
             if {$endCodes} {

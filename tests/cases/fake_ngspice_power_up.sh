@@ -2,6 +2,7 @@
 # Stand-in for ngspice that powers up and then runs the trim scan with a clean exit and no data
 #   FAKE_MODE=stiff: the power-up at reltol 1e-3 stops with a timestep too small
 #   FAKE_MODE=quick_lost: the scan loses the operating point unless the power-up was settled
+#   FAKE_MODE=sweep_lost: a scan that sweeps the code loses the operating point
 case "$2" in
 *_state.sp)
     if [ "$FAKE_MODE" = stiff ] && grep -q "reltol=1e-3" "$2"; then
@@ -21,6 +22,9 @@ case "$2" in
     ;;
 *)
     echo "Circuit: * sylgap trim scan"
+    if [ "$FAKE_MODE" = sweep_lost ] && grep -q "^dc vcode" "$2"; then
+        echo "Note: Transient op started"
+    fi
     if [ "$FAKE_MODE" = quick_lost ]; then
         nodeset=$(sed -n 's/^\.include \(.*_state\.nodeset\)$/\1/p' "$2")
         if ! grep -q "v(settled)" "$nodeset"; then
