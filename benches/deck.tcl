@@ -12,10 +12,17 @@ lassign $argv bench supply
 # Split a deck into its title, circuit and control block
 #   Each level above the leaf cells is read in place of its .include, and the deck's
 #   analysis cards are kept apart, so that the power-up can run the same circuit without
-#   them.
+#   them. A card ".loop_break NAME INSTANCE PIN" opens one loop of the top level for a
+#   probe (break_loop).
 proc split_deck {text} {
     set lines [split $text \n]
     set title [string trimleft [lindex $lines 0] "* "]
+    set breaks {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.loop_break\s+(\w+)\s+(\w+)\s+(\d+)\s*$} $line -> name instance pin]} {
+            lappend breaks [list $name $instance $pin]
+        }
+    }
     set circuit {}
     set analyses {}
     set control {}
@@ -33,7 +40,7 @@ proc split_deck {text} {
         }
         switch -- $word {
             .control { set inControl 1 }
-            .end {}
+            .end - .loop_break {}
             .nodeset { error "deck: $::bench: the running state sets the nodeset, so the deck must hold none" }
             .tran - .ac - .dc - .op - .noise { lappend analyses $line }
             .include {
@@ -41,10 +48,14 @@ proc split_deck {text} {
                         || $level ni $::run::levels} {
                     error "deck: $::bench: unexpected include: $line"
                 }
-                lappend circuit [::run::level_text $level]
+                set levelText [::run::level_text $level]
                 if {$level eq "sylgap"} {
                     incr included
+                    foreach loop $breaks {
+                        set levelText [break_loop $levelText {*}$loop]
+                    }
                 }
+                lappend circuit $levelText
             }
             default { lappend circuit $line }
         }
@@ -52,8 +63,41 @@ proc split_deck {text} {
     if {[llength $control] == 0} {
         error "deck: $::bench: no control block"
     }
+    if {[llength $breaks] > 0 && !$included} {
+        error "deck: $::bench: a loop break needs the top level"
+    }
     return [dict create title $title circuit [join $circuit \n] \
         analyses [join $analyses \n] control [join $control \n] top [expr {$included > 0}]]
+}
+
+# Open one loop of the top level for Tian's probe
+#   The net on pin PIN (counted from 1) of INSTANCE moves to NAME_drive, and a 0 V source
+#   from the net to NAME_drive and a current source into the net, both named after NAME,
+#   join the two sides again inside the top level.
+proc break_loop {text name instance pin} {
+    set lines {}
+    set found 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $words 0] $instance]} {
+            if {$pin < 1 || $pin >= [llength $words] - 1} {
+                error "deck: $::bench: $instance has no pin $pin"
+            }
+            set net [lindex $words $pin]
+            lset words $pin ${name}_drive
+            set line [join $words " "]
+            incr found
+        }
+        if {[regexp -nocase {^\s*\.ends\M} $line] && $found == 1} {
+            lappend lines "Vprobe_$name $net ${name}_drive dc 0 ac 0" "Iprobe_$name 0 $net dc 0 ac 0"
+            incr found
+        }
+        lappend lines $line
+    }
+    if {$found != 2} {
+        error "deck: $::bench: no single instance $instance in the top level"
+    }
+    return [join $lines \n]
 }
 
 # Return control lines with every DC sweep in steps ten times finer
@@ -88,6 +132,46 @@ proc report {log} {
     return $count
 }
 
+# Return a control block whose operating point is the running state held by a transient
+#   The kit's npn13G2 fails Newton above about 105 C even from its own solution
+#   (doc/notes/operating_point.rst), so Newton, gmin and source stepping are skipped and
+#   ngspice holds the nodeset's state for 50 us at the full supply instead. The held
+#   state is printed for check_held.
+proc held_control {control prefix} {
+    set lines [list "optran 0 0 0 100n 50u 0"]
+    set marked 0
+    foreach line [split $control \n] {
+        lappend lines $line
+        if {!$marked && [regexp -nocase {^\s*op\s*$} $line]} {
+            lappend lines "let held_vref = v(vref)" \
+                "let held_ptat = v(${prefix}nb) - v(${prefix}xcore.ne2)" \
+                "echo \"held state: vref \$&held_vref ptat \$&held_ptat\""
+            incr marked
+        }
+    }
+    if {!$marked} {
+        error "deck: $::bench: no op line to hold"
+    }
+    return [join $lines \n]
+}
+
+# Fail unless the held state is the power-up's running state
+#   Within 0.5 mV of Vref and 1 % of the PTAT drop, the spread of the quick power-up's
+#   reltol of 1e-3.
+proc check_held {log state} {
+    if {![regexp -line {^held state: vref (\S+) ptat (\S+)\s*$} [::run::read_file $log] -> vref ptat]
+            || ![string is double -strict $vref] || ![string is double -strict $ptat]} {
+        error "no held state in [file tail $log]"
+    }
+    set vrefError [expr {abs($vref - [dict get $state vref])}]
+    set ptatError [expr {abs($ptat / [dict get $state ptat] - 1)}]
+    puts [format "%s: held state vref %.4f mV, PTAT drop %.3f mV, %.1f uV and %.2f %% from the power-up" \
+        $::bench [expr {$vref * 1e3}] [expr {$ptat * 1e3}] [expr {$vrefError * 1e6}] [expr {$ptatError * 100}]]
+    if {$vrefError > 5e-4 || $ptatError > 0.01} {
+        error "the held state left the running state of the power-up"
+    }
+}
+
 set dir [::run::env SIGNOFF_DIR]
 if {[catch {
     ::run::write_spiceinit $dir
@@ -120,14 +204,17 @@ if {[catch {
         ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit \
             [dict get $deck control]
         # where Newton fails, run every DC sweep in steps ten times finer, then also
-        # from a settled power-up
+        # from a settled power-up; hold a single point's state instead
         set control [dict get $deck control]
         set finer [finer_sweeps $control]
         set attempts [list quick $finer settled $finer]
         if {$finer eq $control} {
-            set attempts [list settled $control]
+            set attempts [list held [held_control $control $prefix]]
         }
-        while {[catch {::run::ngspice $dir $bench.sp} message]} {
+        # end a single point's Newton once gmin stepping has failed, which holding mends
+        set fallbacks [expr {[lindex $attempts 0] eq "held" ? 0 : 3}]
+        set held 0
+        while {[catch {::run::ngspice $dir $bench.sp $fallbacks $held} message]} {
             # a transient that stops with a timestep too small runs once more at a tenth of
             # its reltol
             if {[string match -nocase "*timestep too small*" $message]
@@ -141,14 +228,24 @@ if {[catch {
                 error $message
             }
             set attempts [lassign $attempts start control]
-            if {$start eq "settled"} {
-                puts "$bench: operating point lost; powering up settled"
-                set state [::run::power_up_state $dir $bench [dict get $deck circuit] \
-                    v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)" $supply "" 1]
-            } else {
-                puts "$bench: operating point lost in a DC sweep; sweeping in finer steps"
+            switch -- $start {
+                settled {
+                    puts "$bench: operating point lost; powering up settled"
+                    set state [::run::power_up_state $dir $bench [dict get $deck circuit] \
+                        v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)" $supply "" 1]
+                }
+                held {
+                    puts "$bench: Newton failed from the running state; holding that state by a transient"
+                    set held 1
+                }
+                default {
+                    puts "$bench: operating point lost in a DC sweep; sweeping in finer steps"
+                }
             }
             ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit $control
+        }
+        if {$held} {
+            check_held [file join $dir $bench.log] $state
         }
         if {[report [file join $dir $bench.log]] == 0} {
             puts "$bench: no figure printed"

@@ -12,52 +12,35 @@ Rtrim2 trim_low trim2 1k
 Rtrim3 trim_low trim3 1k
 Rtrim4 supply trim4 1k
 
+.include cells/sylgap.spice
 .include cells/sylgap_core.spice
 .include cells/sylgap_ea.spice
 .include cells/sylgap_ea_ctat.spice
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 
-* blocks wired as the top level, with a probe in each loop
-* Each probe is a 0 V source from the driving output to the loop's input side, with a
-* current source into that side. Tian's two injections give the loop gain T.
-Xcore vdd 0 pg1 pg2 na nb nc ref ivp ivc ib1 ib2 ib3 isu sylgap_core
-Xea vdd 0 nb na ea_out ib1 sylgap_ea
-Xea_ctat vdd 0 nc na ctat_out ib2 sylgap_ea_ctat
-Xstartup vdd 0 pg1 isu sylgap_startup
-Xvcurve vdd 0 ivp ivc ref sylgap_vcurve
-Xrtrim vdd 0 ref trim0 trim1 trim2 trim3 trim4 tap sylgap_rtrim
-Xbuf vdd 0 tap buf_inn vref ib3 sylgap_buf
-Vprobe_core pg1 ea_out dc 0 ac 0
-Iprobe_core 0 pg1 dc 0 ac 0
-Vprobe_ctat pg2 ctat_out dc 0 ac 0
-Iprobe_ctat 0 pg2 dc 0 ac 0
-Vprobe_buf buf_inn vref dc 0 ac 0
-Iprobe_buf 0 buf_inn dc 0 ac 0
-
-* wire loads as in the top level, estimates
-Cwire_pg1 pg1 0 20f
-Cwire_pg2 pg2 0 20f
-Cwire_na na 0 15f
-Cwire_nb nb 0 15f
-Cwire_nc nc 0 15f
-Cwire_ref ref 0 30f
-Cwire_tap tap 0 10f
-Cwire_vref vref 0 30f
+* a probe in each loop of the top level
+* Each probe is a 0 V source from the loop's input side to the driving output, with a
+* current source into that side (benches/deck.tcl). Tian's two injections give the
+* loop gain T.
+.loop_break core xea 5
+.loop_break ctat xea_ctat 5
+.loop_break buf xbuf 5
 
 .option reltol=1e-5 vntol=1e-9
 
 .control
 op
-let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(nb) - v(xcore.ne2)) gt 0.027)
+let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
 if running
   * break the core loop
-  alter vprobe_core ac = 1
+  alter v.xdut.vprobe_core ac = 1
   ac dec 20 1 100meg
-  let tv = -v(ea_out) / v(pg1)
-  alter vprobe_core ac = 0
-  alter iprobe_core ac = 1
+  let tv = -v(xdut.core_drive) / v(xdut.pg1)
+  alter v.xdut.vprobe_core ac = 0
+  alter i.xdut.iprobe_core ac = 1
   ac dec 20 1 100meg
-  alter iprobe_core ac = 0
-  let ip = i(vprobe_core)
+  alter i.xdut.iprobe_core ac = 0
+  let ip = i(v.xdut.vprobe_core)
   let t = (ac1.tv * (ip / (1 - ip)) - 1) / (ac1.tv + ip / (1 - ip) + 2)
   let tdb = db(t)
   let tph = cph(t) * 180 / pi
@@ -71,14 +54,14 @@ if running
   echo "dc_gain_core_db = $&gain_db"
 
   * break the ctat loop
-  alter vprobe_ctat ac = 1
+  alter v.xdut.vprobe_ctat ac = 1
   ac dec 20 1 100meg
-  let tv = -v(ctat_out) / v(pg2)
-  alter vprobe_ctat ac = 0
-  alter iprobe_ctat ac = 1
+  let tv = -v(xdut.ctat_drive) / v(xdut.pg2)
+  alter v.xdut.vprobe_ctat ac = 0
+  alter i.xdut.iprobe_ctat ac = 1
   ac dec 20 1 100meg
-  alter iprobe_ctat ac = 0
-  let ip = i(vprobe_ctat)
+  alter i.xdut.iprobe_ctat ac = 0
+  let ip = i(v.xdut.vprobe_ctat)
   let t = (ac3.tv * (ip / (1 - ip)) - 1) / (ac3.tv + ip / (1 - ip) + 2)
   let tdb = db(t)
   let tph = cph(t) * 180 / pi
@@ -92,14 +75,14 @@ if running
   echo "dc_gain_ctat_db = $&gain_db"
 
   * break the buf loop
-  alter vprobe_buf ac = 1
+  alter v.xdut.vprobe_buf ac = 1
   ac dec 20 1 100meg
-  let tv = -v(vref) / v(buf_inn)
-  alter vprobe_buf ac = 0
-  alter iprobe_buf ac = 1
+  let tv = -v(xdut.buf_drive) / v(vref)
+  alter v.xdut.vprobe_buf ac = 0
+  alter i.xdut.iprobe_buf ac = 1
   ac dec 20 1 100meg
-  alter iprobe_buf ac = 0
-  let ip = i(vprobe_buf)
+  alter i.xdut.iprobe_buf ac = 0
+  let ip = i(v.xdut.vprobe_buf)
   let t = (ac5.tv * (ip / (1 - ip)) - 1) / (ac5.tv + ip / (1 - ip) + 2)
   let tdb = db(t)
   let tph = cph(t) * 180 / pi
