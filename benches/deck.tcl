@@ -23,7 +23,7 @@ proc split_deck {text} {
             lappend breaks [list $name $instance $pin]
         }
     }
-    set circuit {}
+    set circuit [list "* temperature of the run, for a deck's .if" ".param temp_c = [::run::env SIGNOFF_TEMP]"]
     set analyses {}
     set control {}
     set inControl 0
@@ -132,46 +132,6 @@ proc report {log} {
     return $count
 }
 
-# Return a control block whose operating point is the running state held by a transient
-#   The kit's npn13G2 fails Newton above about 105 C even from its own solution
-#   (doc/notes/operating_point.rst), so Newton, gmin and source stepping are skipped and
-#   ngspice holds the nodeset's state for 50 us at the full supply instead. The held
-#   state is printed for check_held.
-proc held_control {control prefix} {
-    set lines [list "optran 0 0 0 100n 50u 0"]
-    set marked 0
-    foreach line [split $control \n] {
-        lappend lines $line
-        if {!$marked && [regexp -nocase {^\s*op\s*$} $line]} {
-            lappend lines "let held_vref = v(vref)" \
-                "let held_ptat = v(${prefix}nb) - v(${prefix}xcore.ne2)" \
-                "echo \"held state: vref \$&held_vref ptat \$&held_ptat\""
-            incr marked
-        }
-    }
-    if {!$marked} {
-        error "deck: $::bench: no op line to hold"
-    }
-    return [join $lines \n]
-}
-
-# Fail unless the held state is the power-up's running state
-#   Within 0.5 mV of Vref and 1 % of the PTAT drop, the spread of the quick power-up's
-#   reltol of 1e-3.
-proc check_held {log state} {
-    if {![regexp -line {^held state: vref (\S+) ptat (\S+)\s*$} [::run::read_file $log] -> vref ptat]
-            || ![string is double -strict $vref] || ![string is double -strict $ptat]} {
-        error "no held state in [file tail $log]"
-    }
-    set vrefError [expr {abs($vref - [dict get $state vref])}]
-    set ptatError [expr {abs($ptat / [dict get $state ptat] - 1)}]
-    puts [format "%s: held state vref %.4f mV, PTAT drop %.3f mV, %.1f uV and %.2f %% from the power-up" \
-        $::bench [expr {$vref * 1e3}] [expr {$ptat * 1e3}] [expr {$vrefError * 1e6}] [expr {$ptatError * 100}]]
-    if {$vrefError > 5e-4 || $ptatError > 0.01} {
-        error "the held state left the running state of the power-up"
-    }
-}
-
 set dir [::run::env SIGNOFF_DIR]
 if {[catch {
     ::run::write_spiceinit $dir
@@ -201,19 +161,24 @@ if {[catch {
     } else {
         set circuit [join [list [dict get $deck circuit] [dict get $deck analyses] \
             ".include [dict get $state nodeset]"] \n]
-        ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit \
-            [dict get $deck control]
         # where Newton fails, run every DC sweep in steps ten times finer, then also
         # from a settled power-up; hold a single point's state instead
         set control [dict get $deck control]
         set finer [finer_sweeps $control]
         set attempts [list quick $finer settled $finer]
         if {$finer eq $control} {
-            set attempts [list held [held_control $control $prefix]]
+            set attempts [list held [::run::held_control $control v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)"]]
         }
         # end a single point's Newton once gmin stepping has failed, which holding mends
         set fallbacks [expr {[lindex $attempts 0] eq "held" ? 0 : 3}]
         set held 0
+        if {[lindex $attempts 0] eq "held" && [::run::newton_fails]} {
+            set control [lindex $attempts 1]
+            set attempts {}
+            set held 1
+            puts "$bench: holding the running state by a transient, where Newton fails"
+        }
+        ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit $control
         while {[catch {::run::ngspice $dir $bench.sp $fallbacks $held} message]} {
             # a transient that stops with a timestep too small runs once more at a tenth of
             # its reltol
@@ -245,7 +210,7 @@ if {[catch {
             ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit $control
         }
         if {$held} {
-            check_held [file join $dir $bench.log] $state
+            ::run::check_held [file join $dir $bench.log] $state $bench
         }
         if {[report [file join $dir $bench.log]] == 0} {
             puts "$bench: no figure printed"

@@ -18,16 +18,24 @@ Rtrim4 supply trim4 1k
 .include cells/sylgap_ea_ctat.spice
 Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 
+* 1 V at -40 and 125 C, where only the density at 10 kHz is read
+Vends ends 0 {abs(temp_c - 27) > 1}
+
 .option reltol=1e-5 vntol=1e-9
 
 .control
 op
 let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
+let ends_flag = v(ends)
+set ends_run = "$&ends_flag"
 if running
   noise v(vref) vsupply lin 1 10k 10k
   setplot noise1
   let noise_nv = onoise_spectrum * 1e9
   echo "noise_10k_nv = $&noise_nv"
+  if $ends_run gt 0.5
+    quit 0
+  end
 
   * keep the spectrum for the datasheet
   * The sweep leaves its integrated noise as the current plot, made after its spectrum.

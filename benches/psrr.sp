@@ -1,14 +1,25 @@
 * sylgap supply rejection
 
-* supply with ripple and a load on each copy
-*   Three copies of the reference share one ideal ripple source, each through its own
-*   10 Ohm, so one power-up brings all three codes up and none loads another.
+* one copy at each end temperature, three at 27 C
+*   At 27 C three copies of the reference, at codes 0, 15 and 31, share one ideal ripple
+*   source, each through its own 10 Ohm, so one power-up brings all three codes up and
+*   none loads another. At -40 and 125 C code 31 alone runs, the lowest of the three at
+*   every corner (doc/notes/trim_gate_ripple.rst). vcopies tells the control block which.
 Vsupply supply 0 dc {vdd} ac 1
 Rsupply supply vdd 10
-Rsupply0 supply vdd0 10
-Rsupply31 supply vdd31 10
 Rload vref 0 50k
 Cload vref 0 10p
+
+.include cells/sylgap.spice
+.include cells/sylgap_core.spice
+.include cells/sylgap_ea.spice
+.include cells/sylgap_ea_ctat.spice
+Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
+
+.if (abs(temp_c - 27) < 1)
+Vcopies copies 0 3
+Rsupply0 supply vdd0 10
+Rsupply31 supply vdd31 10
 Rload0 vref0 0 50k
 Cload0 vref0 0 10p
 Rload31 vref31 0 50k
@@ -31,20 +42,41 @@ Rtrim1_31 supply trim1_31 1k
 Rtrim2_31 supply trim2_31 1k
 Rtrim3_31 supply trim3_31 1k
 Rtrim4_31 supply trim4_31 1k
-
-.include cells/sylgap.spice
-.include cells/sylgap_core.spice
-.include cells/sylgap_ea.spice
-.include cells/sylgap_ea_ctat.spice
-Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 Xdut0 vdd0 0 trim0_0 trim1_0 trim2_0 trim3_0 trim4_0 vref0 sylgap
 Xdut31 vdd31 0 trim0_31 trim1_31 trim2_31 trim3_31 trim4_31 vref31 sylgap
+.else
+Vcopies copies 0 1
+
+* pins of code 31 through 1 kOhm to the rippled supply
+Rtrim0 supply trim0 1k
+Rtrim1 supply trim1 1k
+Rtrim2 supply trim2 1k
+Rtrim3 supply trim3 1k
+Rtrim4 supply trim4 1k
+.endif
 
 .option reltol=1e-5 vntol=1e-9
 
 .control
 op
-let running15 = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
+let running = (v(vref) gt 0.45) and (v(vref) lt 0.55) and ((v(xdut.nb) - v(xdut.xcore.ne2)) gt 0.027)
+if v(copies) lt 2
+  * code 31 alone at 10 kHz
+  if running
+    ac lin 1 10k 10k
+    let psrr31 = -db(mag(v(vref)) / mag(v(supply)))
+    let vsg1_db = -db(mag(v(vdd) - v(xdut.pg1)) / mag(v(supply)))
+    let vsg2_db = -db(mag(v(vdd) - v(xdut.pg2)) / mag(v(supply)))
+    echo "psrr_10k_code31_db = $&psrr31"
+    echo "psrr_10k_db = $&psrr31"
+    echo "pg1_vsg_rejection_db = $&vsg1_db"
+    echo "pg2_vsg_rejection_db = $&vsg2_db"
+  else
+    echo "psrr: core not running at code 31"
+  end
+  quit 0
+end
+let running15 = running
 let running0 = (v(vref0) gt 0.45) and (v(vref0) lt 0.55) and ((v(xdut0.nb) - v(xdut0.xcore.ne2)) gt 0.027)
 let running31 = (v(vref31) gt 0.45) and (v(vref31) lt 0.55) and ((v(xdut31.nb) - v(xdut31.xcore.ne2)) gt 0.027)
 let running = running15 and running0 and running31

@@ -229,22 +229,24 @@ if {[catch {
         lappend control "print ${handle}\[vds\] ${handle}\[vdss\]"
     }
     lappend control "print v(vref)"
-    foreach settled {0 1} {
-        set state [::run::power_up_state $dir satmargin $circuit v(vref) \
-            "v(xdut.nb) - v(xdut.xcore.ne2)" "" "" $settled]
-        set iptat [expr {[dict get $state ptat] / $::trimflow::r1Nominal}]
-        if {![::measure::core_running [dict get $state vref] $iptat $::trimflow::iptatDesign]} {
-            error "core not running after the power-up from 0 V"
-        }
-        ::run::write_deck [file join $dir satmargin.sp] "sylgap saturation margin" \
-            [join [list $circuit ".include [dict get $state nodeset]"] \n] [join $control \n]
-        if {![catch {::run::ngspice $dir satmargin.sp} message]} {
-            break
-        }
-        if {$settled || ![string match "*operating point*" $message]} {
+    set ptatProbe "v(xdut.nb) - v(xdut.xcore.ne2)"
+    set state [::run::power_up_state $dir satmargin $circuit v(vref) $ptatProbe]
+    set iptat [expr {[dict get $state ptat] / $::trimflow::r1Nominal}]
+    if {![::measure::core_running [dict get $state vref] $iptat $::trimflow::iptatDesign]} {
+        error "core not running after the power-up from 0 V"
+    }
+    set circuit [join [list $circuit ".include [dict get $state nodeset]"] \n]
+    ::run::write_deck [file join $dir satmargin.sp] "sylgap saturation margin" $circuit [join $control \n]
+    if {[::run::newton_fails] || [catch {::run::ngspice $dir satmargin.sp 0} message]} {
+        if {![::run::newton_fails] && ![string match "*operating point*" $message]} {
             error $message
         }
-        puts "satmargin: operating point lost; powering up settled"
+        # hold the running state where Newton fails from it
+        puts "satmargin: Newton failed from the running state; holding that state by a transient"
+        ::run::write_deck [file join $dir satmargin.sp] "sylgap saturation margin" $circuit \
+            [::run::held_control [join $control \n] v(vref) $ptatProbe]
+        ::run::ngspice $dir satmargin.sp 3 1
+        ::run::check_held [file join $dir satmargin.log] $state satmargin
     }
 
     # read VDS and VDSAT of each device

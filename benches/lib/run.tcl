@@ -251,6 +251,52 @@ proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {te
     return $state
 }
 
+# Return a control block whose operating point is the running state held by a transient
+#   The kit's npn13G2 fails Newton above about 105 C even from its own solution
+#   (doc/notes/operating_point.rst), so Newton, gmin and source stepping are skipped and
+#   ngspice holds the nodeset's state for 50 us at the full supply instead. The state
+#   after the first op is printed for check_held.
+proc ::run::held_control {control vrefProbe ptatProbe} {
+    set lines [list "optran 0 0 0 100n 50u 0"]
+    set marked 0
+    foreach line [split $control \n] {
+        lappend lines $line
+        if {!$marked && [regexp -nocase {^\s*op\s*$} $line]} {
+            lappend lines "let held_vref = $vrefProbe" "let held_ptat = $ptatProbe" \
+                "echo \"held state: vref \$&held_vref ptat \$&held_ptat\""
+            incr marked
+        }
+    }
+    if {!$marked} {
+        error "run: no op line to hold"
+    }
+    return [join $lines \n]
+}
+
+# Tell whether Newton is known to fail from the running state at the run's temperature
+#   A single npn13G2 fails above about 105 C, so a deck holds its state at once from 100 C
+#   on rather than spend half a minute on a Newton that fails.
+proc ::run::newton_fails {} {
+    return [expr {[::run::env SIGNOFF_TEMP] >= 100}]
+}
+
+# Fail unless a held state is the power-up's running state
+#   It must lie within 0.5 mV of Vref and 1 % of the PTAT drop, the spread of the quick
+#   power-up at reltol 1e-3.
+proc ::run::check_held {log state name} {
+    if {![regexp -line {^held state: vref (\S+) ptat (\S+)\s*$} [::run::read_file $log] -> vref ptat]
+            || ![string is double -strict $vref] || ![string is double -strict $ptat]} {
+        error "run: no held state in [file tail $log]"
+    }
+    set vrefError [expr {abs($vref - [dict get $state vref])}]
+    set ptatError [expr {abs($ptat / [dict get $state ptat] - 1)}]
+    puts [format "%s: held state vref %.4f mV, PTAT drop %.3f mV, %.1f uV and %.2f %% from the power-up" \
+        $name [expr {$vref * 1e3}] [expr {$ptat * 1e3}] [expr {$vrefError * 1e6}] [expr {$ptatError * 100}]]
+    if {$vrefError > 5e-4 || $ptatError > 0.01} {
+        error "run: the held state left the running state of the power-up"
+    }
+}
+
 # Turn the .ic lines that wrnodev writes into a .nodeset file
 proc ::run::ic_to_nodeset {icFile nodesetFile} {
     set lines {}
