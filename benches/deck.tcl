@@ -172,7 +172,8 @@ if {[catch {
         # end a single point's Newton once gmin stepping has failed, which holding mends
         set fallbacks [expr {[lindex $attempts 0] eq "held" ? 0 : 3}]
         set held 0
-        if {[lindex $attempts 0] eq "held" && [::run::newton_fails]} {
+        set transient [regexp -nocase -line {^\s*\.?(run|tran)\M} "$control\n[dict get $deck analyses]"]
+        if {[lindex $attempts 0] eq "held" && !$transient && [::run::newton_fails]} {
             set control [lindex $attempts 1]
             set attempts {}
             set held 1

@@ -255,7 +255,8 @@ proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {te
 #   The kit's npn13G2 fails Newton above about 105 C even from its own solution
 #   (doc/notes/operating_point.rst), so Newton, gmin and source stepping are skipped and
 #   ngspice holds the nodeset's state for 50 us at the full supply instead. The state
-#   after the first op is printed for check_held.
+#   after the first op is printed for check_held, and any later analysis, such as the
+#   power-up of the start-up deck from 0 V, finds its operating point in the usual way.
 proc ::run::held_control {control vrefProbe ptatProbe} {
     set lines [list "optran 0 0 0 100n 50u 0"]
     set marked 0
@@ -263,7 +264,8 @@ proc ::run::held_control {control vrefProbe ptatProbe} {
         lappend lines $line
         if {!$marked && [regexp -nocase {^\s*op\s*$} $line]} {
             lappend lines "let held_vref = $vrefProbe" "let held_ptat = $ptatProbe" \
-                "echo \"held state: vref \$&held_vref ptat \$&held_ptat\""
+                "echo \"held state: vref \$&held_vref ptat \$&held_ptat\"" \
+                "optran 1 1 1 100n 10u 0"
             incr marked
         }
     }
