@@ -254,18 +254,22 @@ proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {te
 # Return a control block whose operating point is the running state held by a transient
 #   The kit's npn13G2 fails Newton above about 105 C even from its own solution
 #   (doc/notes/operating_point.rst), so Newton, gmin and source stepping are skipped and
-#   ngspice holds the nodeset's state for 50 us at the full supply instead. The state
-#   after the first op is printed for check_held, and any later analysis, such as the
-#   power-up of the start-up deck from 0 V, finds its operating point in the usual way.
+#   ngspice holds the nodeset's state for 50 us at the full supply instead, for the op
+#   and for the operating point of every later AC or noise analysis. The state after the
+#   first op is printed for check_held. A deck that runs a transient afterwards, such as
+#   the start-up deck's power-up from 0 V, finds its operating point in the usual way.
 proc ::run::held_control {control vrefProbe ptatProbe} {
     set lines [list "optran 0 0 0 100n 50u 0"]
     set marked 0
+    set transient [regexp -nocase -line {^\s*(run|tran)\M} $control]
     foreach line [split $control \n] {
         lappend lines $line
         if {!$marked && [regexp -nocase {^\s*op\s*$} $line]} {
             lappend lines "let held_vref = $vrefProbe" "let held_ptat = $ptatProbe" \
-                "echo \"held state: vref \$&held_vref ptat \$&held_ptat\"" \
-                "optran 1 1 1 100n 10u 0"
+                "echo \"held state: vref \$&held_vref ptat \$&held_ptat\""
+            if {$transient} {
+                lappend lines "optran 1 1 1 100n 10u 0"
+            }
             incr marked
         }
     }
