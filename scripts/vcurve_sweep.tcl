@@ -13,11 +13,11 @@ set jobs [expr {$argc > 0 ? [lindex $argv 0] : 2}]
 # name, CTAT diode units, units in each replica string
 set variants {
     d10_s4 10 4
+    d10_s5 10 5
     d9_s4 9 4
     d8_s4 8 4
-    d9_s5 9 5
-    d10_s3 10 3
     d8_s5 8 5
+    d10_s3 10 3
 }
 if {$argc > 1} {
     set chosen {}
@@ -125,6 +125,9 @@ proc collect {channel} {
     regexp {tc_ppm=(\S+?),} [dict get $run text] -> tc
     regexp {trim_code=(\S+?),} [dict get $run text] -> code
     set seconds [expr {[clock seconds] - [dict get $run start]}]
+    set handle [open [file join $::out [dict get $run name] [dict get $run corner].out] w]
+    puts $handle [dict get $run text]
+    close $handle
     dict set results [dict get $run name] [dict get $run corner] [list $tc $code $status $seconds]
     puts "vcurve_sweep: [dict get $run name] [dict get $run corner] $status, tc $tc ppm/C, code $code, $seconds s"
     set ::wake 1

@@ -56,3 +56,43 @@ The off point is therefore no DC state: the start-up cell leaves it within 50 us
 second state was found up to the point where the sweep stopped. The start-up bench of
 the same corner with both ramps settles to the running value (doc/crossings.rst and the
 whole sign-off run).
+
+Newton above 105 C
+------------------
+
+At the slow corner, 125 C, 2.3 V (npn13G2 at hbt_wcs), the stability, supply-rejection and
+noise decks found no DC operating point: Newton, gmin stepping and source stepping failed
+even from the nodeset of a settled power-up (Vref 506.126 mV, PTAT drop 74.31 mV), and
+ngspice's transient fallback, started from the failed iterate, left no running state.
+The cause is the kit's npn13G2 model in ngspice, not the circuit. crossings/npn_newton.tcl
+solves one diode-connected unit (nx=1, selft=0, substrate at 0 V) at 40 nA and 1 uA, with
+a .nodeset at its own solution and Newton alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - npn corner
+     - 27 to 100 C
+     - 110 and 125 C
+   * - hbt_typ, hbt_wcs, hbt_bcs
+     - Newton converges
+     - Newton fails at both currents
+
+A unit driven by a voltage source fails the same way at 125 C (at 0.40 and 0.65 V), so no
+node of the circuit is to blame. With ibcip (the parasitic substrate transistor's ideal
+base-collector current, about 1e5 times larger at 125 C than at 27 C) set to zero in a
+copy of the model card, or with the quasi-saturation resistance rci or vo set to zero,
+Newton converges at 125 C. Dynamic gmin stepping rescues the single unit but not the
+whole circuit with its 144 units. The whole circuit converges at 125 C only where the
+nodes happen to start close enough, as at the fast corner (hbt_bcs) and at typical.
+
+The running state itself is sound: a transient from the nodeset at the full supply,
+with Newton, gmin and source stepping skipped (``optran 0 0 0 100n 50u 0``), holds Vref
+at 506.1262 mV over 50 us, the settled power-up's value to 0.1 uV. The benches therefore
+hold the running state where Newton fails (benches/lib/run.tcl, held_control). A
+single-point deck (stab, psrr, noise, satmargin) first tries Newton alone from the
+nodeset and ends the session once gmin stepping starts, then runs again with every
+operating point found by that held transient. At 100 C and above it holds at once. The
+run fails unless the held state lies within 0.5 mV of the power-up's Vref and 1 % of its
+PTAT drop, so no figure comes from a state that left the running one. A deck that runs a
+transient after its op (start-up, restart) holds only its first op.

@@ -297,6 +297,29 @@ doc/trim_sweep.md. Its last record (2026-12-25 07:28 UTC) was made on the design
 before the release's repairs, and it has not been run again since, so its figures do not
 describe this release.
 
+## Notes for integrators
+
+Simulate the whole reference with these options, which every bench of the sign-off uses:
+
+```
+.option reltol=1e-5 rshunt=1e12 chgtol=1e-16 maxord=1
+```
+
+You can set your own reltol and method on top of them, but keep chgtol and maxord. The
+npn13G2 array's junction charges at −40 C lie far below ngspice's default chgtol, and
+with gear above first order a slow supply ramp at the slow corner stops with a timestep
+too small in one unit of the array. With these options, supply ramps of 10 us to 10 ms,
+a step from 2.3 to 3.6 V in 1 us, a dip to 1.5 V and a load step all run at the three
+corners (reltol 1e-4 and gear in the deck, crossings/transients.tcl). rshunt gives the
+rppd model's internal nodes a DC path and draws under 4 pA a node. The note on
+simulation options for transients (doc/notes) gives the runs.
+
+Above about 105 C the kit's npn13G2 can fail Newton even from its own solution, so an
+operating point of the whole reference at 125 C may not converge from a nodeset alone.
+Find the running state by a power-up transient, and hold it for the operating point of
+an AC or noise analysis by a transient from that state (`optran 0 0 0 100n 50u 0` before
+`op`), as the benches do.
+
 ## Layout
 
 The core of sylgap is drawn in two cells, and the rest of the circuit is simulated from its
