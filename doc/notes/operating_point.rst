@@ -73,18 +73,30 @@ a .nodeset at its own solution and Newton alone:
 
    * - npn corner
      - 27 to 100 C
+     - 105 C
      - 110 and 125 C
-   * - hbt_typ, hbt_wcs, hbt_bcs
-     - Newton converges
-     - Newton fails at both currents
+   * - hbt_typ
+     - converges
+     - converges
+     - fails at both currents
+   * - hbt_wcs
+     - converges
+     - converges
+     - fails at both currents
+   * - hbt_bcs
+     - converges
+     - fails at both currents
+     - converges
 
-A unit driven by a voltage source fails the same way at 125 C (at 0.40 and 0.65 V), so no
-node of the circuit is to blame. With ibcip (the parasitic substrate transistor's ideal
-base-collector current, about 1e5 times larger at 125 C than at 27 C) set to zero in a
-copy of the model card, or with the quasi-saturation resistance rci or vo set to zero,
-Newton converges at 125 C. Dynamic gmin stepping rescues the single unit but not the
-whole circuit with its 144 units. The whole circuit converges at 125 C only where the
-nodes happen to start close enough, as at the fast corner (hbt_bcs) and at typical.
+Started from 0 V instead of the nodeset, the unit fails at 110 and 125 C at every npn
+corner. A unit driven by a voltage source fails the same way at 125 C (hbt_wcs, at 0.40
+and 0.65 V), so no node of the circuit is to blame. In a copy of the typical model card
+with ibcip (the parasitic substrate transistor's ideal base-collector current, about 1e5
+times larger at 125 C than at 27 C), the quasi-saturation resistance rci or vo set to
+zero, Newton converges at 125 C; from 0 V only the first three help. Dynamic gmin
+stepping rescues the single unit but not the whole circuit with its 144 units, which
+converges at 125 C only where its nodes happen to start close enough, as at the fast
+corner and at typical.
 
 The running state itself is sound: a transient from the nodeset at the full supply,
 with Newton, gmin and source stepping skipped (``optran 0 0 0 100n 50u 0``), holds Vref

@@ -77,40 +77,40 @@ CORNER``, outside CI). Each corner runs at its own supply and temperature:
    * - Ramp from 0 V in 10 us
      - 200 us
      - runs, 106 s
-     - TT_RAMP10U
-     - FF_RAMP10U
+     - runs, 83 s
+     - runs, 52 s
    * - Ramp in 1 ms
      - 1.2 ms, largest step 1 us
      - runs, 52 s
-     - TT_RAMP1M
-     - FF_RAMP1M
+     - runs, 46 s
+     - runs, 17 s
    * - Ramp in 10 ms
      - 10.1 ms, largest step 10 us
      - runs, 24 s
-     - TT_RAMP10M
-     - FF_RAMP10M
+     - runs, 28 s
+     - runs, 12 s
    * - Step from 2.3 to 3.6 V in 1 us, 30 us after a 10 us ramp to 2.3 V
      - 100 us
      - runs, 114 s
-     - TT_STEP
-     - FF_STEP
+     - runs, 86 s
+     - runs, 42 s
    * - Dip to 1.5 V for 10 us, edges of 1 us
      - 150 us
      - runs, 110 s
-     - TT_DIP
-     - FF_DIP
+     - runs, 88 s
+     - runs, 57 s
    * - Load step of 20 uA out of vref for 30 us
      - 120 us
      - runs, 95 s
-     - TT_LOAD
-     - FF_LOAD
+     - runs, 80 s
+     - runs, 50 s
 
-Every case that ran ends within 0.13 mV of the corner's running Vref (504.363 mV at the
-slow corner at code 16; the step ends at 3.6 V).
+Every case ends at the corner's running Vref at code 16 (504.363, 502.493 and
+500.519 mV at the slow, typical and fast corners), the supply step within 0.13 mV of it
+at 3.6 V (``signoff sim`` on commit e985ed2, extracted core).
 
 Cost
 ----
 
-First order needs more steps where the circuit moves fast and fewer where it is slow:
-the 10 ms ramp ran in 26 s against 67 s without the largest step at second order, and
-the power-ups of the benches took about as long as before.
+The 10 ms ramp ran in 26 s at first order against 67 s at second order without the
+largest step, which was the only second-order run of it to finish.
