@@ -16,8 +16,9 @@ set variants {
     d10_s5 10 5
     d9_s4 9 4
     d8_s4 8 4
+    d8_s3 8 3
+    d9_s3 9 3
     d8_s5 8 5
-    d10_s3 10 3
 }
 if {$argc > 1} {
     set chosen {}

@@ -167,3 +167,63 @@ fast corner, where the PTAT copy is the larger and ivp follows vdd: psrr_10k fel
 at the worst code (psrr bench, ``signoff sim``, fast corner, 2026-12-25). The units are now
 1 um by 4 um at the same W/L, which keeps c = 1/40 and gave 58.9 dB in the same bench, and
 58.1 dB in the CI run of commit f5dcef1. vcurve_gain fell from 5.5 to 4.72 ppm/C with it.
+
+Weight and crossing for the worst corner
+----------------------------------------
+
+The replica's tilt left the slow corner the largest TC of the three corners, 21.2 ppm/C at
+2.3 V, against 3.8 at typical and 8.0 at fast, each at its own supply. The weight c and
+the point where the two copies cross were swept for it by scripts/vcurve_sweep.tcl, which
+runs the trim bench at the three corners at their own supply (``signoff sim ... trim
+--samples 0 --at vdd=V``, extracted core, on commit e985ed2 with one change to the cell
+each). The crossing moves with the CTAT diode XMC1: fewer units against the sink's ten
+raise the CTAT limit. The weight moves with the length of the replica strings,
+c = 1/(10 n) for strings of n units.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CTAT diode
+     - c
+     - tc, slow, 2.3 V
+     - tc, typical, 3.3 V
+     - tc, fast, 3.6 V
+   * - 10 units
+     - 1/40
+     - 21.173 ppm/C
+     - 3.768 ppm/C
+     - 7.952 ppm/C
+   * - 10 units
+     - 1/50
+     - 21.303 ppm/C
+     - 4.330 ppm/C
+     - 8.174 ppm/C
+   * - 9 units
+     - 1/40
+     - 18.491 ppm/C
+     - 2.595 ppm/C
+     - 10.653 ppm/C
+   * - 8 units
+     - 1/30
+     - 12.933 ppm/C
+     - 8.163 ppm/C
+     - 16.093 ppm/C
+   * - 8 units
+     - 1/40
+     - 15.160 ppm/C
+     - 5.474 ppm/C
+     - 13.998 ppm/C
+   * - 8 units
+     - 1/50
+     - 16.495 ppm/C
+     - 4.708 ppm/C
+     - 13.026 ppm/C
+
+The weight alone barely moves the slow corner (21.2 to 21.3 ppm/C from 1/40 to 1/50),
+as expected of a slope change common to the corners. The crossing moves it by about
+2.7 ppm/C a unit, and the fast corner the other way. With eight units the slow corner
+reaches 15.2 ppm/C, but typical then needs less weight than 1/40, and at 1/50 it is still
+4.7 ppm/C, above the 4.49 ppm/C that vcurve_gain allows with 8.49 ppm/C without the
+cell. Nine units at c = 1/40 are kept: the largest TC of the three corners falls to
+18.5 ppm/C (slow) and typical improves to 2.6 ppm/C. The aim of 16 ppm/C at the worst
+corner is not met, and it stands in signoff/pending with this best figure.
