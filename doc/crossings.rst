@@ -67,9 +67,15 @@ Results
 -------
 
 The figures are from the third whole crossing run (``make crossings``, 2026-12-25
-05:55 UTC, build/crossings/results.txt) on the signed-off design. Vref is trimmed at
-27 C, and TC is the box TC at the code that trims each supply. Phase margins are core,
-CTAT and buffer. Start-up is the 10 us ramp.
+05:55 UTC, build/crossings/results.txt) on the design signed off then, except the two
+crossings of npn against resistors. Their trim rows come from the trim bench on the
+V-curve cell with the CTAT limit raised by a ninth (``signoff sim crossings/sylgap.toml
+trim --corner ... --samples 0``, commit c26ff32, extracted core, with the options of
+doc/notes/transient_options.rst), and the stab and psrr figures at npn wcs with resistors
+bcs, 125 C, from the held operating point of doc/notes/operating_point.rst on the same
+commit. The other rows were not run again on the V-curve change, the held operating
+point or the new options. Vref is trimmed at 27 C, and TC is the box TC at the code that
+trims each supply. Phase margins are core, CTAT and buffer. Start-up is the 10 us ramp.
 
 .. list-table:: Trim
    :header-rows: 1
@@ -84,11 +90,11 @@ CTAT and buffer. Start-up is the 10 us ramp.
      - 500.32 mV
      - 13.9, 13.8, 13.9 ppm/C
    * - tt_27C_3v3_hbt_wcs_res_bcs
-     - 499.24 mV
-     - 32.2, 32.2, 32.2 ppm/C (missed)
+     - 499.61 mV
+     - 35.0, 35.8, 35.8 ppm/C (missed)
    * - tt_27C_3v3_hbt_bcs_res_wcs
-     - 499.78 mV
-     - 30.9, 30.9, 31.0 ppm/C (missed)
+     - 500.14 mV
+     - 27.9, 27.3, 27.3 ppm/C
    * - ss_m40C_2v3_res_bcs_cap_bcs
      - 499.33 mV
      - 6.3, 6.4, 6.3 ppm/C
@@ -138,8 +144,10 @@ CTAT and buffer. Start-up is the 10 us ramp.
 Misses
 ------
 
-* TC at the two crossings of npn against resistors, 32.2 ppm/C (npn wcs, resistors bcs)
-  and 31.0 ppm/C (npn bcs, resistors wcs), against the limit of 30. The design review
+* TC at the crossing of npn wcs against resistors bcs, 35.8 ppm/C against the limit of
+  30. The opposite crossing (npn bcs, resistors wcs) now meets it at 27.9 ppm/C. Both
+  moved with the V-curve cell's raised CTAT limit, from 32.2 and 31.0 ppm/C in the third
+  run (38.5 and 24.6 ppm/C with the replica of doc/notes/vcurve_replica.rst before it). The design review
   (DR6 of doc/design_review.rst) estimated +33 and −27 ppm/C. Three attempts are recorded below, and the row
   stands in signoff/pending as crossing_tc_npn_resistors.
 * At npn wcs with resistors bcs, 125 C, the stab and psrr benches find no DC operating

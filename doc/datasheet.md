@@ -89,14 +89,12 @@ is trimmed at 27 C.
 | Phase margin, buffer | 10 pF and 50 kOhm | 45 deg | 75.1 deg | 77.3 deg | 72.2 deg | | transistors, extracted core |
 | Model against transistors | at −40, 27 and 125 C | 0.3 mV | 0.0088, 0.0003, 0.0174 mV | | | | model and transistors, extracted core |
 
-Two crossings of the
-corners that the ranges above allow are not met: TC reaches 32.2 ppm/C with weak npn and
-fast resistors and 31.0 ppm/C with strong npn and slow resistors (typical MOS, 3.3 V,
-`make crossings`, third run, transistors with the extracted core), because the trim moves the magnitude of Vref and not its
-slope. With weak npn and fast resistors at 125 C ngspice finds no operating point for the
-loop and rejection benches, so that point has no phase margin and no rejection figure.
-doc/crossings.rst holds every crossing figure and the attempts at both. The crossing runs
-were made on the design before the release's repairs and have not been run again.
+One crossing of the corners that the ranges above allow is not met: TC reaches
+35.8 ppm/C with weak npn and fast resistors (typical MOS, 3.3 V, trim bench on commit
+c26ff32, transistors with the extracted core), because the trim moves the magnitude of
+Vref and not its slope. The opposite crossing, strong npn and slow resistors, gives
+27.9 ppm/C. doc/crossings.rst holds every crossing figure and the attempts; its other
+rows were made on the design before the release's repairs and have not been run again.
 
 ## Power-up
 
