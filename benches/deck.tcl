@@ -172,13 +172,6 @@ if {[catch {
         # end a single point's Newton once gmin stepping has failed, which holding mends
         set fallbacks [expr {[lindex $attempts 0] eq "held" ? 0 : 3}]
         set held 0
-        set transient [regexp -nocase -line {^\s*\.?(run|tran)\M} "$control\n[dict get $deck analyses]"]
-        if {[lindex $attempts 0] eq "held" && !$transient && [::run::newton_fails]} {
-            set control [lindex $attempts 1]
-            set attempts {}
-            set held 1
-            puts "$bench: holding the running state by a transient, where Newton fails"
-        }
         ::run::write_deck [file join $dir $bench.sp] [dict get $deck title] $circuit $control
         while {[catch {::run::ngspice $dir $bench.sp $fallbacks $held} message]} {
             # a transient that stops with a timestep too small runs once more at a tenth of

@@ -237,8 +237,8 @@ if {[catch {
     }
     set circuit [join [list $circuit ".include [dict get $state nodeset]"] \n]
     ::run::write_deck [file join $dir satmargin.sp] "sylgap saturation margin" $circuit [join $control \n]
-    if {[::run::newton_fails] || [catch {::run::ngspice $dir satmargin.sp 0} message]} {
-        if {![::run::newton_fails] && ![string match "*operating point*" $message]} {
+    if {[catch {::run::ngspice $dir satmargin.sp 0} message]} {
+        if {![string match "*operating point*" $message]} {
             error $message
         }
         # hold the running state where Newton fails from it

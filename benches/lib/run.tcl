@@ -279,13 +279,6 @@ proc ::run::held_control {control vrefProbe ptatProbe} {
     return [join $lines \n]
 }
 
-# Tell whether Newton is known to fail from the running state at the run's temperature
-#   A single npn13G2 fails above about 105 C, so a deck holds its state at once from 100 C
-#   on rather than spend half a minute on a Newton that fails.
-proc ::run::newton_fails {} {
-    return [expr {[::run::env SIGNOFF_TEMP] >= 100}]
-}
-
 # Fail unless a held state is the power-up's running state
 #   It must lie within 0.5 mV of Vref and 1 % of the PTAT drop, the spread of the quick
 #   power-up at reltol 1e-3.

@@ -104,7 +104,9 @@ at 506.1262 mV over 50 us, the settled power-up's value to 0.1 uV. The benches t
 hold the running state where Newton fails (benches/lib/run.tcl, held_control). A
 single-point deck (stab, psrr, noise, satmargin) first tries Newton alone from the
 nodeset and ends the session once gmin stepping starts, then runs again with every
-operating point found by that held transient. At 100 C and above it holds at once. The
+operating point found by that held transient. A deck cannot hold at once wherever the
+temperature is high: at the fast corner, 125 C, the held transient itself stops with a
+timestep too small in a Q2 unit, while Newton converges there. The
 run fails unless the held state lies within 0.5 mV of the power-up's Vref and 1 % of its
 PTAT drop, so no figure comes from a state that left the running one. A deck that runs a
 transient after its op (start-up, restart) holds only its first op.
