@@ -255,11 +255,13 @@ proc ::run::power_up_state {dir name circuit vrefProbe ptatProbe {supply ""} {te
 #   The kit's npn13G2 fails Newton above about 105 C even from its own solution
 #   (doc/notes/operating_point.rst), so Newton, gmin and source stepping are skipped and
 #   ngspice holds the nodeset's state for 50 us at the full supply instead, for the op
-#   and for the operating point of every later AC or noise analysis. The state after the
+#   and for the operating point of every later AC or noise analysis. The hold runs with
+#   ngspice's own chgtol and second order, because the configuration's 1e-16 and first
+#   order make it twenty times slower and end in the same state. The state after the
 #   first op is printed for check_held. A deck that runs a transient afterwards, such as
 #   the start-up deck's power-up from 0 V, finds its operating point in the usual way.
 proc ::run::held_control {control vrefProbe ptatProbe} {
-    set lines [list "optran 0 0 0 100n 50u 0"]
+    set lines [list "option chgtol=1e-14 maxord=2" "optran 0 0 0 100n 50u 0"]
     set marked 0
     set transient [regexp -nocase -line {^\s*(run|tran)\M} $control]
     foreach line [split $control \n] {
@@ -268,7 +270,13 @@ proc ::run::held_control {control vrefProbe ptatProbe} {
             lappend lines "let held_vref = $vrefProbe" "let held_ptat = $ptatProbe" \
                 "echo \"held state: vref \$&held_vref ptat \$&held_ptat\""
             if {$transient} {
-                lappend lines "optran 1 1 1 100n 10u 0"
+                set restored {}
+                foreach {name value} {chgtol 1e-14 maxord 2} {
+                    regexp -line "^\\.option\\M.*\\m$name=(\\S+)" \
+                        [::run::read_file [::run::env SIGNOFF_HEADER]] -> value
+                    lappend restored $name=$value
+                }
+                lappend lines "option [join $restored]" "optran 1 1 1 100n 10u 0"
             }
             incr marked
         }
