@@ -110,3 +110,47 @@ timestep too small in a Q2 unit, while Newton converges there. The
 run fails unless the held state lies within 0.5 mV of the power-up's Vref and 1 % of its
 PTAT drop, so no figure comes from a state that left the running one. A deck that runs a
 transient after its op (start-up, restart) holds only its first op.
+
+Figures at both temperature ends
+--------------------------------
+
+Phase margins (core, CTAT, buffer) from ``signoff sim signoff/sylgap.toml stab`` on commit
+eea35fe, supply rejection at 10 kHz from the psrr bench (three codes at 27 C, code 31 at
+the ends) on commit e985ed2, and at the fast corner, 125 C, on commit eea35fe. All are
+from the extracted core. Held marks a point whose operating point was held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 C
+     - 27 C
+     - 125 C
+   * - typical, phase margins
+     - 69.7, 74.9, 75.7 deg
+     - 69.3, 79.3, 75.1 deg
+     - 69.3, 93.6, 74.6 deg
+   * - slow, phase margins
+     - 71.5, 77.5, 77.3 deg
+     - 71.2, 82.0, 76.7 deg
+     - 72.4, 97.0, 76.1 deg (held)
+   * - fast, phase margins
+     - 67.8, 72.8, 73.4 deg
+     - 67.3, 77.1, 72.8 deg
+     - 67.3, 90.1, 72.2 deg
+   * - typical, psrr_10k
+     - 62.0 dB
+     - 62.0 dB
+     - 57.5 dB (held)
+   * - slow, psrr_10k
+     - 60.2 dB
+     - 60.3 dB
+     - 56.8 dB (held)
+   * - fast, psrr_10k
+     - 62.0 dB
+     - 62.1 dB
+     - 58.1 dB
+
+The held points at 125 C read 0.2 dB apart between a hold at first order with chgtol
+1e-16 (56.80 dB, slow corner) and one at ngspice's own settings (56.63 dB), both from a
+state within 0.1 uV of the power-up's Vref, so a held figure is good to about 0.2 dB.
