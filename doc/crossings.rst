@@ -122,8 +122,8 @@ trims each supply. Phase margins are core, CTAT and buffer. Start-up is the 10 u
      - 1.1e-05, 1.2e-05 %
    * - tt_27C_3v3_hbt_wcs_res_bcs
      - 70.0, 61.1, 65.8 deg
-     - no operating point
-     - 61.2 dB, no operating point
+     - 69.9, 95.0, 74.2 deg (held)
+     - 61.2, 58.6 dB (held)
      - 1.0e-05, 6.0e-06 %
    * - tt_27C_3v3_hbt_bcs_res_wcs
      - 69.5, 61.1, 64.9 deg
@@ -150,10 +150,13 @@ Misses
   run (38.5 and 24.6 ppm/C with the replica of doc/notes/vcurve_replica.rst before it). The design review
   (DR6 of doc/design_review.rst) estimated +33 and −27 ppm/C. Three attempts are recorded below, and the row
   stands in signoff/pending as crossing_tc_npn_resistors.
-* At npn wcs with resistors bcs, 125 C, the stab and psrr benches find no DC operating
-  point, from the power-up's state or from the settled power-up's. The start-up bench,
-  which missed its DC reference there in the second run, ran in this one. The attempts
-  are recorded below, and the row stands in signoff/pending as crossing_op_npn_wcs_125.
+* At npn wcs with resistors bcs, 125 C, the stab and psrr benches found no DC operating
+  point in the third run. The cause is the npn13G2 model, which fails Newton above about
+  105 C even from its own solution (doc/notes/operating_point.rst). The benches now hold
+  the running state by a transient where Newton fails, and that point gives phase margins
+  of 69.9, 95.0 and 74.2 deg and 58.6 dB (``signoff sim crossings/sylgap.toml stab psrr
+  --corner tt_27C_3v3_hbt_wcs_res_bcs --at temp=125``, commits bc9ee0b and eea35fe,
+  extracted core).
 
 Attempts at the TC of the npn-against-resistor crossings
 --------------------------------------------------------
@@ -232,11 +235,11 @@ The attempts at this crossing:
      - the transient stops with a timestep too small at vdd, and no operating point is
        written
 
-The same deck converges with the npn13G2 at hbt_typ. At 125 C a unit of Q2 carries 31 nA
-and its VBE of about 0.41 V lies below the model's stated range of 0.65 to 0.96 V, and
-``wrnodev`` writes none of the VBIC model's internal nodes, so each new operating point
-starts them from the model's junction guess. The row stays in signoff/pending with no
-figure at that point; the other eleven stab and psrr runs at the crossings have theirs.
+The same deck converges with the npn13G2 at hbt_typ. A fourth look found the cause in the
+model itself: one diode-connected npn13G2 fails Newton above about 105 C, even from a
+.nodeset at its own solution (crossings/npn_newton.tcl, doc/notes/operating_point.rst).
+The benches now hold the running state by a transient from the power-up's nodeset, and
+the point has its figures (above).
 
 Faults found and mended
 -----------------------

@@ -79,4 +79,7 @@ Deck benches
   not the VBIC model's internal ones, so each new operating point starts them from the
   model's own junction guess, and near cutoff (Q2's VBE is about 0.4 V at 125 C, below
   the model's stated range) that start fails. The temperature sweeps of the trim bench
-  reach 125 C by continuation and are not affected. The row stands in signoff/pending.
+  reach 125 C by continuation and are not affected. The line regulation deck now measures
+in one transient. The cause, a Newton failure of the npn13G2 model itself above about
+105 C, and the held operating point of the single-point decks are in
+doc/notes/operating_point.rst.
