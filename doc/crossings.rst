@@ -67,9 +67,15 @@ Results
 -------
 
 The figures are from the third whole crossing run (``make crossings``, 2026-12-25
-05:55 UTC, build/crossings/results.txt) on the signed-off design. Vref is trimmed at
-27 C, and TC is the box TC at the code that trims each supply. Phase margins are core,
-CTAT and buffer. Start-up is the 10 us ramp.
+05:55 UTC, build/crossings/results.txt) on the design signed off then, except the two
+crossings of npn against resistors. Their trim rows come from the trim bench on the
+V-curve cell with the CTAT limit raised by a ninth (``signoff sim crossings/sylgap.toml
+trim --corner ... --samples 0``, commit c26ff32, extracted core, with the options of
+doc/notes/transient_options.rst), and the stab and psrr figures at npn wcs with resistors
+bcs, 125 C, from the held operating point of doc/notes/operating_point.rst on the same
+commit. The other rows were not run again on the V-curve change, the held operating
+point or the new options. Vref is trimmed at 27 C, and TC is the box TC at the code that
+trims each supply. Phase margins are core, CTAT and buffer. Start-up is the 10 us ramp.
 
 .. list-table:: Trim
    :header-rows: 1
@@ -84,11 +90,11 @@ CTAT and buffer. Start-up is the 10 us ramp.
      - 500.32 mV
      - 13.9, 13.8, 13.9 ppm/C
    * - tt_27C_3v3_hbt_wcs_res_bcs
-     - 499.24 mV
-     - 32.2, 32.2, 32.2 ppm/C (missed)
+     - 499.61 mV
+     - 35.0, 35.8, 35.8 ppm/C (missed)
    * - tt_27C_3v3_hbt_bcs_res_wcs
-     - 499.78 mV
-     - 30.9, 30.9, 31.0 ppm/C (missed)
+     - 500.14 mV
+     - 27.9, 27.3, 27.3 ppm/C
    * - ss_m40C_2v3_res_bcs_cap_bcs
      - 499.33 mV
      - 6.3, 6.4, 6.3 ppm/C
@@ -116,8 +122,8 @@ CTAT and buffer. Start-up is the 10 us ramp.
      - 1.1e-05, 1.2e-05 %
    * - tt_27C_3v3_hbt_wcs_res_bcs
      - 70.0, 61.1, 65.8 deg
-     - no operating point
-     - 61.2 dB, no operating point
+     - 69.9, 95.0, 74.2 deg (held)
+     - 61.2, 58.6 dB (held)
      - 1.0e-05, 6.0e-06 %
    * - tt_27C_3v3_hbt_bcs_res_wcs
      - 69.5, 61.1, 64.9 deg
@@ -138,14 +144,19 @@ CTAT and buffer. Start-up is the 10 us ramp.
 Misses
 ------
 
-* TC at the two crossings of npn against resistors, 32.2 ppm/C (npn wcs, resistors bcs)
-  and 31.0 ppm/C (npn bcs, resistors wcs), against the limit of 30. The design review
+* TC at the crossing of npn wcs against resistors bcs, 35.8 ppm/C against the limit of
+  30. The opposite crossing (npn bcs, resistors wcs) now meets it at 27.9 ppm/C. Both
+  moved with the V-curve cell's raised CTAT limit, from 32.2 and 31.0 ppm/C in the third
+  run (38.5 and 24.6 ppm/C with the replica of doc/notes/vcurve_replica.rst before it). The design review
   (DR6 of doc/design_review.rst) estimated +33 and −27 ppm/C. Three attempts are recorded below, and the row
   stands in signoff/pending as crossing_tc_npn_resistors.
-* At npn wcs with resistors bcs, 125 C, the stab and psrr benches find no DC operating
-  point, from the power-up's state or from the settled power-up's. The start-up bench,
-  which missed its DC reference there in the second run, ran in this one. The attempts
-  are recorded below, and the row stands in signoff/pending as crossing_op_npn_wcs_125.
+* At npn wcs with resistors bcs, 125 C, the stab and psrr benches found no DC operating
+  point in the third run. The cause is the npn13G2 model, which fails Newton above about
+  105 C even from its own solution (doc/notes/operating_point.rst). The benches now hold
+  the running state by a transient where Newton fails, and that point gives phase margins
+  of 69.9, 95.0 and 74.2 deg and 58.6 dB (``signoff sim crossings/sylgap.toml stab psrr
+  --corner tt_27C_3v3_hbt_wcs_res_bcs --at temp=125``, commits bc9ee0b and eea35fe,
+  extracted core).
 
 Attempts at the TC of the npn-against-resistor crossings
 --------------------------------------------------------
@@ -224,11 +235,11 @@ The attempts at this crossing:
      - the transient stops with a timestep too small at vdd, and no operating point is
        written
 
-The same deck converges with the npn13G2 at hbt_typ. At 125 C a unit of Q2 carries 31 nA
-and its VBE of about 0.41 V lies below the model's stated range of 0.65 to 0.96 V, and
-``wrnodev`` writes none of the VBIC model's internal nodes, so each new operating point
-starts them from the model's junction guess. The row stays in signoff/pending with no
-figure at that point; the other eleven stab and psrr runs at the crossings have theirs.
+The same deck converges with the npn13G2 at hbt_typ. A fourth look found the cause in the
+model itself: one diode-connected npn13G2 fails Newton above about 105 C, even from a
+.nodeset at its own solution (crossings/npn_newton.tcl, doc/notes/operating_point.rst).
+The benches now hold the running state by a transient from the power-up's nodeset, and
+the point has its figures (above).
 
 Faults found and mended
 -----------------------

@@ -56,3 +56,101 @@ The off point is therefore no DC state: the start-up cell leaves it within 50 us
 second state was found up to the point where the sweep stopped. The start-up bench of
 the same corner with both ramps settles to the running value (doc/crossings.rst and the
 whole sign-off run).
+
+Newton above 105 C
+------------------
+
+At the slow corner, 125 C, 2.3 V (npn13G2 at hbt_wcs), the stability, supply-rejection and
+noise decks found no DC operating point: Newton, gmin stepping and source stepping failed
+even from the nodeset of a settled power-up (Vref 506.126 mV, PTAT drop 74.31 mV), and
+ngspice's transient fallback, started from the failed iterate, left no running state.
+The cause is the kit's npn13G2 model in ngspice, not the circuit. crossings/npn_newton.tcl
+solves one diode-connected unit (nx=1, selft=0, substrate at 0 V) at 40 nA and 1 uA, with
+a .nodeset at its own solution and Newton alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - npn corner
+     - 27 to 100 C
+     - 105 C
+     - 110 and 125 C
+   * - hbt_typ
+     - converges
+     - converges
+     - fails at both currents
+   * - hbt_wcs
+     - converges
+     - converges
+     - fails at both currents
+   * - hbt_bcs
+     - converges
+     - fails at both currents
+     - converges
+
+Started from 0 V instead of the nodeset, the unit fails at 110 and 125 C at every npn
+corner. A unit driven by a voltage source fails the same way at 125 C (hbt_wcs, at 0.40
+and 0.65 V), so no node of the circuit is to blame. In a copy of the typical model card
+with ibcip (the parasitic substrate transistor's ideal base-collector current, about 1e5
+times larger at 125 C than at 27 C), the quasi-saturation resistance rci or vo set to
+zero, Newton converges at 125 C; from 0 V only the first three help. Dynamic gmin
+stepping rescues the single unit but not the whole circuit with its 144 units, which
+converges at 125 C only where its nodes happen to start close enough, as at the fast
+corner and at typical.
+
+The running state itself is sound: a transient from the nodeset at the full supply,
+with Newton, gmin and source stepping skipped (``optran 0 0 0 100n 50u 0``), holds Vref
+at 506.1262 mV over 50 us, the settled power-up's value to 0.1 uV. The benches therefore
+hold the running state where Newton fails (benches/lib/run.tcl, held_control). A
+single-point deck (stab, psrr, noise, satmargin) first tries Newton alone from the
+nodeset and ends the session once gmin stepping starts, then runs again with every
+operating point found by that held transient. A deck cannot hold at once wherever the
+temperature is high: at the fast corner, 125 C, the held transient itself stops with a
+timestep too small in a Q2 unit, while Newton converges there. The
+run fails unless the held state lies within 0.5 mV of the power-up's Vref and 1 % of its
+PTAT drop, so no figure comes from a state that left the running one. A deck that runs a
+transient after its op (start-up, restart) holds only its first op.
+
+Figures at both temperature ends
+--------------------------------
+
+Phase margins (core, CTAT, buffer) from ``signoff sim signoff/sylgap.toml stab`` on commit
+eea35fe, supply rejection at 10 kHz from the psrr bench (three codes at 27 C, code 31 at
+the ends) on commit e985ed2, and at the fast corner, 125 C, on commit eea35fe. All are
+from the extracted core. Held marks a point whose operating point was held.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - −40 C
+     - 27 C
+     - 125 C
+   * - typical, phase margins
+     - 69.7, 74.9, 75.7 deg
+     - 69.3, 79.3, 75.1 deg
+     - 69.3, 93.6, 74.6 deg
+   * - slow, phase margins
+     - 71.5, 77.5, 77.3 deg
+     - 71.2, 82.0, 76.7 deg
+     - 72.4, 97.0, 76.1 deg (held)
+   * - fast, phase margins
+     - 67.8, 72.8, 73.4 deg
+     - 67.3, 77.1, 72.8 deg
+     - 67.3, 90.1, 72.2 deg
+   * - typical, psrr_10k
+     - 62.0 dB
+     - 62.0 dB
+     - 57.5 dB (held)
+   * - slow, psrr_10k
+     - 60.2 dB
+     - 60.3 dB
+     - 56.8 dB (held)
+   * - fast, psrr_10k
+     - 62.0 dB
+     - 62.1 dB
+     - 58.1 dB
+
+The held points at 125 C read 0.2 dB apart between a hold at first order with chgtol
+1e-16 (56.80 dB, slow corner) and one at ngspice's own settings (56.63 dB), both from a
+state within 0.1 uV of the power-up's Vref, so a held figure is good to about 0.2 dB.

@@ -96,14 +96,12 @@ is trimmed at 27 C.
 | Phase margin, buffer | 10 pF and 50 kOhm | 45 deg | 75.1 deg | 77.3 deg | 72.2 deg | | transistors, extracted core |
 | Model against transistors | at −40, 27 and 125 C | 0.3 mV | 0.0088, 0.0003, 0.0174 mV | | | | model and transistors, extracted core |
 
-Two crossings of the
-corners that the ranges above allow are not met: TC reaches 32.2 ppm/C with weak npn and
-fast resistors and 31.0 ppm/C with strong npn and slow resistors (typical MOS, 3.3 V,
-`make crossings`, third run, transistors with the extracted core), because the trim moves the magnitude of Vref and not its
-slope. With weak npn and fast resistors at 125 C ngspice finds no operating point for the
-loop and rejection benches, so that point has no phase margin and no rejection figure.
-doc/crossings.rst holds every crossing figure and the attempts at both. The crossing runs
-were made on the design before the release's repairs and have not been run again.
+One crossing of the corners that the ranges above allow is not met: TC reaches
+35.8 ppm/C with weak npn and fast resistors (typical MOS, 3.3 V, trim bench on commit
+c26ff32, transistors with the extracted core), because the trim moves the magnitude of
+Vref and not its slope. The opposite crossing, strong npn and slow resistors, gives
+27.9 ppm/C. doc/crossings.rst holds every crossing figure and the attempts; its other
+rows were made on the design before the release's repairs and have not been run again.
 
 ## Power-up
 
@@ -327,6 +325,29 @@ circuit has settled.
 doc/trim_sweep.md. Its last record (2026-12-25 07:28 UTC) was made on the design and model
 before the release's repairs, and it has not been run again since, so its figures do not
 describe this release.
+
+## Notes for integrators
+
+Simulate the whole reference with these options, which every bench of the sign-off uses:
+
+```
+.option reltol=1e-5 rshunt=1e12 chgtol=1e-16 maxord=1
+```
+
+You can set your own reltol and method on top of them, but keep chgtol and maxord. The
+npn13G2 array's junction charges at −40 C lie far below ngspice's default chgtol, and
+with gear above first order a slow supply ramp at the slow corner stops with a timestep
+too small in one unit of the array. With these options, supply ramps of 10 us to 10 ms,
+a step from 2.3 to 3.6 V in 1 us, a dip to 1.5 V and a load step all run at the three
+corners (reltol 1e-4 and gear in the deck, crossings/transients.tcl). rshunt gives the
+rppd model's internal nodes a DC path and draws under 4 pA a node. The note on
+simulation options for transients (doc/notes) gives the runs.
+
+Above about 105 C the kit's npn13G2 can fail Newton even from its own solution, so an
+operating point of the whole reference at 125 C may not converge from a nodeset alone.
+Find the running state by a power-up transient, and hold it for the operating point of
+an AC or noise analysis by a transient from that state (`optran 0 0 0 100n 50u 0` before
+`op`), as the benches do.
 
 ## Layout
 
