@@ -413,3 +413,159 @@ drawn) were reviewed before they were built. Rows are added here as their parts 
      - None that can fail. CI prints the bench-time table of its run, and no row or test
        fails on the time; the aim stays open in signoff/pending (release_cpu_time) while
        it is missed.
+   * - SR1
+     - The supply-current budget left about 3.7 uA for the buffer's new pull-down, its
+       bias and the trim pull-downs once the 2 Iu sink was dropped.
+     - high
+     - The class-AB pull-down and its steering pair take their current as ratios of the
+       buffer's unit, and every addition was costed against the 48 uA row: 47.18 uA at
+       typical (iq bench, schematic study run with the extracted core). The trim
+       pull-downs were not built (RR2-4).
+     - Rows iq and iq_budget at typical.
+   * - SR2
+     - A pull-down gated from the fold's level gets no current cold and twelve times the
+       follower's current hot, because the fold sits 0.42 V below and 0.11 V above what
+       an NMOS at the follower's density needs.
+     - high
+     - The pull-down's gate is not taken from the fold. A replica follower at a quarter of
+       the unit current sets where n1 idles, and a pair compares n1 with it and steers its
+       tail into the pull-down as n1 falls (doc/notes/buffer_output_stage.rst). The fold's
+       cascode line still comes from its weak diode, not from a replica.
+     - Load bench at every corner: rows load_source_50k, load_sink_50k, load_source_open
+       and load_sink_open (at most 1 mV each), beside iq_budget.
+   * - SR3
+     - vcurve_gain of at least 4 ppm/C with 8.49 ppm/C without the cell bounds typical at
+       4.49, a slope common to every corner balances slow against fast near 15.2 ppm/C,
+       and the worse crossing cannot fall below about 31.6.
+     - medium
+     - The weight and the crossing point were swept before a value was chosen
+       (scripts/vcurve_sweep.tcl, doc/notes/vcurve_replica.rst). Typical is held at most
+       4.4 ppm/C, and both crossings stay listed.
+     - Trim bench at the three corners (row tc), the vcurve bench (row vcurve_gain), and
+       the trim bench at both npn-against-resistor crossings (doc/crossings.rst).
+   * - SR4
+     - stab, psrr, noise and satmargin took 1156 s at the corners' own temperatures, so
+       both ends add about 19 CPU-minutes to a sign-off that already took 138.
+     - medium
+     - psrr runs code 31 alone at −40 and 125 C and three codes at 27 C, noise runs one
+       frequency at the ends, a held operating point reuses the power-up's state, and both
+       start-up faults rerun the start-up row at 27 C only.
+     - None that can fail. CI prints the bench-time table, and the aim stays in
+       signoff/pending (release_cpu_time) while it is missed.
+   * - SR5
+     - With the load open the buffer's output pole falls to about 1.1 MHz at 10 pF, so
+       its margin falls to about 52 deg at 10 pF and 20 deg at 100 pF, and the
+       datasheet's load-capacitance limit held only beside 50 kOhm.
+     - medium
+     - The largest load capacitance stated is 20 pF, with or without the resistive load.
+       With the load open pm_buf is 64.0, 64.6 and 61.9 deg at 10 pF and 52.2, 52.8 and
+       49.8 deg at 20 pF (typical, slow, fast; load bench, schematic study run with the
+       extracted core).
+     - Rows pm_buf_open (10 pF) and pm_buf_open_cmax (20 pF), load open, at every corner.
+
+Second review of the release
+----------------------------
+
+The repaired release was reviewed again from its netlists, operating points and waveforms
+at both temperature ends of every corner, from the model at points its fit never used,
+from a new user's path and from the datasheet. Each case was reproduced by a run of its
+own before it was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RR2-1
+     - Only the buffer's 2 Iu sink pulled vref down. With the load open and 10 pF at ss,
+       −40 C, 2.3 V, 1.5 uA pushed in drove n1 to 0 V and vref to 3.8 V, and with the load
+       open pm_buf fell to 52.9 deg at 10 pF at the fast corner.
+     - high
+     - Class-AB output: the sink is replaced by a pull-down of six 12 um fingers that a
+       pair steers from a replica of the follower (SR2). Pushing 20 uA into the open load
+       moves Vref by 0.016, 0.026 and 0.048 mV (typical, slow, fast), and drawing 50 uA by
+       0.011, 0.017 and 0.017 mV.
+     - Load bench rows at every corner (SR2, SR5), and the datasheet's Output table from
+       that bench.
+   * - RR2-2
+     - stab, psrr, noise and satmargin ran at each corner's own temperature only, and at
+       ss, 125 C Newton failed even from the settled power-up's state.
+     - high
+     - The kit's npn13G2 fails Newton above about 105 C at hbt_typ and hbt_wcs even from
+       its own solution, in a deck of one diode-connected unit (crossings/npn_newton.tcl,
+       doc/notes/operating_point.rst). Where Newton fails, a deck holds the power-up's
+       state by ngspice's transient operating point for 50 us at the full supply, and the
+       run fails unless the held state is the power-up's within 0.5 mV and 1 %.
+     - The locked rows pm_core, pm_ctat, pm_buf and psrr_10k at −40, 27 and 125 C at every
+       corner, sat_margin at the same nine points, and noise_10k_ends at both ends.
+   * - RR2-3
+     - The V-curve weight had been chosen for the gain at typical, and the slow corner's
+       TC rose to 21.9 ppm/C.
+     - medium
+     - The CTAT side of the selector has nine units in place of ten, which gives 18.5,
+       2.6 and 10.7 ppm/C (slow, typical, fast; vcurve_gain 5.89). The aim of 16 at the
+       worst corner is not reached without typical passing 4.49, and stays in
+       signoff/pending (release_tc_worst_corner_aim). The crossing npn wcs with resistors
+       bcs reads 35.8 ppm/C and stays listed; the opposite crossing now meets 30 (27.9).
+     - Row tc at every corner and supply, vcurve_gain, and the crossing trims recorded in
+       doc/crossings.rst.
+   * - RR2-4
+     - A floating trim pin drew up to 68 uA, and the pins had no pull-downs because the
+       code scan lost its operating point with them.
+     - medium
+     - The code scan solves each code on its own from the running state wherever the DC
+       sweep of the code loses the operating point. Pull-downs of 2.3 nA still lost the
+       trim flow's temperature sweeps, so after three recorded attempts
+       (doc/notes/trim_pins.rst) the pins must be tied, and signoff/pending says so
+       (trim_pin_pulldown). VIL, VIH and the settling after a code change are stated.
+     - trimpin bench (row trim_settle at every corner), tests/trimflow.test for the scan's
+       fallback.
+   * - RR2-5
+     - Transients of the whole reference stopped with a timestep too small in the npn
+       array, at ss, −40 C 3 us into a power-up and on a 10 ms ramp even with chgtol 1e-16.
+     - medium
+     - The configuration's spice options carry chgtol=1e-16 and maxord=1, and the
+       datasheet's notes for integrators give them with their reason
+       (doc/notes/transient_options.rst).
+     - crossings/transients.tcl, outside CI: ramps of 10 us, 1 ms and 10 ms, a supply
+       step, a dip and a load step at the three corners, every one finished.
+   * - RR2-6
+     - The model's settled flag rose 7.7 us early on a 10 us ramp to 2.3 V, its supply
+       gain read 2.9 dB low at 45 C, its tests missed three wrong copies, and two tests of
+       the fit could not fail.
+     - high
+     - The start-up delay is fitted at 2.3, 3.3 and 3.6 V, the supply grid has rows at 35
+       and 40 C, the fit uses tcllib's linear algebra and interpolation, and the
+       testbench checks the defaults at 125 C, at 2.3 V and on slow ramps
+       (doc/notes/model_startup_supply.rst).
+     - Rows model_settled_early (ramps to 2.3, 3.3 and 3.6 V that the fit does not use)
+       and model_supply (with the held-out point at 3.3 V, 60 C); tests/model/run.tcl
+       with six wrong copies that must fail; tests/fit.test.
+   * - RR2-7
+     - Documents did not match the release: stale figures, a pin table of the core's
+       ports, "any supply ramp", review rows whose tests cannot fail, a stab deck that
+       wired the top level by hand, rows that named neither netlist nor corners.
+     - low
+     - The stab deck includes cells/sylgap.spice and opens each loop with a probe that
+       deck.tcl inserts. Every row names its corners and netlist, and the review rows
+       LS2, LS4, RR5 and CR5 say that no test can fail them.
+     - None that can fail; a document fix, except the stab deck, which every pm row runs.
+   * - RR2-8
+     - 12 of the 30 trimmed samples exceed 30 ppm/C, and the TC spread had no budget by
+       device group.
+     - medium
+     - doc/mismatch_budget.rst splits it from trim runs with one group's mismatch at a
+       time: the npn array sets 83 % of the variance, the mirror 11 %, each amplifier
+       3 % or less. Chopping both amplifiers leaves 21.8 of 22.1 ppm/C.
+     - make mismatch-budget, outside CI. No row holds the budget.
+   * - RR2-9
+     - The landing CI took 54 minutes and about 138 CPU-minutes, one start-up fault 20
+       minutes alone.
+     - medium
+     - Faults aimed at the shortest rows that catch them, psrr at one code at the ends,
+       and the fit's tests split over the cores (SR4).
+     - None that can fail; the bench-time table of the CI run.

@@ -17,31 +17,68 @@ if {[file exists $listed]} {
     close $handle
 }
 
-# run each suite in a child interpreter and read its verdicts
-set passed 0
-set failures {}
-set broken {}
+# Parts of a suite that run side by side: its file and tcltest's own options
+#   fit.test checks each wrong parameter in Icarus, so its scaled cases are split by
+#   factor.
+set parts {}
 foreach suite [lsort [glob -directory $here *.test]] {
-    set name [file tail $suite]
-    puts "tests: $name"
-    catch {exec [info nameofexecutable] $suite -verbose pe 2>@1} output
+    if {[file tail $suite] eq "fit.test"} {
+        foreach options {{-match check-[st]*-2} {-match check-[lv]*-2} {-match check-*--1}
+                         {-match check-*-0.5} {-skip {check-*-2 check-*--1 check-*-0.5}}} {
+            lappend parts [list $suite $options]
+        }
+    } else {
+        lappend parts [list $suite {}]
+    }
+}
+
+# Read the verdicts of one part when it ends
+proc finished {name status output seconds} {
+    global passed failures broken counts
+    puts "tests: $name ($seconds s)"
     puts $output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output - total ok skipped bad]} {
         lappend broken $name
-        continue
+        return
     }
     incr passed $ok
-    set lines [split $output \n]
-    set failedHere [lsort -unique [lmap line $lines {
+    set suite [lindex $name 0]
+    set ran [expr {$ok + $bad}]
+    if {[dict exists $counts $suite]} {
+        set ran [expr {$ran + [lindex [dict get $counts $suite] 1]}]
+    }
+    dict set counts $suite [list $total $ran]
+    set failedHere [lsort -unique [lmap line [split $output \n] {
         if {![regexp {^==== (\S+) .* FAILED$} $line - test]} continue
         set test
     }]]
     lappend failures {*}$failedHere
-    if {$skipped > 0} {
-        lappend broken "$name skipped $skipped"
-    }
     if {$bad != [llength $failedHere]} {
         lappend broken "$name failure count"
+    }
+}
+
+# run the parts, as many at once as there are cores
+source [file join $here .. scripts jobs.tcl]
+set passed 0
+set failures {}
+set broken {}
+set counts [dict create]
+set jobs {}
+foreach part $parts {
+    lassign $part suite options
+    set name [string trim "[file tail $suite] $options"]
+    lappend jobs [list $name [list [info nameofexecutable] $suite -verbose pe {*}$options]]
+}
+set cores [expr {[catch {exec nproc} count] ? 2 : $count}]
+puts "tests: [llength $jobs] parts, $cores at once"
+::jobs::run_all $jobs $cores finished
+
+# every test of a suite must have run in exactly one of its parts
+dict for {suite tally} $counts {
+    lassign $tally total ran
+    if {$ran != $total} {
+        lappend broken "$suite ran $ran of its $total tests"
     }
 }
 

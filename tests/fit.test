@@ -10,7 +10,7 @@ set ::fit::verbose 0
 # Keep the scratch folders out of the checkout
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] fit_test_[pid]]
 file mkdir $scratch
-configure -tmpdir $scratch
+configure -tmpdir $scratch {*}$argv
 
 # Known parameters in the magnitudes of the typical corner, each temperature term
 # large enough to move the curve by a fifth of its bow or more, a supply path that

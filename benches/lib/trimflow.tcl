@@ -132,9 +132,15 @@ proc ::trimflow::scan_rows {log} {
     return $rows
 }
 
-# Control lines that set one code and keep its state
-proc ::trimflow::code_state_control {code icFile} {
-    return [list [::run::apply_code $code] "op" "wrnodev $icFile"]
+# Steps of the walk from code 0 to a chosen code, each tried in turn while the operating
+# point is lost between points
+set ::trimflow::walkSteps {0.05 0.01}
+
+# Control lines that walk the code from 0 to one code at 27 C and keep that state
+#   A single operating point at the code, from the power-up's state at code 0, fails
+#   Newton at the slow corner, 2.3 V, so the code is walked up in small steps.
+proc ::trimflow::code_state_control {code icFile step} {
+    return [list "dc vcode 0 $code $step temp 27 27 1" "wrnodev $icFile"]
 }
 
 # Control lines of one temperature half at one step, with the 27 C point first where asked
@@ -222,8 +228,9 @@ proc ::trimflow::read_point {dir prefix} {
 
 # Run one trimmed case in ngspice sessions of its own
 #   The first powers the bench up at 27 C and code 0 and keeps its settled state as a
-#   nodeset. The second solves every code at 27 C from that state and the script picks
-#   the code nearest the target. The third solves the chosen code and keeps its state.
+#   nodeset. The second scans every code at 27 C from that state and the script picks
+#   the code nearest the target. The third walks the code from 0 to the chosen one and
+#   keeps that state.
 #   Two more sweep temperature from it, up and down from 27 C, on the same netlist and
 #   seed, and the 27 C point must equal the scan's, which shows that all saw the same
 #   mismatch.
@@ -275,8 +282,8 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
             puts "trimflow: $name picks code $chosen"
 
             # sweep temperature at the chosen code, and at both end codes where asked
-            #   Each sweep starts from the state at its own code and 27 C, solved from the
-            #   power-up state, and runs up and down in 5 C steps. A half
+            #   Each sweep starts from the state at its own code and 27 C, found by walking the
+            #   code up from the power-up state, and runs up and down in 5 C steps. A half
             #   that loses the operating point runs again alone at the next finer step.
             foreach file [glob -nocomplain -directory $dir ${name}_*.txt] {
                 if {$file ne [file join $dir $scanFile]} {
@@ -291,9 +298,9 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
             foreach {prefix code} $sweeps {
                 set ic ${prefix}_start.ic
                 file delete -force [file join $dir $ic]
-                ::run::write_deck [file join $dir ${prefix}_start.sp] "sylgap state at code $code" \
-                    $circuit [join [code_state_control $code $ic] \n]
-                ::run::ngspice $dir ${prefix}_start.sp
+                variable walkSteps
+                run_with_steps $dir ${prefix}_start.sp "sylgap state at code $code" $circuit $walkSteps \
+                    [list ::trimflow::code_state_control $code $ic]
                 ::run::ic_to_nodeset [file join $dir $ic] [file join $dir ${prefix}_start.nodeset]
                 set start [join [list $topLevel [::run::bench_body [file join $dir ${prefix}_start.nodeset]]] \n]
                 foreach {half stop point} [list hot 125 ${prefix}_point.txt cold -40 ""] {
