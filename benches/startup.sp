@@ -22,7 +22,7 @@ Xdut vdd 0 trim0 trim1 trim2 trim3 trim4 vref sylgap
 * At -40 C the npn array stops the ramp with a timestep too small when the largest step
 * is tramp/100, and where the start-up fires on a slow ramp unless the junction charges,
 * far below the default chgtol there, get a tolerance of their own (doc/notes/startup_plateau.rst).
-.option reltol=1e-5 method=gear chgtol=1e-16
+.option reltol=1e-4 method=gear chgtol=1e-16
 .tran 0.1u {tramp+110u} 0 {tramp/1000}
 
 .control

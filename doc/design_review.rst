@@ -279,8 +279,9 @@ integrating designer reads them. The figures below come from the runs named besi
        q.xdut.xcore.xqr.x142, so those runs could not finish.
      - medium
      - The junction charges of the npn units sit far below ngspice's default charge
-       tolerance there. The start-up deck runs with chgtol 1e-16 at reltol 1e-5
-       (doc/notes/startup_plateau.rst).
+       tolerance there. The start-up deck runs with chgtol 1e-16, and with the
+       configuration's first-order integration at reltol 1e-4, once more at 1e-5 where a
+       run stops (doc/notes/startup_plateau.rst, doc/notes/transient_options.rst).
      - Every startup run at −40 C runs to its end, or its row fails.
    * - RR8
      - The npn13G2 runs outside the model's stated range (VBE 0.65 to 0.96 V, VCE 0.4 to
