@@ -1,6 +1,8 @@
 # sylgap crossing runs
 #   tclsh crossings/run.tcl ?JOBS?
 
+source [file join [file dirname [info script]] .. scripts jobs.tcl]
+
 set config crossings/sylgap.toml
 set out build/crossings
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 4}]
@@ -27,9 +29,9 @@ foreach corner $corners {
     }
 }
 
-# Start one run in the background
-proc start {job} {
-    global config out running
+# Return the job of one run
+proc crossing_job {job} {
+    global config out
     lassign $job corner bench temperature
     set name [join [list $corner $bench {*}$temperature] _]
     set command [list signoff sim $config $bench --corner $corner --samples 0 --out $out/$name]
@@ -39,52 +41,30 @@ proc start {job} {
     if {$bench eq "startup"} {
         lappend command --at tramp=1e-5
     }
-    puts "crossings: start $name"
-    set channel [open "|$command 2>@1" r]
-    fconfigure $channel -blocking 0
-    dict set running $channel [dict create name $name text "" start [clock seconds]]
-    fileevent $channel readable [list collect $channel]
+    return [list $name $command]
 }
 
-# Gather a run's output and record it when it ends
-proc collect {channel} {
-    global running results
-    dict with running $channel {
-        append text [read $channel]
-    }
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel} message]} {
-        set status failed
-    }
-    set run [dict get $running $channel]
-    dict unset running $channel
+# Record a run's figures and verdicts when it ends
+proc finished {name status text seconds} {
+    global results
     set lines {}
-    foreach line [split [dict get $run text] \n] {
+    foreach line [split $text \n] {
         if {[regexp {^(row |\S+ \S+.*: \S+=)|error|Error|ERROR} $line]} {
             lappend lines "    $line"
         }
     }
-    set seconds [expr {[clock seconds] - [dict get $run start]}]
-    lappend results "[dict get $run name] ($status, $seconds s)\n[join $lines \n]"
-    puts "crossings: [dict get $run name] $status after $seconds s"
-    set ::wake 1
+    lappend results "$name ($status, $seconds s)\n[join $lines \n]"
+    puts "crossings: $name $status after $seconds s"
 }
 
 # Run the queue with a fixed number of runs at once
 file mkdir $out
-set running [dict create]
 set results {}
-while {[llength $queue] > 0 || [dict size $running] > 0} {
-    while {[llength $queue] > 0 && [dict size $running] < $jobs} {
-        start [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    vwait ::wake
+set jobList {}
+foreach job $queue {
+    lappend jobList [crossing_job $job]
 }
+::jobs::run_all $jobList $jobs finished
 
 # Write every run's figures and verdicts, failures too
 set handle [open $out/results.txt w]

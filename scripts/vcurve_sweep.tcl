@@ -7,6 +7,7 @@
 #   build/vcurve_sweep, and the TCs and codes are printed as a table.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts jobs.tcl]
 set out [file join $root build vcurve_sweep]
 set jobs [expr {$argc > 0 ? [lindex $argv 0] : 2}]
 
@@ -88,71 +89,40 @@ proc prepare {name diode string} {
     return $copy
 }
 
-# Start one trim run in the background
-proc start {job} {
-    global running out
-    lassign $job name copy corner supply
+# Return the job of one trim run, in the variant's own copy of the project
+proc trim_job {name copy corner supply} {
+    global out
     set folder [file join $out $name $corner]
-    set command [list signoff sim signoff/sylgap.toml trim --corner $corner --samples 0 \
-        --at vdd=$supply --out $folder]
-    puts "vcurve_sweep: start $name $corner"
-    set here [pwd]
-    cd $copy
-    set channel [open "|$command 2>@1" r]
-    cd $here
-    fconfigure $channel -blocking 0
-    dict set running $channel [dict create name $name corner $corner text "" start [clock seconds]]
-    fileevent $channel readable [list collect $channel]
+    puts "vcurve_sweep: queue $name $corner"
+    return [list $name/$corner [list env -C $copy signoff sim signoff/sylgap.toml trim \
+        --corner $corner --samples 0 --at vdd=$supply --out $folder]]
 }
 
-# Gather a run's figures when it ends
-proc collect {channel} {
-    global running results
-    dict with running $channel {
-        append text [read $channel]
-    }
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status ok
-    if {[catch {close $channel}]} {
-        set status failed
-    }
-    set run [dict get $running $channel]
-    dict unset running $channel
+# Keep a run's figures when it ends
+proc finished {job status text seconds} {
+    global results out
+    lassign [split $job /] name corner
     set tc "-"
     set code "-"
-    regexp {tc_ppm=(\S+?),} [dict get $run text] -> tc
-    regexp {trim_code=(\S+?),} [dict get $run text] -> code
-    set seconds [expr {[clock seconds] - [dict get $run start]}]
-    set handle [open [file join $::out [dict get $run name] [dict get $run corner].out] w]
-    puts $handle [dict get $run text]
+    regexp {tc_ppm=(\S+?),} $text -> tc
+    regexp {trim_code=(\S+?),} $text -> code
+    set handle [open [file join $out $name $corner.out] w]
+    puts $handle $text
     close $handle
-    dict set results [dict get $run name] [dict get $run corner] [list $tc $code $status $seconds]
-    puts "vcurve_sweep: [dict get $run name] [dict get $run corner] $status, tc $tc ppm/C, code $code, $seconds s"
-    set ::wake 1
+    dict set results $name $corner [list $tc $code $status $seconds]
+    puts "vcurve_sweep: $name $corner $status, tc $tc ppm/C, code $code, $seconds s"
 }
 
-# build the queue
+# run every variant at every corner, a fixed number at once
 set queue {}
 foreach {name diode string} $variants {
     set copy [prepare $name $diode $string]
     foreach {corner supply} $corners {
-        lappend queue [list $name $copy $corner $supply]
+        lappend queue [trim_job $name $copy $corner $supply]
     }
 }
-
-# run it with a fixed number of runs at once
-set running [dict create]
 set results [dict create]
-while {[llength $queue] > 0 || [dict size $running] > 0} {
-    while {[llength $queue] > 0 && [dict size $running] < $jobs} {
-        set queue [lassign $queue job]
-        start $job
-    }
-    vwait ::wake
-}
+::jobs::run_all $queue $jobs finished
 
 # print the table
 puts [format "%-8s %6s %6s %14s %14s %14s" variant diode c ss_2.3V tt_3.3V ff_3.6V]
