@@ -72,4 +72,9 @@ the typical corner's 1 ms ramp at -40 C stopped there and ran at 1e-5 in 52 s. T
 corner's 1 ms ramp at -40 C then stopped at reltol 1e-5 too. On that deck a largest step of
 tramp/3000, reltol 1e-6 and chgtol 1e-16 each ran to the end with the same figures (margin
 210 to 213 us, overshoot 0.006 %), the trapezoidal method did not, and chgtol 1e-16 was the
-quickest (74 s). The start-up deck now runs at reltol 1e-5 with chgtol 1e-16.
+quickest (74 s). The start-up deck ran at reltol 1e-5 with chgtol 1e-16 until the
+configuration took first-order integration for every bench (transient_options.rst). Under
+it the 10 us ramp at the slow corner, −40 C took 309 s at reltol 1e-5 and 165 s at 1e-4,
+with the same settling (63.02 us after the start of the ramp) and overshoot, so the deck
+now runs at reltol 1e-4 and once more at 1e-5 where a run stops (``signoff sim ... startup
+--corner ss_m40C_2v3 --at temp=-40 --at tramp=1e-5``, extracted core).
