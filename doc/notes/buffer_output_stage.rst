@@ -26,7 +26,7 @@ mirror, up to 36 Iu (25.6 uA at the slow corner). The fold's level biases nothin
 the quiescent current does not follow the weak cascode diode XMNK.
 
 The load bench (``signoff sim signoff/sylgap.toml load --corner CORNER``, extracted core,
-run on the buffer branch) steps the load current from zero to 50 uA drawn and, after it
+run on commit ffedfe4) steps the load current from zero to 50 uA drawn and, after it
 returns, to 20 uA pushed in, 40 us each, with 10 pF beside 50 kOhm and with the resistive
 load open. The change of Vref is read at the end of each step, because a DC sweep or an
 operating point of the loaded circuit lost Newton at the slow corner. The phase margins

@@ -4,7 +4,7 @@ Start-up and supply path of the real-number model
 The model bench fits the model's start-up and supply path to block runs of the whole
 circuit at 27 C and then checks the fitted model against every block in Icarus. Unless
 named otherwise, the figures below come from the run ``signoff sim signoff/sylgap.toml
-model --corner tt_27C_3v3 --at temp=27 --samples 0`` on commit d347c67 of branch model,
+model --corner tt_27C_3v3 --at temp=27 --samples 0`` on commit d347c67,
 transistors with the extracted core against the model in Icarus. The same run gave the
 model's defaults.
 

@@ -43,7 +43,7 @@ selects a tap of the string, so it moves the magnitude of Vref and never its slo
 
 The trim pins belong to the vdd domain. Each drives an inverter on vdd. With the whole
 reference running (trimpin bench, `signoff sim signoff/sylgap.toml trimpin --corner
-CORNER`, run on the buffer branch, extracted core) the input levels of a pin are:
+CORNER`, run on commit ffedfe4, extracted core) the input levels of a pin are:
 
 | Corner | VIL | VIH |
 |---|---|---|
@@ -133,7 +133,7 @@ supplies the load's current, and an NMOS pull-down, steered by a pair that compa
 follower's gate with a replica, sinks current pushed into vref. With the resistive load
 open the follower and the pull-down idle near 2 uA at typical, and a sourced load turns
 the pull-down off. The figures come from the load bench (`signoff sim
-signoff/sylgap.toml load --corner CORNER`, run on the buffer branch, extracted core),
+signoff/sylgap.toml load --corner CORNER`, run on commit ffedfe4, extracted core),
 with 10 pF on vref, beside 50 kOhm or with the resistive load open:
 
 | Parameter | Typical | Slow | Fast |
@@ -241,7 +241,7 @@ You trim each part once, at 27 C and your operating supply, with the load in pla
 
 After a code change Vref settles into half a step within 0.23 us for a change of one
 code (15 to 16) and within 0.97 us for the full span (0 to 31), over the three corners
-with 10 pF beside 50 kOhm (trimpin bench, run on the buffer branch, extracted core), so you
+with 10 pF beside 50 kOhm (trimpin bench, run on commit ffedfe4, extracted core), so you
 can measure 10 us after each change.
 
 Vref at code 16 before trim spreads from 486.1 to 510.9 mV over the mismatch run of the
@@ -297,8 +297,8 @@ model_params.txt in its run folder).
 
 Every figure of this section comes from the model bench at typical, the trimmed code and
 3.3 V, with the model run in Icarus against the whole circuit with the extracted core
-(`signoff sim signoff/sylgap.toml model --corner tt_27C_3v3 --samples 0`, run on branch
-model, commit e0028a1).
+(`signoff sim signoff/sylgap.toml model --corner tt_27C_3v3 --samples 0`, run on commit
+e0028a1).
 
 | Temperature | Model | Transistors | Difference |
 |---|---|---|---|
