@@ -20,7 +20,7 @@ set truth [dict merge [::model::defaults] [dict create \
     temp_nominal_c 27 vdd_nominal_v 3.3 vref_code0_v 0.4705 trim_step_v 0.00197 \
     tc1_per_c 1.5e-6 tc2_per_c2 -4e-8 tc3_per_c3 2e-10 tc4_per_c4 -3e-12 \
     vcurve_per_c 0 vcurve_temp_c 27 \
-    supply_low_v 2.3 supply_mid_v 3.3 supply_high_v 3.6 temp_cold_c -40 temp_mild_c 35 temp_warm_c 40 temp_hot_c 125 \
+    supply_low_v 2.3 supply_mid_v 3.3 supply_high_v 3.6 temp_cold_c -40 temp_mild_c 45 temp_warm_c 60 temp_hot_c 125 \
     line_gain_cold_low_v_per_v 2e-5 line_gain_cold_mid_v_per_v 5e-5 line_gain_cold_high_v_per_v 7e-5 \
     line_gain_room_low_v_per_v 1.4e-4 line_gain_room_mid_v_per_v 1e-4 line_gain_room_high_v_per_v 1.3e-4 \
     line_gain_mild_low_v_per_v 1.2e-4 line_gain_mild_mid_v_per_v 8e-5 line_gain_mild_high_v_per_v 1.1e-4 \
@@ -87,7 +87,7 @@ proc grid_value {row key unit vdd} {
 
 # Value of the truth at any supply and temperature, linear between the grid's rows
 proc truth_value {key unit vdd temp} {
-    foreach {row0 t0 row1 t1} {cold -40 room 27 room 27 mild 35 mild 35 warm 40 warm 40 hot 125} {
+    foreach {row0 t0 row1 t1} {cold -40 room 27 room 27 mild 45 mild 45 warm 60 warm 60 hot 125} {
         if {$temp <= $t1} break
     }
     set temp [expr {min(max($temp, -40.0), 125.0)}]
@@ -650,9 +650,9 @@ foreach {group key factors} {
     {supply rejection at 3.6 V, 125 C} supply_gain_hf_hot_high_v_per_v {2 0.5}
     {supply rejection at 2.3 V, 125 C} supply_pole_hot_low_hz {2 0.5}
     {supply rejection at 3.6 V, -40 C} supply_pole_cold_high_hz {2 0.5}
-    {supply rejection at 3.3 V, 40 C} supply_pole_warm_mid_hz {2 0.5}
-    {supply rejection at 2.3 V, 35 C} line_gain_mild_low_v_per_v {2}
-    {supply rejection at 3.3 V, 60 C, held out} supply_gain_hf_warm_mid_v_per_v {2 0.5}
+    {supply rejection at 3.3 V, 60 C} supply_pole_warm_mid_hz {2 0.5}
+    {supply rejection at 2.3 V, 45 C} line_gain_mild_low_v_per_v {2}
+    {supply rejection at 3.3 V, 52 C, held out} supply_gain_hf_warm_mid_v_per_v {2 0.5}
     {start-up on the 10 us ramp to 2.3 V} startup_delay_low_s {2 0.5}
     {start-up on the 10 us ramp to 3.3 V} startup_delay_mid_s {2 0.5}
     {start-up on the 10 us ramp to 3.6 V} startup_delay_high_s {2 0.5}
@@ -676,7 +676,7 @@ foreach {block case result} {
     supply nan.txt {*supply.txt line 2: not a finite number: nan}
     psrr_room_mid short.txt {*psrr_room_mid.txt line 1: expected 3 columns, got 2}
     psrr_hot_high missing {fit: no such file: *psrr_hot_high.txt}
-    psrr_3v3_60c missing {fit: no such file: *psrr_3v3_60c.txt}
+    psrr_3v3_52c missing {fit: no such file: *psrr_3v3_52c.txt}
     ramp_3v3_300us empty.txt {*ramp_3v3_300us.txt holds no rows}
     ramp_2v3_50us missing {fit: no such file: *ramp_2v3_50us.txt}
 } {
