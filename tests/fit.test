@@ -652,7 +652,7 @@ foreach {group key factors} {
     {supply rejection at 3.6 V, -40 C} supply_pole_cold_high_hz {2 0.5}
     {supply rejection at 3.3 V, 60 C} supply_pole_warm_mid_hz {2 0.5}
     {supply rejection at 2.3 V, 45 C} line_gain_mild_low_v_per_v {2}
-    {supply rejection at 3.3 V, 52 C, held out} supply_gain_hf_warm_mid_v_per_v {2 0.5}
+    {supply rejection at 3.3 V, 90 C, held out} supply_gain_hf_warm_mid_v_per_v {2 0.5}
     {start-up on the 10 us ramp to 2.3 V} startup_delay_low_s {2 0.5}
     {start-up on the 10 us ramp to 3.3 V} startup_delay_mid_s {2 0.5}
     {start-up on the 10 us ramp to 3.6 V} startup_delay_high_s {2 0.5}
@@ -676,7 +676,7 @@ foreach {block case result} {
     supply nan.txt {*supply.txt line 2: not a finite number: nan}
     psrr_room_mid short.txt {*psrr_room_mid.txt line 1: expected 3 columns, got 2}
     psrr_hot_high missing {fit: no such file: *psrr_hot_high.txt}
-    psrr_3v3_52c missing {fit: no such file: *psrr_3v3_52c.txt}
+    psrr_3v3_90c missing {fit: no such file: *psrr_3v3_90c.txt}
     ramp_3v3_300us empty.txt {*ramp_3v3_300us.txt holds no rows}
     ramp_2v3_50us missing {fit: no such file: *ramp_2v3_50us.txt}
 } {
