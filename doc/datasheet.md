@@ -273,9 +273,9 @@ The model computes, on a 10 ns update step,
 with dT = T − 27 C, where the last temperature term is the V-curve cell's inverted V with
 its vertex at Tv. The supply path has a low-frequency line gain, a zero and one pole, and
 stays at the circuit's largest supply gain above the pole. Its line gain, high-frequency
-gain and pole are given on a grid of 2.3, 3.3 and 3.6 V by −40, 27, 35, 40 and 125 C and
+gain and pole are given on a grid of 2.3, 3.3 and 3.6 V by −40, 27, 45, 60 and 125 C and
 interpolated linearly between, because the circuit's supply gain depends on both and steps
-up by about 3.5 dB between 30 and 40 C.
+up by about 3.7 dB between 52 and 60 C at 3.3 V.
 
 The core starts when the supply reaches vdd_on_v and runs down to vdd_min_v, below which the
 model gives 0 V with settled low. From the start, each update step advances the start-up by
