@@ -33,19 +33,19 @@ module sylgap_tb;
 
     // Circuit figures of the model bench at typical, trimmed to code 15, on transistors with
     // the extracted core; model/refit.tcl writes them from the run that gave the defaults
-    // run: model bench at typical, 27 C, 2026-12-25 17:55 UTC, commit d347c67
-    localparam real circuit_vref_code15_v = 0.500542;              // scan.txt at code 15
-    localparam real circuit_trim_step_v = 0.00195086;              // scan.txt, least-squares step
-    localparam real circuit_tc_ppm = 3.76751;                      // sweep.txt, box method
-    localparam real circuit_cold_shift_v = -0.000103094;           // sweep.txt, -40 C less 27 C
-    localparam real circuit_hot_shift_v = 0.000208064;             // sweep.txt, 125 C less 27 C
-    localparam real circuit_settle_3v3_10us_s = 3.59848e-05;       // ramp_3v3_10us.txt, into 0.1 %
-    localparam real circuit_settle_3v3_300us_s = 0.000196435;      // ramp_3v3_300us.txt, into 0.1 %
-    localparam real circuit_settle_2v3_10us_s = 5.25234e-05;       // ramp_2v3_10us.txt, into 0.1 %
-    localparam real circuit_settle_2v3_300us_s = 0.000254785;      // ramp_2v3_300us.txt, into 0.1 %
-    localparam real circuit_gain_room_mid_v_per_v = 0.000761878;   // psrr_room_mid.txt at 10 kHz
-    localparam real circuit_gain_room_low_v_per_v = 0.0008319;     // psrr_room_low.txt at 10 kHz
-    localparam real circuit_gain_hot_mid_v_per_v = 0.00121235;     // psrr_hot_mid.txt at 10 kHz
+    // run: model bench at typical, 27 C, 2026-12-25 20:58 UTC, commit ee0987f
+    localparam real circuit_vref_code15_v = 0.500501;              // scan.txt at code 15
+    localparam real circuit_trim_step_v = 0.0019507;               // scan.txt, least-squares step
+    localparam real circuit_tc_ppm = 2.59324;                      // sweep.txt, box method
+    localparam real circuit_cold_shift_v = -5.3573e-05;            // sweep.txt, -40 C less 27 C
+    localparam real circuit_hot_shift_v = 3.8513e-05;              // sweep.txt, 125 C less 27 C
+    localparam real circuit_settle_3v3_10us_s = 3.23226e-05;       // ramp_3v3_10us.txt, into 0.1 %
+    localparam real circuit_settle_3v3_300us_s = 0.000195088;      // ramp_3v3_300us.txt, into 0.1 %
+    localparam real circuit_settle_2v3_10us_s = 5.05523e-05;       // ramp_2v3_10us.txt, into 0.1 %
+    localparam real circuit_settle_2v3_300us_s = 0.000254188;      // ramp_2v3_300us.txt, into 0.1 %
+    localparam real circuit_gain_room_mid_v_per_v = 0.000770261;   // psrr_room_mid.txt at 10 kHz
+    localparam real circuit_gain_room_low_v_per_v = 0.000841415;   // psrr_room_low.txt at 10 kHz
+    localparam real circuit_gain_hot_mid_v_per_v = 0.00121899;     // psrr_hot_mid.txt at 10 kHz
 
     // convert to the timescale
     localparam real time_unit_s = 1e-9;
