@@ -181,12 +181,24 @@ falls to 23 to 28 dB (the supply rejection curve below). Filter vdd if your supp
 ## Accuracy after trim
 
 After trim at 27 C the error of Vref has three parts: the trim's resolution (half a step,
-about 1 mV), the TC over −40 to 125 C, and the line regulation. Without mismatch the worst
-corner's box TC of 21.9 ppm/C (slow corner, 3.6 V) allows 1.8 mV over temperature, so Vref stays within
-2.7 mV (0.54 %) of 500 mV. With the 30-sample mismatch run the worst sample's TC of
-55.0 ppm/C allows 4.5 mV, so Vref stays within 5.5 mV (1.1 %) of 500 mV. The line
-regulation adds under 0.2 mV over 2.3 to 3.6 V. These bounds come from the CI
-run's figures, added as worst cases.
+about 1 mV), the drift over −40 to 125 C, and the line regulation (under 0.2 mV over 2.3
+to 3.6 V). The drift of a part is its box TC times 500 mV and 165 K, so 10 ppm/C is
+0.83 mV. The figures below come from the trim and linereg benches of the CI run of commit
+beba7ca (extracted core) and add the three parts as worst cases.
+
+| Case | Box TC | Drift | Error after trim |
+|---|---|---|---|
+| Worst process corner without mismatch (slow, 3.3 V) | 19.2 ppm/C | 1.6 mV | 2.8 mV (0.56 %) |
+| Worst crossing of npn against resistors (npn wcs, resistors bcs, typical MOS, 3.3 V) | 35.8 ppm/C | 3.0 mV | 4.1 mV (0.83 %) |
+| Mismatch at typical, mean of 30 samples | 23.6 ppm/C | 1.9 mV | 3.1 mV (0.62 %) |
+| Mismatch at typical, worst of 30 samples | 53.6 ppm/C | 4.4 mV | 5.6 mV (1.1 %) |
+| Mismatch at typical, mean plus three sigma (sigma 15.1 ppm/C) | 69 ppm/C | 5.7 mV | 6.9 mV (1.4 %) |
+
+Note that 11 of the 30 trimmed mismatch samples exceed 30 ppm/C, so a part taken at random
+misses the 30 ppm/C of the process corners with a chance of about one in three. The
+crossing figure comes from a trim bench run at that crossing on commit c26ff32 (the same
+circuit), not from CI. doc/mismatch_budget.rst splits the spread by device group: the npn
+array sets most of it, and chopping the amplifiers would not narrow it much.
 
 ## Model range of the npn13G2
 
@@ -244,10 +256,10 @@ code (15 to 16) and within 0.97 us for the full span (0 to 31), over the three c
 with 10 pF beside 50 kOhm (trimpin bench, run on commit ffedfe4, extracted core), so you
 can measure 10 us after each change.
 
-Vref at code 16 before trim spreads from 486.1 to 510.9 mV over the mismatch run of the
-CI sign-off (extracted core), well inside the span. The trim moves the magnitude only, so
-the TC does not depend on the code you choose (3.98 ppm/C at code 0 and 3.87 ppm/C at
-code 31, trim bench at typical in the `make datasheet-plots` run, extracted core).
+Vref at code 16 before trim spreads from 492.3 to 510.9 mV (sigma 5.2 mV) over the
+30-sample mismatch run of the CI run of commit beba7ca (extracted core), well inside the
+span. The trim moves the magnitude only, so the TC does not depend on the code you choose
+(2.57 ppm/C at code 0 and 2.62 ppm/C at code 31, trim bench at typical in the same run).
 
 ## Using the model
 
