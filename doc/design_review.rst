@@ -105,7 +105,7 @@ configuration are named as in signoff/sylgap.toml.
        w = 1 um and l = 5 um, in series and parallel.
      - Row trim_slope of signoff/sylgap.toml: TC at code 31 less TC at code 0, typical, at
        most 2 ppm/C.
-   * - SR1
+   * - DR12
      - Miller capacitors from pg1 and pg2 to the first-stage outputs inject sCm·v of supply
        ripple, which only an input error can absorb, so 40 dB at 10 kHz is out of reach.
      - high
@@ -113,10 +113,9 @@ configuration are named as in signoff/sylgap.toml.
        from its first-stage output to vss, which does not follow vdd. This departs from
        the specification's two-stage Miller amplifier: the second stage is there, but
        its pole is split by a grounded capacitor at the first stage's output, not by a
-       Miller capacitor. In the whole sign-off run in CI (commit f5dcef1, extracted
-       core) the phase margins are 69.3, 71.5 and 67.4 deg (PTAT loop) and 79.3, 77.5
-       and 90.1 deg (CTAT loop) at typical, slow and fast, and psrr_10k is 62.0, 60.2 and
-       58.1 dB at the worst of codes 0, 15 and 31.
+       Miller capacitor. In the CI run of commit beba7ca (extracted core) the phase
+       margins are 67.3 to 72.2 deg (PTAT loop) and 72.8 to 97.0 deg (CTAT loop) over the
+       three corners at −40, 27 and 125 C, and psrr_10k is 56.5 to 62.0 dB.
      - psrr bench with the rows psrr_10k, pg1_rejection and pg2_rejection, and stab bench
        (pm_core, pm_ctat).
 

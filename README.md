@@ -113,15 +113,18 @@ have the two stages, but each is compensated by a cap_cmim from its first-stage 
 vss (40 um by 40 um in sylgap_ea, 84 um by 84 um in series with 40 rppd segments in
 sylgap_ea_ctat), not by a Miller capacitor. The second stage drives pg1 or pg2, which must
 follow vdd for the mirror array to reject supply ripple, and a Miller capacitor from pg1 or
-pg2 to the first-stage output would inject that ripple into the loop (item SR1 of
-doc/design_review.rst). With the grounded capacitor, the phase margins are 69.3, 71.5 and 67.4 deg
-(PTAT loop) and 79.3, 77.5 and 90.1 deg (CTAT loop) at typical, slow and fast, psrr_10k is
-62.0, 60.2 and 58.1 dB at the worst of codes 0, 15 and 31, and the gate lines reject vdd ripple by
-71.4 dB or more (the CI run above, extracted core).
+pg2 to the first-stage output would inject that ripple into the loop (item DR12 of
+doc/design_review.rst). With the grounded capacitor, the phase margins are 67.3 to 72.2 deg
+(PTAT loop) and 72.8 to 97.0 deg (CTAT loop) over the three corners at −40, 27 and 125 C,
+psrr_10k is 56.5 to 62.0 dB (worst of codes 0, 15 and 31 at 27 C, code 31 at the ends),
+and the gate lines reject vdd ripple by 69.5 dB or more (the CI run above, extracted core).
 
-The buffer is a folded-cascode amplifier that drives vref through an NMOS source follower,
-so only the sink under the follower, about 2 uA at typical, is quiescent in its output
-stage. Its phase margin is 75.1, 77.3 and 72.2 deg into 10 pF and 50 kOhm (same run).
+The buffer is a folded-cascode amplifier with a class-AB output. An NMOS source follower
+supplies the load's current, and an NMOS pull-down, steered by a pair that compares the
+follower's gate with a replica follower, sinks current pushed into vref, so the output
+holds within 0.05 mV with 20 uA pushed in even with the resistive load open. Its phase
+margin is 71.8 to 76.9 deg into 10 pF and 50 kOhm (same run), and the load capacitance may
+be up to 20 pF with or without the resistive load.
 
 ## Layout
 
