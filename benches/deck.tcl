@@ -166,8 +166,13 @@ if {[catch {
         set control [dict get $deck control]
         set finer [finer_sweeps $control]
         set attempts [list quick $finer settled $finer]
-        if {$finer eq $control} {
+        #   A deck that runs a transient keeps the settled power-up, because a held state
+        #   takes the time-zero value of its supply's ramp, which is 0 V.
+        set transient [regexp -nocase -line {^\s*\.?(run|tran)\M} "$control\n[dict get $deck analyses]"]
+        if {$finer eq $control && !$transient} {
             set attempts [list held [::run::held_control $control v(vref) "v(${prefix}nb) - v(${prefix}xcore.ne2)"]]
+        } elseif {$finer eq $control} {
+            set attempts [list settled $control]
         }
         # end a single point's Newton once gmin stepping has failed, which holding mends
         set fallbacks [expr {[lindex $attempts 0] eq "held" ? 0 : 3}]

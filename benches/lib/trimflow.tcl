@@ -79,10 +79,13 @@ proc ::trimflow::run_with_steps {dir deck title circuit steps builder} {
 #   Steps of 0.05 cross each bit edge in eight steps, and the sweep ends just past the
 #   last code, because the sum of the steps passes 31 by a rounding error. Only the
 #   integer codes are kept.
-proc ::trimflow::sweep_scan_control {file} {
+proc ::trimflow::sweep_scan_control {file step} {
     variable codes
-    return [list "dc vcode 0 [expr {$codes - 1 + 0.02}] 0.05 temp 27 27 1" [write_probes $file]]
+    return [list "dc vcode 0 [expr {$codes - 1 + 0.02}] $step temp 27 27 1" [write_probes $file]]
 }
+
+# Steps of the code scan's sweep, each tried in turn while the operating point is lost
+set ::trimflow::scanSteps {0.05 0.01}
 
 # Control lines of the code scan with every code solved on its own
 #   Each code is an operating point of its own, solved from the running state of the
@@ -258,9 +261,9 @@ proc ::trimflow::trim_case {dir name withVcurve {endCodes 0}} {
             set scanDeck ${name}_scan.sp
             set scanFile ${name}_scan.txt
             file delete -force [file join $dir $scanFile]
-            ::run::write_deck [file join $dir $scanDeck] "sylgap trim scan" $circuit \
-                [join [sweep_scan_control $scanFile] \n]
-            if {![catch {::run::ngspice $dir $scanDeck} message]} {
+            variable scanSteps
+            if {![catch {run_with_steps $dir $scanDeck "sylgap trim scan" $circuit $scanSteps \
+                    [list ::trimflow::sweep_scan_control $scanFile]} message]} {
                 set rows [integer_rows [::measure::read_columns [file join $dir $scanFile] 8 $codes]]
             } elseif {[lost_point $message]} {
                 puts "trimflow: $scanDeck lost the operating point; solving each code on its own"

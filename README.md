@@ -37,59 +37,67 @@ user's guide, with the figures, curves, trim procedure and real-number model.
 
 ## Results
 
-Figures from the whole sign-off in CI (`.ci/run` on a clean clone of commit f5dcef1,
-2026-12-25), unless a row says otherwise. The configuration sylgap ends SIGNOFF OPEN, with
-only the rows of signoff/pending open, and sylgap_qr and sylgap_ea_pair end SIGNOFF PASS.
+Figures from the spec check of the whole sign-off in CI (`.ci/run` on a clean clone of
+commit beba7ca, 2026-12-25, empty HOME), unless a row says otherwise. That run had not
+ended when this table was written: its bench runs had, but not its planted faults nor the
+drawn cells' configurations, so the run's verdict is not stated here, and the rows of the
+two drawn cells come from the CI run of commit f5dcef1 (the cells have not changed since).
 Every figure of the whole circuit comes from the extracted core: sylgap_qr and
 sylgap_ea_pair from their layouts, the other blocks from their schematics (the run's
 netlist names each). Typical is tt, 3.3 V, 27 C; slow is ss, 2.3 V, −40 C with slow
-passives and npn; fast is ff, 3.6 V, 125 C with fast ones. The sign-off table calls every
-row of signoff/sylgap.toml "schematic", because that configuration is of kind models; the
-drawn cells' own configurations judge their layouts.
+passives and npn; fast is ff, 3.6 V, 125 C with fast ones. "Nine points" are the three
+corners, each at −40, 27 and 125 C. The sign-off table calls every row of
+signoff/sylgap.toml "schematic", because that configuration is of kind models; the drawn
+cells' own configurations judge their layouts.
 
 | Row | Limit | Figure | Corners | Run | Netlist |
 |---|---|---|---|---|---|
-| vref_tt | 499 to 501 mV | 500.55 mV (code 15) | typical | trim, CI | extracted core |
-| vref_trim | 497.5 to 502.5 mV | 499.16 to 500.87 mV | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
-| tc | 30 ppm/C | 3.0 to 3.8 typical, 21.2 to 21.9 slow, 7.9 to 8.6 fast | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
-| vref_trim_mc | 497.5 to 502.5 mV | 499.0 to 501.0 mV | typical, 30 samples | trim, CI | extracted core |
-| vref_untrim_mc (stretch) | reported | 491.78 to 509.05 mV | typical, 30 samples | trim, CI | extracted core |
-| tc_mc | 70 ppm/C | 55.0 ppm/C worst | typical, 30 samples | trim, CI | extracted core |
+| vref_tt | 499 to 501 mV | 500.50 mV (code 15) | typical | trim, CI | extracted core |
+| vref_trim | 497.5 to 502.5 mV | VREF_TRIM | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| tc | 30 ppm/C | TC_ROW | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| vref_trim_mc | 497.5 to 502.5 mV | 499.06 to 500.96 mV | typical, 30 samples | trim, CI | extracted core |
+| vref_untrim_mc (stretch) | reported | 492.28 to 510.86 mV (sigma 5.2) | typical, 30 samples | trim, CI | extracted core |
+| tc_mc | 70 ppm/C | 53.6 ppm/C worst (mean 23.6, sigma 15.1, 11 of 30 above 30) | typical, 30 samples | trim, CI | extracted core |
 | line_reg | 2 mV/V | 0.098 to 0.142 mV/V | all three, −40 and 125 C | linereg, CI | extracted core |
-| psrr_10k | 40 dB | 62.0 typical, 60.2 slow, 58.1 fast dB, worst of codes 0, 15, 31 | all three | psrr, CI | extracted core |
-| startup | 0.1 % | 3.5e-7 to 1.4e-5 % | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
-| iq | 150 uA | 46.3 uA | typical | iq, CI | extracted core |
-| pm_core | 45 deg | 69.3 typical, 71.5 slow, 67.4 fast | all three | stab, CI | extracted core |
-| pm_ctat | 45 deg | 79.3 typical, 77.5 slow, 90.1 fast | all three | stab, CI | extracted core |
-| pm_buf | 45 deg | 75.1 typical, 77.3 slow, 72.2 fast | all three | stab, CI | extracted core |
-| model_vref | 0.3 mV | 0.0088 at −40 C, 0.0003 at 27 C, 0.0174 at 125 C | typical | model, CI | model against extracted core |
-| tc_tt (stretch) | 10 ppm/C | 3.77 ppm/C | typical | trim, CI | extracted core |
-| noise_10k (stretch) | 500 nV/rtHz | 350.9 typical, 316.6 slow, 397.9 fast | all three | noise, CI | extracted core |
-| vcurve_gain (own) | 4 ppm/C | 8.49 without, 3.77 with, gain 4.72 | typical | vcurve, CI | extracted core |
+| psrr_10k | 40 dB | 56.5 to 62.0 dB (worst of codes 0, 15, 31 at 27 C, code 31 at the ends) | nine points | psrr, CI | extracted core |
+| startup | 0.1 % | STARTUP_ROW | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
+| iq | 150 uA | 47.18 uA | typical | iq, CI | extracted core |
+| pm_core | 45 deg | 67.3 to 72.2 deg | nine points | stab, CI | extracted core |
+| pm_ctat | 45 deg | 72.8 to 97.0 deg | nine points | stab, CI | extracted core |
+| pm_buf | 45 deg | 71.8 to 76.9 deg | nine points | stab, CI | extracted core |
+| model_vref | 0.3 mV | MODEL_VREF | typical | model, CI | model against extracted core |
+| tc_tt (stretch) | 10 ppm/C | 2.59 ppm/C | typical | trim, CI | extracted core |
+| noise_10k (stretch) | 500 nV/rtHz | 347.5 typical, 316.6 slow, 397.8 fast | all three | noise, CI | extracted core |
+| noise_10k_ends (own) | 500 nV/rtHz | 287.2 to 472.7 (472.7 at slow, 125 C) | all three, −40 and 125 C | noise, CI | extracted core |
+| vcurve_gain (own) | 4 ppm/C | 8.49 without, 2.59 with, gain 5.90 | typical | vcurve, CI | extracted core |
 | trim_span (own) | 12 % | 12.06 % | all three | trim, CI | extracted core |
 | trim steps (own) | 1.5 to 2.3 mV | 1.944 to 1.961 mV | all three | trim, CI | extracted core |
 | trim_order (own) | in order | in order | all three | trim, CI | extracted core |
 | trim_mid (own) | code 12 to 19 | 15 | typical | trim, CI | extracted core |
-| trim_slope (own) | 2 ppm/C | 0.196 ppm/C (3.869 at code 0, 3.673 at code 31) | typical | trim, CI | extracted core |
+| trim_slope (own) | 2 ppm/C | 0.046 ppm/C (2.570 at code 0, 2.615 at code 31) | typical | trim, CI | extracted core |
 | dvbe_sigma (own) | 1.0 mV | 0.844 mV | typical, 30 samples | trim, CI | extracted core |
-| pg1_rejection, pg2_rejection (own) | 40 dB | 71.4 to 73.0 and 75.0 to 79.0 dB | all three | psrr, CI | extracted core |
-| sat_margin (own) | 0.1 V | 0.179 typical, 0.129 slow, 0.129 fast V | all three | satmargin, CI | extracted core |
-| iq_budget (own) | 48 uA | 46.3 uA | typical | iq, CI | extracted core |
-| restart (own) | 0.1 % | 8.6e-6 typical, 3.5e-7 slow, 6.7e-6 fast % | all three | restart, CI | extracted core |
-| startup_27c (own) | 0.1 % | 8.6e-6 %, both ramps | typical, 27 C | startup, CI | extracted core |
-| startup_settle (own) | 0 us or more | −33.0 to 596.3 us, 5 of 18 cases late (open) | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
-| startup_overshoot (own) | 1 % | 0.134 % at most | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
-| model_tc (own) | 30 ppm/C | 3.45 ppm/C | typical | model, CI | model |
-| model_settled_early (own) | 0 us | −2.35 us | typical, 27 C | model, CI | model against extracted core |
-| model_supply (own) | 1.5 dB | 0.26 dB | typical, 27 C | model, CI | model against extracted core |
-| dvbe_ratio (sylgap_qr) | 0.998 to 1.002 | 0.99993 to 0.99997 | all three | qr, CI | layout |
-| r2_over_r1 (sylgap_qr) | 11.264 to 11.310 | 11.287 | all three | qr, CI | layout |
-| gain_inn_d1 (sylgap_ea_pair) | 100 V/V | 864 fast to 1342 slow | all three | pair, CI | layout |
+| pg1_rejection, pg2_rejection (own) | 40 dB | 69.5 to 73.1 and 75.0 to 80.6 dB | nine points | psrr, CI | extracted core |
+| sat_margin (own) | 0.1 V | 0.116 V least (fast, 125 C, the pull-down's pair), 0.129 slow, 0.131 typical | nine points | satmargin, CI | extracted core |
+| iq_budget (own) | 48 uA | 47.18 uA | typical | iq, CI | extracted core |
+| restart (own) | 0.1 % | RESTART_ROW | all three | restart, CI | extracted core |
+| startup_27c (own) | 0.1 % | 1.6e-5 % at most, both ramps | typical, 27 C | startup, CI | extracted core |
+| startup_settle (own) | 0 us or more | SETTLE_ROW | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
+| startup_overshoot (own) | 1 % | OVERSHOOT_ROW | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
+| load rows (own) | 1 mV each | LOAD_ROW | all three | load, CI | extracted core |
+| pm_buf_open, pm_buf_open_cmax (own) | 45 deg | PMOPEN_ROW | all three | load, CI | extracted core |
+| trim_settle (own) | 5 us | TRIMSETTLE_ROW | all three | trimpin, CI | extracted core |
+| model_tc (own) | 30 ppm/C | 2.795 ppm/C | typical | model, CI | model |
+| model_settled_early (own) | 0 us | SETTLED_ROW | typical, 27 C | model, CI | model against extracted core |
+| model_supply (own) | 1.5 dB | SUPPLY_ROW | typical, 27 C | model, CI | model against extracted core |
+| dvbe_ratio (sylgap_qr) | 0.998 to 1.002 | 0.99993 to 0.99997 | all three | qr, CI of f5dcef1 | layout |
+| r2_over_r1 (sylgap_qr) | 11.264 to 11.310 | 11.287 | all three | qr, CI of f5dcef1 | layout |
+| gain_inn_d1 (sylgap_ea_pair) | 100 V/V | 864 fast to 1342 slow | all three | pair, CI of f5dcef1 | layout |
 
 What is open, and why, is listed in signoff/pending, which CI prints; doc/notes/
 holds a short note on each design and bench failure, and doc/crossings.rst the runs at
-the corners that the specification's ranges allow beyond these three. Those crossing runs
-were made on the design before the release's repairs and have not been run again.
+the corners that the specification's ranges allow beyond these three. Of those, only the
+trims at the two npn-against-resistor crossings and the stab and psrr runs at npn wcs with
+resistors bcs, 125 C were run again on this release; the rest predate its repairs.
 
 Every figure that depends on the npn13G2 model carries a caveat. The kit states the model's
 range as VBE 0.65 to 0.96 V and VCE 0.4 to 2.0 V, and the devices are diode-connected, so
