@@ -154,3 +154,29 @@ from the extracted core. Held marks a point whose operating point was held.
 The held points at 125 C read 0.2 dB apart between a hold at first order with chgtol
 1e-16 (56.80 dB, slow corner) and one at ngspice's own settings (56.63 dB), both from a
 state within 0.1 uV of the power-up's Vref, so a held figure is good to about 0.2 dB.
+
+A held state under a ramped supply
+----------------------------------
+
+In the CI run of commit beba7ca the start-up bench failed at the slow corner, 125 C, on all
+three ramps: Newton from the power-up's state ended once gmin stepping began, and the held
+state read 0 V, not the 505.9 mV of the power-up. The start-up deck's supply carries its
+ramp as a PWL, and the transient operating point takes every source at its time-zero
+value, which is 0 V there. A deck that runs a transient now keeps the settled power-up as
+its fallback, with gmin stepping allowed, as before the held state was added. With it the
+same case converges from the quick power-up's state and gives 1.9e-6 % on the 10 us ramp
+(``signoff sim ... startup --corner ss_m40C_2v3 --at temp=125 --at tramp=1e-5``, commit
+5ab1533).
+
+The code scan at the fast corner, 3.6 V
+---------------------------------------
+
+In the same run the trim bench failed at the fast corner, 3.6 V: the code scan's sweep in
+steps of 0.05 lost the operating point, and every code solved on its own from the power-up's
+state failed Newton too, from the quick and from the settled power-up. The scan had
+dropped the second sweep in steps of 0.01, which the earlier flow ran. It sweeps in steps
+of 0.05, then 0.01, and solves each code on its own only after both; the case then picks
+code 16 and gives 500.82 mV and 10.65 ppm/C (``signoff sim ... trim --corner ff_125C_3v6
+--samples 0 --at vdd=3.6``, commit 5ab1533). The state at the chosen code is found by
+walking the code up from 0 in the same steps, because a single operating point at code 13
+failed Newton at the slow corner, 2.3 V.

@@ -50,22 +50,30 @@ corners, each at −40, 27 and 125 C. The sign-off table calls every row of
 signoff/sylgap.toml "schematic", because that configuration is of kind models; the drawn
 cells' own configurations judge their layouts.
 
+Four figures come from runs after that CI run, because two of its runs failed there and
+were mended in the bench method after it (doc/notes/operating_point.rst): the trim bench
+at fast, 3.6 V (a code scan that lost its operating point, now swept in finer steps) and
+the start-up bench at slow, 125 C (a held operating point that saw the ramp's 0 V, now a
+settled power-up). Both were run again with `signoff sim` on commit 5ab1533 and give
+500.82 mV and 10.65 ppm/C, and 1.9e-6 % with a margin of −27.8 us on the 10 us ramp. The
+model bench's run at 27 C is taken from `tclsh model/refit.tcl` on the same circuit.
+
 | Row | Limit | Figure | Corners | Run | Netlist |
 |---|---|---|---|---|---|
 | vref_tt | 499 to 501 mV | 500.50 mV (code 15) | typical | trim, CI | extracted core |
-| vref_trim | 497.5 to 502.5 mV | VREF_TRIM | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
-| tc | 30 ppm/C | TC_ROW | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| vref_trim | 497.5 to 502.5 mV | 499.13 to 500.82 mV | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
+| tc | 30 ppm/C | 2.59 to 2.77 typical, 18.51 to 19.21 slow, 10.61 to 11.26 fast | all three, 2.3, 3.3, 3.6 V | trim, CI | extracted core |
 | vref_trim_mc | 497.5 to 502.5 mV | 499.06 to 500.96 mV | typical, 30 samples | trim, CI | extracted core |
 | vref_untrim_mc (stretch) | reported | 492.28 to 510.86 mV (sigma 5.2) | typical, 30 samples | trim, CI | extracted core |
 | tc_mc | 70 ppm/C | 53.6 ppm/C worst (mean 23.6, sigma 15.1, 11 of 30 above 30) | typical, 30 samples | trim, CI | extracted core |
 | line_reg | 2 mV/V | 0.098 to 0.142 mV/V | all three, −40 and 125 C | linereg, CI | extracted core |
 | psrr_10k | 40 dB | 56.5 to 62.0 dB (worst of codes 0, 15, 31 at 27 C, code 31 at the ends) | nine points | psrr, CI | extracted core |
-| startup | 0.1 % | STARTUP_ROW | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
+| startup | 0.1 % | 1.3e-6 to 1.0e-5 % | all three, −40 and 125 C, 10 us and 1 ms ramps | startup, CI | extracted core |
 | iq | 150 uA | 47.18 uA | typical | iq, CI | extracted core |
 | pm_core | 45 deg | 67.3 to 72.2 deg | nine points | stab, CI | extracted core |
 | pm_ctat | 45 deg | 72.8 to 97.0 deg | nine points | stab, CI | extracted core |
 | pm_buf | 45 deg | 71.8 to 76.9 deg | nine points | stab, CI | extracted core |
-| model_vref | 0.3 mV | MODEL_VREF | typical | model, CI | model against extracted core |
+| model_vref | 0.3 mV | 0.0088 at −40 C, 0.0003 at 27 C, 0.0235 at 125 C | typical | model, CI | model against extracted core |
 | tc_tt (stretch) | 10 ppm/C | 2.59 ppm/C | typical | trim, CI | extracted core |
 | noise_10k (stretch) | 500 nV/rtHz | 347.5 typical, 316.6 slow, 397.8 fast | all three | noise, CI | extracted core |
 | noise_10k_ends (own) | 500 nV/rtHz | 287.2 to 472.7 (472.7 at slow, 125 C) | all three, −40 and 125 C | noise, CI | extracted core |
@@ -79,16 +87,16 @@ cells' own configurations judge their layouts.
 | pg1_rejection, pg2_rejection (own) | 40 dB | 69.5 to 73.1 and 75.0 to 80.6 dB | nine points | psrr, CI | extracted core |
 | sat_margin (own) | 0.1 V | 0.116 V least (fast, 125 C, the pull-down's pair), 0.129 slow, 0.131 typical | nine points | satmargin, CI | extracted core |
 | iq_budget (own) | 48 uA | 47.18 uA | typical | iq, CI | extracted core |
-| restart (own) | 0.1 % | RESTART_ROW | all three | restart, CI | extracted core |
+| restart (own) | 0.1 % | RESTART_FILL | all three | restart, CI | extracted core |
 | startup_27c (own) | 0.1 % | 1.6e-5 % at most, both ramps | typical, 27 C | startup, CI | extracted core |
-| startup_settle (own) | 0 us or more | SETTLE_ROW | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
-| startup_overshoot (own) | 1 % | OVERSHOOT_ROW | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
-| load rows (own) | 1 mV each | LOAD_ROW | all three | load, CI | extracted core |
-| pm_buf_open, pm_buf_open_cmax (own) | 45 deg | PMOPEN_ROW | all three | load, CI | extracted core |
-| trim_settle (own) | 5 us | TRIMSETTLE_ROW | all three | trimpin, CI | extracted core |
+| startup_settle (own) | 0 us or more | −33.0 to 598.2 us, late on the 10 us ramps at typical, −40 C and slow, −40 and 125 C, and the 100 us ramp at slow, −40 C (open) | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
+| startup_overshoot (own) | 1 % | 0.134 % at most | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
+| load rows (own) | 1 mV each | 0.008 to 0.048 mV (0.048 with 20 uA pushed into the open load at fast) | all three | load, CI | extracted core |
+| pm_buf_open, pm_buf_open_cmax (own) | 45 deg | 61.9 to 64.6 deg at 10 pF, 49.8 to 52.8 deg at 20 pF | all three | load, CI | extracted core |
+| trim_settle (own) | 5 us | 0.61 to 0.99 us (code 0 to 31) | all three | trimpin, CI | extracted core |
 | model_tc (own) | 30 ppm/C | 2.795 ppm/C | typical | model, CI | model |
-| model_settled_early (own) | 0 us | SETTLED_ROW | typical, 27 C | model, CI | model against extracted core |
-| model_supply (own) | 1.5 dB | SUPPLY_ROW | typical, 27 C | model, CI | model against extracted core |
+| model_settled_early (own) | 0 us | −2.73 us | typical, 27 C | model, CI | model against extracted core |
+| model_supply (own) | 1.5 dB | 0.29 dB | typical, 27 C | model, CI | model against extracted core |
 | dvbe_ratio (sylgap_qr) | 0.998 to 1.002 | 0.99993 to 0.99997 | all three | qr, CI of f5dcef1 | layout |
 | r2_over_r1 (sylgap_qr) | 11.264 to 11.310 | 11.287 | all three | qr, CI of f5dcef1 | layout |
 | gain_inn_d1 (sylgap_ea_pair) | 100 V/V | 864 fast to 1342 slow | all three | pair, CI of f5dcef1 | layout |
