@@ -55,8 +55,7 @@ were mended in the bench method after it (doc/notes/operating_point.rst): the tr
 at fast, 3.6 V (a code scan that lost its operating point, now swept in finer steps) and
 the start-up bench at slow, 125 C (a held operating point that saw the ramp's 0 V, now a
 settled power-up). Both were run again with `signoff sim` on commit 5ab1533 and give
-500.82 mV and 10.65 ppm/C, and 1.9e-6 % with a margin of −27.8 us on the 10 us ramp. The
-model bench's run at 27 C is taken from `tclsh model/refit.tcl` on the same circuit.
+500.82 mV and 10.65 ppm/C, and 1.9e-6 % with a margin of −27.8 us on the 10 us ramp.
 
 | Row | Limit | Figure | Corners | Run | Netlist |
 |---|---|---|---|---|---|
@@ -87,7 +86,7 @@ model bench's run at 27 C is taken from `tclsh model/refit.tcl` on the same circ
 | pg1_rejection, pg2_rejection (own) | 40 dB | 69.5 to 73.1 and 75.0 to 80.6 dB | nine points | psrr, CI | extracted core |
 | sat_margin (own) | 0.1 V | 0.116 V least (fast, 125 C, the pull-down's pair), 0.129 slow, 0.131 typical | nine points | satmargin, CI | extracted core |
 | iq_budget (own) | 48 uA | 47.18 uA | typical | iq, CI | extracted core |
-| restart (own) | 0.1 % | RESTART_FILL | all three | restart, CI | extracted core |
+| restart (own) | 0.1 % | 3.7e-6 to 7.6e-6 % | all three | restart, CI | extracted core |
 | startup_27c (own) | 0.1 % | 1.6e-5 % at most, both ramps | typical, 27 C | startup, CI | extracted core |
 | startup_settle (own) | 0 us or more | −33.0 to 598.2 us, late on the 10 us ramps at typical, −40 C and slow, −40 and 125 C, and the 100 us ramp at slow, −40 C (open) | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
 | startup_overshoot (own) | 1 % | 0.134 % at most | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
@@ -186,27 +185,32 @@ crosses the two lowest bits (doc/notes/trim_gate_ripple.rst).
 
 ## CPU time of a whole run
 
-The CI run above took 48 minutes in wall time on this machine (8 cores): 924 s for the
-benches of the spec check of sylgap, 1608 s for its five planted faults, which signoff runs
-one at a time, and under a minute for the two drawn cells. The table gives each bench's
-time in that run, summed over its runs, as scripts/bench_times.tcl reads it from the run
-folders. One run is one ngspice thread, so the sums are CPU seconds, 6661 in all, about
-111 CPU-minutes for the spec check alone and about 138 with the faults. That is over the
-100 CPU-minutes aimed at, and signoff/pending says so.
+The spec check of the CI run above took 43 minutes in wall time on this machine (8 cores,
+shared during part of it with a refit of the model and two single-bench runs). The table
+gives each bench's time in that run, summed over its runs, as scripts/bench_times.tcl reads
+it from the run folders. One run is one ngspice thread, so the sums are CPU seconds, 20134
+in all, about 336 CPU-minutes for the spec check alone, against 111 in the CI run of
+commit f5dcef1 and the 100 aimed at. Most of the rise comes from the configuration's
+first-order integration, under which every transient at reltol 1e-5 takes two to ten times
+as long (linereg, the trim flow's power-ups, the load and trimpin decks), from the
+small-signal benches at nine points in place of three, and from two runs that failed and
+were mended after the run (trim at fast, 3.6 V, 1551 s). signoff/pending says so.
 
 | Bench | Runs | Total s | Longest s |
 |---|---|---|---|
-| trim | 42 | 3374 | 180 |
-| startup | 20 | 1618 | 185 |
-| psrr | 3 | 508 | 260 |
-| model | 3 | 400 | 292 |
-| restart | 3 | 232 | 79 |
-| linereg | 6 | 189 | 34 |
-| stab | 3 | 114 | 42 |
-| noise | 3 | 80 | 30 |
-| vcurve | 1 | 77 | 77 |
-| satmargin | 3 | 41 | 14 |
-| iq | 1 | 28 | 28 |
+| trim | 42 | 8339 | 1551 |
+| startup | 20 | 2990 | 302 |
+| linereg | 6 | 1782 | 410 |
+| psrr | 9 | 1464 | 358 |
+| model | 3 | 1350 | 1067 |
+| load | 3 | 1139 | 428 |
+| trimpin | 3 | 729 | 267 |
+| stab | 9 | 648 | 124 |
+| restart | 3 | 596 | 235 |
+| noise | 9 | 415 | 77 |
+| satmargin | 9 | 382 | 69 |
+| vcurve | 1 | 202 | 202 |
+| iq | 1 | 98 | 98 |
 
 CI prints the same table after each whole run.
 
