@@ -70,31 +70,35 @@ or vdd.
 
 ## Electrical characteristics
 
-Every figure below comes from the whole sign-off in CI (`.ci/run` on a clean clone of
-commit f5dcef1, 2026-12-25, SIGNOFF OPEN with only the rows of signoff/pending open). The
-transistor figures are from the whole circuit with its core extracted from the layout (the
-npn array with R1 and R2, and the amplifiers' input pair), the other blocks from their
-schematics. Typical is tt, 3.3 V; slow is ss, 2.3 V, −40 C with slow passives and npn; fast
-is ff, 3.6 V, 125 C with fast ones. Mismatch is a 30-sample fixed-seed run at typical. Vref
-is trimmed at 27 C.
+Every figure below comes from the spec check of the whole sign-off in CI (`.ci/run` on a
+clean clone of commit beba7ca, 2026-12-25), except the fast corner at 3.6 V of the trim
+rows and the start-up at the slow corner, 125 C, which failed in that run in the bench
+method and come from `signoff sim` runs of the mended benches on commit 5ab1533 (README,
+Results). The transistor figures are from the whole circuit with its core extracted from
+the layout (the npn array with R1 and R2, and the amplifiers' input pair), the other
+blocks from their schematics. Typical is tt, 3.3 V; slow is ss, 2.3 V with slow passives
+and npn; fast is ff, 3.6 V with fast ones. A row at −40, 27 and 125 C gives the range over
+the three temperatures, and otherwise each corner runs at its own temperature (27, −40,
+125 C). Mismatch is a 30-sample fixed-seed run at typical. Vref is trimmed at 27 C.
 
 | Parameter | Conditions | Limit | Typical | Slow | Fast | Mismatch | Source |
 |---|---|---|---|---|---|---|---|
-| Vref after trim | 27 C, 2.3 to 3.6 V | 497.5 to 502.5 mV | 500.4 to 500.6 mV | 499.2 to 499.3 mV | 500.7 to 500.9 mV | 499.0 to 501.0 mV | transistors, extracted core |
-| Vref before trim | 27 C, code 16 | reported | 502.5 mV | | | 491.8 to 509.1 mV | transistors, extracted core |
-| TC, box method | −40 to 125 C, at the trimmed code, 2.3 to 3.6 V | 30 ppm/C (70 with mismatch) | 3.0 to 3.8 ppm/C | 21.2 to 21.9 ppm/C | 7.9 to 8.6 ppm/C | 55.0 ppm/C worst | transistors, extracted core |
-| TC at typical (stretch) | 3.3 V | 10 ppm/C | 3.77 ppm/C | | | | transistors, extracted core |
-| Line regulation | 2.3 to 3.6 V, at −40 and at 125 C | 2 mV/V | 0.098, 0.142 mV/V | 0.098, 0.142 mV/V | 0.098, 0.142 mV/V | | transistors, extracted core |
-| Supply rejection | 10 kHz, worst of codes 0, 15 and 31, 10 pF and 50 kOhm load | 40 dB | 62.0 dB | 60.2 dB | 58.1 dB | | transistors, extracted core |
-| Start-up error | 100 us after a 10 us or 1 ms ramp ends, at −40 and at 125 C | 0.1 % | 1.4e-5 % at most | 1.3e-5 % at most | 1.3e-5 % at most | | transistors, extracted core |
-| Supply current | 3.3 V, 27 C, load current excluded | 150 uA | 46.3 uA | | | | transistors, extracted core |
-| Output noise (stretch) | 10 kHz | 500 nV/rtHz | 350.9 nV/rtHz | 316.6 nV/rtHz | 397.9 nV/rtHz | | transistors, extracted core |
+| Vref after trim | 27 C, 2.3 to 3.6 V | 497.5 to 502.5 mV | 500.39 to 500.53 mV | 499.13 to 499.28 mV | 500.68 to 500.82 mV | 499.06 to 500.96 mV | transistors, extracted core |
+| Vref before trim | 27 C, code 16 | reported | 502.5 mV | | | 492.3 to 510.9 mV | transistors, extracted core |
+| TC, box method | −40 to 125 C, at the trimmed code, 2.3 to 3.6 V | 30 ppm/C (70 with mismatch) | 2.59 to 2.77 ppm/C | 18.51 to 19.21 ppm/C | 10.61 to 11.26 ppm/C | 53.6 ppm/C worst | transistors, extracted core |
+| TC at typical (stretch) | 3.3 V | 10 ppm/C | 2.59 ppm/C | | | | transistors, extracted core |
+| Line regulation | 2.3 to 3.6 V, at −40 and at 125 C | 2 mV/V | 0.098, 0.141 mV/V | 0.098, 0.141 mV/V | 0.098, 0.142 mV/V | | transistors, extracted core |
+| Supply rejection | 10 kHz, −40, 27 and 125 C, worst of codes 0, 15 and 31 at 27 C, 10 pF and 50 kOhm load | 40 dB | 57.9 to 61.9 dB | 56.5 to 60.2 dB | 58.1 to 62.0 dB | | transistors, extracted core |
+| Start-up error | 100 us after a 10 us or 1 ms ramp ends, at −40 and at 125 C | 0.1 % | 2.1e-6 % at most | 7.6e-6 % at most | 1.0e-5 % at most | | transistors, extracted core |
+| Supply current | 3.3 V, 27 C, load current excluded | 150 uA | 47.2 uA | | | | transistors, extracted core |
+| Output noise (stretch) | 10 kHz | 500 nV/rtHz | 347.5 nV/rtHz | 316.6 nV/rtHz | 397.8 nV/rtHz | | transistors, extracted core |
+| Output noise, temperature ends | 10 kHz, −40 and 125 C | 500 nV/rtHz | 301.5, 417.1 nV/rtHz | 316.6, 472.7 nV/rtHz | 287.2, 397.8 nV/rtHz | | transistors, extracted core |
 | Trim span | code 0 to 31 | 12 % | 12.06 % | 12.06 % | 12.06 % | | transistors, extracted core |
 | Trim step | 27 C | 1.5 to 2.3 mV | 1.951 mV | 1.961 mV | 1.944 mV | | transistors, extracted core |
-| Phase margin, PTAT loop | | 45 deg | 69.3 deg | 71.5 deg | 67.4 deg | | transistors, extracted core |
-| Phase margin, CTAT loop | | 45 deg | 79.3 deg | 77.5 deg | 90.1 deg | | transistors, extracted core |
-| Phase margin, buffer | 10 pF and 50 kOhm | 45 deg | 75.1 deg | 77.3 deg | 72.2 deg | | transistors, extracted core |
-| Model against transistors | at −40, 27 and 125 C | 0.3 mV | 0.0088, 0.0003, 0.0174 mV | | | | model and transistors, extracted core |
+| Phase margin, PTAT loop | −40, 27 and 125 C | 45 deg | 69.3 to 69.7 deg | 71.2 to 72.2 deg | 67.3 to 67.8 deg | | transistors, extracted core |
+| Phase margin, CTAT loop | −40, 27 and 125 C | 45 deg | 74.9 to 93.6 deg | 77.5 to 97.0 deg | 72.8 to 90.1 deg | | transistors, extracted core |
+| Phase margin, buffer | −40, 27 and 125 C, 10 pF and 50 kOhm | 45 deg | 74.1 to 75.3 deg | 75.5 to 76.9 deg | 71.8 to 73.0 deg | | transistors, extracted core |
+| Model against transistors | at −40, 27 and 125 C | 0.3 mV | 0.0088, 0.0003, 0.0235 mV | | | | model and transistors, extracted core |
 
 One crossing of the corners that the ranges above allow is not met: TC reaches
 35.8 ppm/C with weak npn and fast resistors (typical MOS, 3.3 V, trim bench on commit
