@@ -164,21 +164,26 @@ in by the next whole sign-off.
 | 3.6 V | 46.4 uA | 37.3 uA | 59.6 uA |
 
 The current excludes the load's and comes from the iq bench at each corner's temperature
-(`signoff sim signoff/sylgap.toml iq --corner CORNER --at vdd=2.3` and `vdd=3.6`, 2026-12-25, extracted core). At typical, 3.3 V, 27 C it is 46.3 uA in the CI run (rows iq and
-iq_budget). The branch currents are PTAT, so the supply current rises with temperature.
+(`signoff sim signoff/sylgap.toml iq --corner CORNER --at vdd=2.3` and `vdd=3.6`, commit
+f5dcef1, extracted core), before the buffer's class-AB output, which added about 0.9 uA at
+typical; this table has not been run again. At typical, 3.3 V, 27 C it is 47.2 uA in the
+CI run of commit beba7ca (rows iq and iq_budget). The branch currents are PTAT, so the
+supply current rises with temperature.
 
 ## Noise
 
-The output noise density at 10 kHz is 350.9, 316.6 and 397.9 nV/rtHz (typical, slow, fast). Integrated from
-.noise at typical, it is 40.5 uV rms from 0.1 to 10 Hz and 112.0 uV rms from
-10 Hz to 100 kHz (noise bench, CI run, extracted core; the rppd resistors make thermal
+The output noise density at 10 kHz is 347.5, 316.6 and 397.8 nV/rtHz (typical, slow, fast,
+each at its own temperature), and rises to 472.7 nV/rtHz at the slow corner, 125 C.
+Integrated from .noise at typical, it is 40.3 uV rms from 0.1 to 10 Hz and 109.6 uV rms from
+10 Hz to 100 kHz (noise bench, CI run of commit beba7ca, extracted core; the rppd resistors make thermal
 noise in .noise and are included). The PTAT amplifier's input pair and load mirror make
 most of it.
 
 ## Supply rejection
 
-At 10 kHz the rejection is 62.0, 60.2 and 58.1 dB at the worst of codes 0, 15 and 31 (typical, slow,
-fast; trim pins tied to vdd or vss through 1 kOhm). The supply gain rises at 20 dB a decade
+At 10 kHz the rejection is 61.9, 60.2 and 62.0 dB at 27 C at the worst of codes 0, 15
+and 31 (typical, slow, fast; trim pins tied to vdd or vss through 1 kOhm), and falls to
+57.9, 56.5 and 58.1 dB at 125 C at code 31, the worst code (CI run of commit beba7ca). The supply gain rises at 20 dB a decade
 above a few hundred hertz, and near 1 MHz, where the loops run out of gain, the rejection
 falls to 23 to 28 dB (the supply rejection curve below). Filter vdd if your supply carries ripple near 1 MHz.
 
