@@ -88,7 +88,7 @@ settled power-up). Both were run again with `signoff sim` on commit 5ab1533 and 
 | iq_budget (own) | 48 uA | 47.18 uA | typical | iq, CI | extracted core |
 | restart (own) | 0.1 % | 3.7e-6 to 7.6e-6 % | all three | restart, CI | extracted core |
 | startup_27c (own) | 0.1 % | 1.6e-5 % at most, both ramps | typical, 27 C | startup, CI | extracted core |
-| startup_settle (own) | 0 us or more | −33.0 to 598.2 us, late on the 10 us ramps at typical, −40 C and slow, −40 and 125 C, and the 100 us ramp at slow, −40 C (open) | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
+| startup_settle (own) | 0 us or more | −33.0 to 598.2 us, late on the 10 us ramps at typical, −40 C and slow, −40 and 125 C, and the 100 us ramps at slow, −40 and 125 C (open) | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
 | startup_overshoot (own) | 1 % | 0.134 % at most | all three, −40 and 125 C, 10 us, 100 us and 1 ms ramps | startup, CI | extracted core |
 | load rows (own) | 1 mV each | 0.008 to 0.048 mV (0.048 with 20 uA pushed into the open load at fast) | all three | load, CI | extracted core |
 | pm_buf_open, pm_buf_open_cmax (own) | 45 deg | 61.9 to 64.6 deg at 10 pF, 49.8 to 52.8 deg at 20 pF | all three | load, CI | extracted core |
