@@ -419,8 +419,8 @@ drawn) were reviewed before they were built. Rows are added here as their parts 
      - high
      - The class-AB pull-down and its steering pair take their current as ratios of the
        buffer's unit, and every addition was costed against the 48 uA row: 47.18 uA at
-       typical (iq bench, schematic study run with the extracted core). The trim
-       pull-downs were not built (RR2-4).
+       typical (iq bench, CI run of commit beba7ca, extracted core). The trim pull-downs
+       were not built (RR2-4).
      - Rows iq and iq_budget at typical.
    * - SR2
      - A pull-down gated from the fold's level gets no current cold and twelve times the
@@ -459,7 +459,7 @@ drawn) were reviewed before they were built. Rows are added here as their parts 
      - medium
      - The largest load capacitance stated is 20 pF, with or without the resistive load.
        With the load open pm_buf is 64.0, 64.6 and 61.9 deg at 10 pF and 52.2, 52.8 and
-       49.8 deg at 20 pF (typical, slow, fast; load bench, schematic study run with the
+       49.8 deg at 20 pF (typical, slow, fast; load bench, CI run of commit beba7ca,
        extracted core).
      - Rows pm_buf_open (10 pF) and pm_buf_open_cmax (20 pF), load open, at every corner.
 
