@@ -117,8 +117,9 @@ figure includes them.
 ![Vref against temperature with and without the V-curve cell](doc/plots/vref_vs_temperature.png)
 
 The plot above is the vcurve bench's output at typical, 3.3 V, on the extracted core, from
-the `make datasheet-plots` run of 2026-12-25 on the design of commit f5dcef1, whose
-circuit is that of the CI run (`make plot` redraws it alone). doc/datasheet.md holds the
+the `make datasheet-plots` run of 2026-12-25 on the design of commit f5dcef1, before this
+release's class-AB buffer and V-curve weight, and has not been redrawn since (`make plot`
+redraws it alone). doc/datasheet.md holds the
 other curves.
 
 ## Error amplifiers

@@ -231,8 +231,9 @@ compensation capacitors, with every pin on one edge.
 
 Every curve below comes from `make datasheet-plots` (scripts/datasheet_plots.tcl), which
 runs the project's benches with `signoff sim` and draws the PNGs with the gnuplot scripts
-in doc/plots. Its last run (2026-12-25, on the design of commit f5dcef1, whose circuit is
-that of the CI run) took 7 minutes.
+in doc/plots. Its last run (2026-12-25, on the design of commit f5dcef1, before this
+release's class-AB buffer and V-curve weight) took 7 minutes, and the curves have not been
+redrawn since, so they show the earlier design.
 The runs use the extracted npn array and input pairs, with the rest of the circuit from
 its schematic, and start-up is drawn at 27 C.
 
