@@ -21,9 +21,9 @@ set queue [list \
     {trim_ss trim ss_m40C_2v3 vdd=2.3} \
     {trim_ff trim ff_125C_3v6 vdd=3.6} \
     [list startup_1ms startup tt_27C_3v3 temp=$startupTemperature tramp=1e-3] \
-    {psrr_tt psrr tt_27C_3v3} \
-    {psrr_ss psrr ss_m40C_2v3} \
-    {psrr_ff psrr ff_125C_3v6} \
+    {psrr_tt psrr tt_27C_3v3 temp=27} \
+    {psrr_ss psrr ss_m40C_2v3 temp=27} \
+    {psrr_ff psrr ff_125C_3v6 temp=27} \
     {noise noise tt_27C_3v3}]
 
 # Return the job of one bench run
