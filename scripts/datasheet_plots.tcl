@@ -24,7 +24,7 @@ set queue [list \
     {psrr_tt psrr tt_27C_3v3 temp=27} \
     {psrr_ss psrr ss_m40C_2v3 temp=27} \
     {psrr_ff psrr ff_125C_3v6 temp=27} \
-    {noise noise tt_27C_3v3}]
+    {noise noise tt_27C_3v3 temp=27}]
 
 # Return the job of one bench run
 #   -j 1 keeps each run to one ngspice at a time.
